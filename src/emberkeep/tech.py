@@ -1,0 +1,147 @@
+import json
+import tomllib
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+from . import BuildError, project_root
+
+GRID_NM = 5
+
+
+def nm(value_um: float) -> int:
+    """Micrometres to integer nanometres, refusing values off the 5 nm grid."""
+    value = round(value_um * 1000)
+    if abs(value - value_um * 1000) > 1e-6 or value % GRID_NM:
+        raise BuildError(f"{value_um} um is not on the {GRID_NM / 1000} um grid")
+    return value
+
+
+def load_toml(path: Path) -> dict:
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise BuildError(f"{path}: file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(f"{path}: {error}") from None
+
+
+@cache
+def rules(root: Path | None = None) -> dict[str, float]:
+    """The kit's rule values, as copied into tech/sg13g2_rules.json."""
+    path = (root or project_root()) / "tech" / "sg13g2_rules.json"
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BuildError(f"{path}: file not found; run make tech") from None
+    except json.JSONDecodeError as error:
+        raise BuildError(f"{path}: {error}") from None
+    if "drc_rules" not in data:
+        raise BuildError(f"{path}: no drc_rules table")
+    return data["drc_rules"]
+
+
+def rule_nm(name: str) -> int:
+    table = rules()
+    if name not in table:
+        raise BuildError(f"rule {name} is not in tech/sg13g2_rules.json")
+    return nm(table[name])
+
+
+@dataclass(frozen=True)
+class Template:
+    """The row template in integer nanometres."""
+
+    site_name: str
+    site_width: int
+    height: int
+    m1_pitch: int
+    rail_width: int
+    pin_track_low: int
+    pin_track_high: int
+    side_clearance: int
+    m2_pitch: int
+    m2_offset: int
+    nwell_bottom: int
+    nwell_top: int
+    nwell_overhang: int
+    psd_rim: int
+    psd_pmos_bottom: tuple[int, int]
+    psd_pmos_top: int
+    strip_width: int
+    ptap_middle: tuple[int, int]
+    ntap_middle: tuple[int, int]
+    contact_column_step: int
+    pad: int
+    strap_width: int
+    nmos_band: tuple[int, int]
+    pmos_band: tuple[int, int]
+    nmos_gate_pad: tuple[int, int]
+    pmos_gate_pad: tuple[int, int]
+    first_gate_from_edge: int
+    gate_length: int
+    contact: int
+    raw: dict
+
+    def width(self, sites: int) -> int:
+        return sites * self.site_width
+
+    def contact_columns(self, sites: int) -> list[int]:
+        return list(range(0, sites, self.contact_column_step))
+
+    def m1_tracks(self) -> list[int]:
+        return list(range(self.pin_track_low, self.pin_track_high + 1, self.m1_pitch))
+
+    def m2_tracks(self, sites: int) -> list[int]:
+        return [self.m2_offset + self.m2_pitch * k for k in range(sites)]
+
+
+def _pair(values) -> tuple[int, int]:
+    return nm(values[0]), nm(values[1])
+
+
+@cache
+def template(root: Path | None = None) -> Template:
+    raw = load_toml((root or project_root()) / "tech" / "template.toml")
+    try:
+        site, m1, m2 = raw["site"], raw["metal1"], raw["metal2"]
+        well, psd, strips = raw["nwell"], raw["psd"], raw["strips"]
+        bands, device = raw["bands"], raw["device"]
+        result = Template(
+            site_name=site["name"],
+            site_width=nm(site["width"]),
+            height=nm(site["height"]),
+            m1_pitch=nm(m1["pitch"]),
+            rail_width=nm(m1["rail_width"]),
+            pin_track_low=nm(m1["pin_track_low"]),
+            pin_track_high=nm(m1["pin_track_high"]),
+            side_clearance=nm(m1["side_clearance"]),
+            m2_pitch=nm(m2["pitch"]),
+            m2_offset=nm(m2["offset"]),
+            nwell_bottom=nm(well["bottom"]),
+            nwell_top=nm(well["top"]),
+            nwell_overhang=nm(well["side_overhang"]),
+            psd_rim=nm(psd["tie_rim"]),
+            psd_pmos_bottom=(nm(psd["pmos_bottom_low"]), nm(psd["pmos_bottom_high"])),
+            psd_pmos_top=nm(psd["pmos_top"]),
+            strip_width=nm(strips["width"]),
+            ptap_middle=_pair(strips["ptap_middle"]),
+            ntap_middle=_pair(strips["ntap_middle"]),
+            contact_column_step=int(strips["contact_column_step"]),
+            pad=nm(strips["pad"]),
+            strap_width=nm(strips["strap_width"]),
+            nmos_band=_pair(bands["nmos"]),
+            pmos_band=_pair(bands["pmos"]),
+            nmos_gate_pad=_pair(bands["nmos_gate_pad"]),
+            pmos_gate_pad=_pair(bands["pmos_gate_pad"]),
+            first_gate_from_edge=nm(bands["first_gate_from_edge"]),
+            gate_length=nm(device["length"]),
+            contact=nm(device["contact"]),
+            raw=raw,
+        )
+    except KeyError as error:
+        raise BuildError(f"tech/template.toml: missing key {error}") from None
+    if result.height != int(site["tracks"]) * result.m1_pitch:
+        raise BuildError("tech/template.toml: height is not tracks times the Metal1 pitch")
+    return result
