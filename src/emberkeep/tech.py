@@ -145,3 +145,53 @@ def template(root: Path | None = None) -> Template:
     if result.height != int(site["tracks"]) * result.m1_pitch:
         raise BuildError("tech/template.toml: height is not tracks times the Metal1 pitch")
     return result
+
+
+def budget_problems(raw: dict, table: dict[str, float]) -> list[str]:
+    """Height budget rows that break their rules, overlap, or sit off the grid."""
+    problems = []
+    spans = {}
+    for row in raw.get("budget", []):
+        name = row.get("name", "?")
+        try:
+            low, high = (nm(value) for value in row["span"])
+        except (KeyError, ValueError, TypeError):
+            problems.append(f"budget {name}: no span [from, to]")
+            continue
+        except BuildError as error:
+            problems.append(f"budget {name}: {error}")
+            continue
+        if high < low:
+            problems.append(f"budget {name}: span ends below its start")
+        spans[name] = (low, high)
+    for row in raw.get("budget", []):
+        name = row.get("name", "?")
+        if name not in spans or not row.get("rules"):
+            continue
+        missing = [rule for rule in row["rules"] if rule not in table]
+        if missing:
+            problems.append(f"budget {name}: unknown rules {', '.join(missing)}")
+            continue
+        need = sum(round(table[rule] * 1000) for rule in row["rules"])
+        if "after" in row:
+            other = spans.get(row["after"])
+            if other is None:
+                problems.append(f"budget {name}: no span {row['after']}")
+                continue
+            gap = spans[name][0] - other[1]
+            against = row["after"]
+        elif "before" in row:
+            other = spans.get(row["before"])
+            if other is None:
+                problems.append(f"budget {name}: no span {row['before']}")
+                continue
+            gap = other[0] - spans[name][1]
+            against = row["before"]
+        else:
+            problems.append(f"budget {name}: rules without after or before")
+            continue
+        if gap < need:
+            problems.append(
+                f"budget {name}: {gap / 1000:.3f} um from {against}, under "
+                f"{' + '.join(row['rules'])} = {need / 1000:.3f} um")
+    return problems

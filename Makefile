@@ -1,0 +1,58 @@
+# ember-keep build and test
+SHELL := /bin/bash
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+
+# The machines export another kit in PDK; every ngspice and kit step needs this one.
+export PDK := ihp-sg13g2
+export JOBS
+
+# Prints the wall time of one step
+timed = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all venv tech layout views extract klvs pytest signoff pending test clean
+
+all: venv layout extract
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	@$(call timed,$(PYTHON) -m venv $(VENV) && $(PY) -m pip install --quiet -e .,environment)
+	@touch $@
+
+tech: venv
+	$(PY) -m emberkeep.rulesgen
+
+layout: venv
+	@$(call timed,$(PY) -m emberkeep layout --jobs $(JOBS),layout)
+
+# Copies the built views that are committed
+views: layout
+	rm -f layout/*.tcl lef/*.lef
+	cp build/tcl/*.tcl layout/
+	cp build/lef/*.lef lef/
+
+extract: layout
+	@$(call timed,signoff extract signoff/ember_keep.toml > build/extract.log 2>&1 || { cat build/extract.log; exit 1; },extraction)
+
+klvs: layout
+	@$(call timed,$(PY) -m emberkeep.klvs,klayout-lvs)
+
+pytest: venv
+	@$(call timed,$(PY) -m pytest -q -ra,pytest)
+
+signoff: layout
+	@$(call timed,signoff run signoff/template.toml,signoff-template)
+	@$(call timed,signoff run signoff/ember_keep.toml,signoff-library)
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: all
+	@$(MAKE) -k --no-print-directory pytest klvs signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build
