@@ -1,0 +1,158 @@
+Row template
+============
+
+Every ember-keep cell sits in one row of its own, taller than the kit's, so
+that each NMOS and PMOS group can be closed in a tie ring. The values below are
+kept once, in ``tech/template.toml``, which the generators and tests read. The
+library does not abut ``sg13g2_stdcell``.
+
+Site and row
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Site
+     - ``ek_site``, 0.48 um by 5.88 um, ``CLASS CORE``, ``SYMMETRY Y``
+       (``lef/ek_site.lef``)
+   * - Row height
+     - 14 Metal1 tracks of 0.42 um
+   * - Cell width
+     - a whole number of sites
+   * - Cell symmetry
+     - ``X Y``
+   * - Outline
+     - ``FIXED_BBOX {0 0 W 5.88}`` in every cell, so that the LEF and the GDS
+       boundary (189/4) are the cell and not the wells
+   * - Rails
+     - Metal1 ``VSS`` centred on y = 0 and ``VDD`` centred on y = 5.88, 0.44 um
+       wide, over the full cell width
+   * - Metal1 tracks
+     - horizontal, pitch 0.42 um, offset 0. Tracks 0 and 14 are the rails
+   * - Metal2 tracks
+     - vertical, pitch 0.48 um, offset 0.24 um (the site centres)
+   * - Signal pins
+     - Metal1 only. Each pin covers at least one crossing of a Metal1 track
+       (y = 0.84 to 5.04) with a Metal2 track
+   * - Metal1 near the sides
+     - at least 0.09 um from the cell side, half of ``M1.b``, except the rails
+
+Wells, implant and ties
+-----------------------
+
+NWell runs from y = 2.54 um to 6.27 um and from x = -0.39 um to W + 0.39 um.
+It encloses the edge ntap strips by 0.24 um (``NW.e``) and merges with flipped
+rows and neighbours.
+
+pSD is never painted. In the kit's Magic technology ``psd`` and ``nsd`` are tie
+diffusions, and Magic writes pSD (14/0) from the diffusion types when it writes
+GDS: 0.18 um around pdiff, 0.30 um around PMOS gates and 0.03 um around p+ ties.
+The PMOS band is placed so that the derived pSD edge lies between y = 3.20 and
+3.34 um at the bottom, and at or below 5.70 um at the top. A PMOS narrower than
+the band starts at the band's bottom edge. ``tests/test_wells.py`` reads pSD and
+NWell from every built GDS and holds their edges to these values.
+
+Tie strips are 0.30 um wide (``psd`` with ``psc``, ``nsd`` with ``nsc``):
+
+- a ptap strip under ``VSS`` and an ntap strip under ``VDD``, centred on the
+  cell edge and contacted at every site;
+- a middle ptap strip at y = 2.00 to 2.30 um and a middle ntap strip at
+  y = 2.78 to 3.08 um, contacted in the reserved site columns;
+- uncontacted vertical strips centred on the left and right cell edges, ptap
+  below the NWell edge and ntap above it.
+
+The bottom strip, the middle ptap strip and both edge strips close a ring around
+the NMOS group, and the other four strips one around the PMOS group. Abutted
+cells share their edge strips. A cell one site wide draws each ring as one solid
+band across its width, because two edge strips 0.18 um apart would break
+``Act.b`` and ``pSD.b``.
+
+Reserved columns and supply straps
+----------------------------------
+
+Site columns 0, 12, 24 and so on are reserved. In each, the middle strips are
+contacted under a 0.30 by 0.30 um Metal1 pad, and a Metal1 strap 0.30 um wide,
+centred on the column, joins the ptap pad to the ``VSS`` rail and the ntap pad to
+the ``VDD`` rail. Without the straps the pads float, and the middle strips are
+tied only through the diffusion of the edge strips, which in a wide cell is far
+more than the 6 um that ``LU.d`` and ``LU.d1`` allow.
+
+Devices keep their Metal1 out of a reserved column, except that a supply source
+contact may join its strap. Gate-joining Metal1 crosses the middle strips in
+any other column. The straps belong to the ``VDD`` and ``VSS`` pins in the LEF.
+``tests/test_ties.py`` builds Metal1 and contact connectivity from each GDS, with
+tie diffusion left out, and requires every middle-strip contact to reach its
+rail.
+
+Height budget
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span
+     - From (um)
+     - To (um)
+     - Rules
+   * - ``VSS`` rail and ptap strip
+     - -0.22
+     - 0.22
+     - rail 0.44, strip 0.30 with ``Cnt.a`` and ``Cnt.c``
+   * - NMOS band
+     - 0.48
+     - 1.56
+     - ``pSD.c1`` and ``pSD.j`` from the strip
+   * - NMOS gate pad
+     - 1.63
+     - 1.93
+     - ``Gat.d`` from the band, contact ``Cnt.e`` from Activ
+   * - Middle ptap strip
+     - 2.00
+     - 2.30
+     - ``Gat.d``
+   * - NWell edge
+     - 2.54
+     -
+     - ``NW.f``
+   * - Middle ntap strip
+     - 2.78
+     - 3.08
+     - ``NW.e``
+   * - PMOS gate pad
+     - 3.15
+     - 3.45
+     - ``Gat.d``, contact ``Cnt.e`` from Activ
+   * - PMOS band
+     - 3.52
+     - 5.40
+     - ``Gat.d``
+   * - ``VDD`` ntap strip and rail
+     - 5.66
+     - 6.10
+     - ``pSD.d1`` from the derived pSD edge at 5.70
+
+The gaps are checked against the kit's rule table (``tech/sg13g2_rules.json``) by
+``tests/test_template.py``. The gap between the device bands is 1.96 um, less
+than the 2.0 um sensitive pair spacing, so sensitive pairs are always separated
+along the row.
+
+Tap policy
+----------
+
+Every cell is tapped by its own contacted rail strips and middle strips, so
+``LU.a``, ``LU.b``, ``LU.d`` and ``LU.d1`` hold inside each cell. ``ek_tap_1``
+is one site of solid tie diffusion. It closes both ends of every row, and the
+block fills every gap with it until fill cells exist, because a gap of one site
+between two edge strips would leave 0.18 um of Activ space.
+
+Sign-off of the template
+------------------------
+
+Strip-only cells of 1, 2 and 16 sites (``ek_strip_1``, ``ek_strip_2``,
+``ek_strip_16``) are drawn by the same row code as the library and signed off
+in ``signoff/template.toml``: the kit's DRC on each cell, abutted in every pair
+and flip and in flipped rows, and LEF. The 16-site cell (7.68 um) is wider than the 7.2 um at which
+uncontacted middle strips begin to fail ``LU.d`` (finding R4 of
+doc/design_review.rst).

@@ -1,0 +1,45 @@
+# ember-keep
+
+ember-keep is a radiation-hardened cell library for IHP SG13G2 at 1.2 V, built on the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos`. It serves the digital periphery of a pixel read-out chip. Storage cells are DICE latches and flip-flops, which keep their state after a hit on any single node. The hit-OR tree is built from wide domino OR gates whose delay must not depend on which pixel fired.
+
+Every cell sits in one row of 14 Metal1 tracks (5.88 um) on its own site, `ek_site`, with a closed tie ring around each NMOS and PMOS group. The row is described in doc/template.rst. Layouts are generated: Python writes Magic Tcl, Magic draws and writes GDS and LEF in batch, and nothing is drawn by hand.
+
+## Commands
+
+```
+make          # virtual environment, every cell drawn and extracted
+make test     # make, then pytest, the kit's KLayout LVS, signoff and the pending list
+```
+
+`make test` needs the installed command `signoff`, the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` a run ends in `SIGNOFF OPEN`, which lists them. It also needs Magic, ngspice, KLayout, netgen, Python 3.11 and the IHP kit under `$PDK_ROOT`, and `$PYTHON_EXE` for the kit's KLayout LVS.
+
+## Cells
+
+| Cell | Function | State |
+|---|---|---|
+| `ek_inv_2` | `Y = !A` | drawn, DRC, LVS, abutment and LEF clean |
+| `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean |
+| `ek_dice_dlhq_1` | latch, transparent while `GATE` is high | not built |
+| `ek_dice_dfrq_1` | flip-flop on the rising `CLK` edge, reset by `RESET_B` low | not built |
+| `ek_dor4_foot_1` | `X = CLK & (A \| B \| C \| D)`, footed domino | not built |
+| `ek_dor4_fdst_1` | `X = CLK & (A \| B \| C \| D)`, FDSTDL domino | not built |
+
+cells.toml holds the whole catalogue, and `signoff/pending` lists what is not built yet.
+
+## Area
+
+| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Ratio |
+|---|---|---|---|---|---|
+| `ek_inv_2` | 5 | 14.112 | `sg13g2_inv_2` | 7.26 | 1.94 |
+| `ek_tap_1` | 1 | 2.822 | | | |
+
+The areas are the figures `ek_inv_2.area_um2` and `ek_tap_1.area_um2` of `signoff run signoff/ember_keep.toml`. The taller row and the tie rings cost the difference.
+
+## Targets
+
+| Figure | Target |
+|---|---|
+| Clock-to-Q skew of each DICE cell, abs(tCQ rise - tCQ fall) over their mean | at most 10% |
+| OR input spread of each domino OR, largest less least input-to-`X` delay over their mean | at most 5% |
+
+Both are taken at 96.6 ps input slew and are the worst over loads from 1 to 108 fF. The full specification is `signoff/ember_keep.limits.toml`.
