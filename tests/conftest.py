@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from functools import cache
 from pathlib import Path
 
 import pytest
@@ -10,9 +11,15 @@ os.environ["PDK"] = "ihp-sg13g2"
 os.environ.setdefault("EMBERKEEP_ROOT", str(ROOT))
 
 
+@cache
+def build_once() -> Path:
+    """Every cell drawn once per session into build/."""
+    result = subprocess.run([sys.executable, "-m", "emberkeep", "layout"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build"
+
+
 @pytest.fixture(scope="session")
 def built_layout() -> Path:
-    """Every cell drawn once per session into build/."""
-    subprocess.run([sys.executable, "-m", "emberkeep", "layout"], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL)
-    return ROOT / "build"
+    return build_once()

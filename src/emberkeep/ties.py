@@ -1,0 +1,126 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import BuildError
+from .tech import Template, template
+from .wells import NWELL, GdsCell, read_cell, run, um
+
+ACTIV = (1, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+
+# Far past any cell edge, for bands that run across the whole row
+REACH = 10_000_000
+
+
+def band(low: int, high: int) -> db.Region:
+    return db.Region(db.Box(-REACH, low, REACH, high))
+
+
+def metal1_nets(gds: GdsCell) -> db.LayoutToNetlist:
+    """Metal1 nets, with each contact joined only to the Metal1 above it.
+
+    Activ and pSD stay out of the connectivity, so a pad that reaches its
+    rail only through tie diffusion forms a net of its own.
+    """
+    layout = gds.layout
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, gds.cell, []))
+    metal1 = netlist.make_layer(layout.layer(*METAL1), "metal1")
+    cont = netlist.make_layer(layout.layer(*CONT), "cont")
+    netlist.connect(metal1)
+    netlist.connect(metal1, cont)
+    netlist.extract_netlist()
+    return netlist
+
+
+def probe(netlist: db.LayoutToNetlist, layer: str, x: int, y: int) -> int | None:
+    net = netlist.probe_net(netlist.layer_by_name(layer), db.DPoint(x / 1000, y / 1000))
+    return None if net is None else net.cluster_id
+
+
+def rail_net(gds: GdsCell, netlist: db.LayoutToNetlist, name: str, y: int, problems: list[str]) -> int | None:
+    """The Metal1 net of one rail, found at the middle of the cell on the rail's centre line."""
+    net = probe(netlist, "metal1", gds.width // 2, y)
+    if net is None:
+        problems.append(f"no {name} rail on Metal1 (8/0) at x={um(gds.width // 2)} y={um(y)}")
+        return None
+    labels = [text for text in gds.texts(METAL1_TEXT).each() if text.string == name]
+    if not labels:
+        problems.append(f"no {name} label on Metal1 text (8/25)")
+    for text in labels:
+        point = text.position()
+        if probe(netlist, "metal1", point.x, point.y) != net:
+            problems.append(f"{name} label at x={um(point.x)} y={um(point.y)} is not on the {name} rail")
+    return net
+
+
+def strip_contacts(gds: GdsCell, low: int, high: int, in_nwell: bool) -> list[db.Box]:
+    """Contacts that land on the Activ of one middle strip."""
+    nwell = gds.region(NWELL)
+    activ = gds.region(ACTIV) & band(low, high)
+    activ = activ & nwell if in_nwell else activ - nwell
+    return sorted(polygon.bbox() for polygon in gds.region(CONT).overlapping(activ).each())
+
+
+def check_strip(gds: GdsCell, t: Template, netlist: db.LayoutToNetlist, strip: str,
+                span: tuple[int, int], rail: str, net: int | None) -> list[str]:
+    problems = []
+    contacts = strip_contacts(gds, *span, in_nwell=(strip == "ntap"))
+
+    # RESERVED COLUMNS
+    for column in t.contact_columns(gds.sites):
+        left, right = column * t.site_width, (column + 1) * t.site_width
+        if not any(left <= box.center().x <= right for box in contacts):
+            problems.append(f"no contact on the middle {strip} strip in reserved column {column} "
+                            f"(x {um(left)}..{um(right)})")
+
+    # METAL JOIN
+    for box in contacts:
+        centre = box.center()
+        if net is None or probe(netlist, "cont", centre.x, centre.y) != net:
+            problems.append(f"{strip} contact at x={um(centre.x)} y={um(centre.y)} "
+                            f"is not joined to the {rail} rail in Metal1")
+    return problems
+
+
+def check_gds(path: str | Path, cell: str | None = None, sites: int | None = None) -> list[str]:
+    """Middle-strip contacts that do not reach their rail in Metal1, empty when the cell is clean.
+
+    The cell name defaults to the file name. Raises BuildError on a file
+    that cannot be checked at all.
+    """
+    t = template()
+    gds = read_cell(path, cell, sites, t)
+    if gds.region(NWELL).is_empty():
+        raise BuildError(f"{gds.name}: no NWell (31/0) in {gds.path}, so ptap and ntap cannot be told apart")
+    netlist = metal1_nets(gds)
+    problems: list[str] = []
+    vss = rail_net(gds, netlist, "VSS", 0, problems)
+    vdd = rail_net(gds, netlist, "VDD", t.height, problems)
+    if vss is not None and vss == vdd:
+        problems.append("VSS and VDD rails are one Metal1 net")
+    problems += check_strip(gds, t, netlist, "ptap", t.ptap_middle, "VSS", vss)
+    problems += check_strip(gds, t, netlist, "ntap", t.ntap_middle, "VDD", vdd)
+    return problems
+
+
+def require_ties(path: str | Path, cell: str | None = None, sites: int | None = None) -> None:
+    problems = check_gds(path, cell, sites)
+    if problems:
+        raise BuildError(f"{cell or Path(path).stem}: " + "; ".join(problems))
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m emberkeep.ties",
+                                     description="check that middle tie strips reach their rails in Metal1")
+    parser.add_argument("gds", nargs="+", help="cell GDS files, each named after its top cell")
+    args = parser.parse_args(argv)
+    return run(args.gds, check_gds)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,201 @@
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import BuildError
+from .tech import Template, template
+
+NWELL = (31, 0)
+PSD = (14, 0)
+BOUNDARY = (189, 4)
+
+
+def um(value: int) -> str:
+    return f"{value / 1000:.3f}"
+
+
+def box_um(box: db.Box) -> str:
+    return " ".join(um(v) for v in (box.left, box.bottom, box.right, box.top))
+
+
+@dataclass
+class GdsCell:
+    """One top cell of a GDS file, with coordinates in nanometres."""
+
+    name: str
+    path: Path
+    layout: db.Layout
+    cell: db.Cell
+    width: int
+    sites: int
+
+    def _scale(self) -> db.ICplxTrans | None:
+        factor = self.layout.dbu * 1000
+        return None if abs(factor - 1) < 1e-9 else db.ICplxTrans(factor)
+
+    def region(self, layer: tuple[int, int]) -> db.Region:
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        region = db.Region(self.cell.begin_shapes_rec(index))
+        scale = self._scale()
+        return region if scale is None else region.transformed(scale)
+
+    def texts(self, layer: tuple[int, int]) -> db.Texts:
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return db.Texts()
+        texts = db.Texts(self.cell.begin_shapes_rec(index))
+        scale = self._scale()
+        return texts if scale is None else texts.transformed(scale)
+
+
+def read_cell(path: str | Path, cell: str | None = None, sites: int | None = None,
+              tech: Template | None = None) -> GdsCell:
+    """Read one cell and take its width from the prBoundary; raise if either is unusable."""
+    t = tech or template()
+    path = Path(path)
+    name = cell or path.stem
+    if not path.is_file():
+        raise BuildError(f"{name}: {path}: file not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        detail = str(error).split(" in Layout.read")[0]
+        raise BuildError(f"{name}: {path}: not a readable GDS ({detail})") from None
+    top = layout.cell(name)
+    if top is None:
+        found = ", ".join(c.name for c in layout.top_cells()) or "none"
+        raise BuildError(f"{name}: {path} has no cell {name} (top cells: {found})")
+
+    # PR BOUNDARY
+    gds = GdsCell(name, path, layout, top, 0, 0)
+    boundary = gds.region(BOUNDARY).merged()
+    if boundary.is_empty():
+        raise BuildError(f"{name}: no prBoundary (189/4), so the cell width is unknown")
+    outline = boundary.bbox()
+    if not boundary.is_box() or outline.left != 0 or outline.bottom != 0 or outline.top != t.height:
+        raise BuildError(f"{name}: prBoundary (189/4) is {box_um(outline)}, "
+                         f"not one rectangle from 0 0 to W {um(t.height)}")
+    if outline.right % t.site_width:
+        raise BuildError(f"{name}: prBoundary (189/4) width {um(outline.right)} "
+                         f"is not a whole number of {um(t.site_width)} um sites")
+    gds.width = outline.right
+    gds.sites = outline.right // t.site_width
+    if sites is not None and sites != gds.sites:
+        raise BuildError(f"{name}: prBoundary (189/4) width {um(outline.right)} is {gds.sites} sites, not {sites}")
+    return gds
+
+
+def check_nwell(gds: GdsCell, t: Template) -> list[str]:
+    nwell = gds.region(NWELL).merged()
+    if nwell.is_empty():
+        raise BuildError(f"{gds.name}: no NWell (31/0) in {gds.path}")
+    problems = []
+    if not nwell.is_box():
+        problems.append(f"NWell (31/0) is {nwell.count()} piece(s) covering {box_um(nwell.bbox())}, "
+                        "not one rectangle")
+    found = nwell.bbox()
+    edges = (
+        ("left", found.left, -t.nwell_overhang),
+        ("right", found.right, gds.width + t.nwell_overhang),
+        ("bottom", found.bottom, t.nwell_bottom),
+        ("top", found.top, t.nwell_top),
+    )
+    for edge, value, wanted in edges:
+        if value != wanted:
+            axis = "x" if edge in ("left", "right") else "y"
+            problems.append(f"NWell (31/0) {edge} edge at {axis}={um(value)}, template {um(wanted)}")
+    return problems
+
+
+def check_psd(gds: GdsCell, t: Template) -> list[str]:
+    problems = []
+    reach = t.strip_width // 2 + t.psd_rim
+    low, high = t.psd_pmos_bottom
+    for piece in gds.region(PSD).merged().each():
+        box = piece.bbox()
+        where = f"pSD (14/0) piece {box_um(box)}"
+
+        # TIE STRIPS
+        if box.bottom < t.nwell_bottom:
+            if box.bottom < -reach:
+                problems.append(f"{where}: bottom edge at y={um(box.bottom)}, below the bottom strip "
+                                f"rim {um(-reach)}")
+            if box.top > t.ptap_middle[1] + t.psd_rim:
+                problems.append(f"{where}: top edge at y={um(box.top)}, above the middle ptap strip "
+                                f"rim {um(t.ptap_middle[1] + t.psd_rim)}")
+            if box.left < -reach:
+                problems.append(f"{where}: left edge at x={um(box.left)}, outside the edge strip "
+                                f"rim {um(-reach)}")
+            if box.right > gds.width + reach:
+                problems.append(f"{where}: right edge at x={um(box.right)}, outside the edge strip "
+                                f"rim {um(gds.width + reach)}")
+            continue
+
+        # PMOS WINDOW
+        if not low <= box.bottom <= high:
+            problems.append(f"{where}: bottom edge at y={um(box.bottom)}, outside the PMOS window "
+                            f"{um(low)}..{um(high)}")
+        if box.top > t.psd_pmos_top:
+            problems.append(f"{where}: top edge at y={um(box.top)}, above {um(t.psd_pmos_top)} "
+                            "under the top ntap strip")
+        if box.left < reach:
+            problems.append(f"{where}: left edge at x={um(box.left)}, within {um(t.psd_rim)} um "
+                            f"of the edge ntap strip (at least {um(reach)})")
+        if box.right > gds.width - reach:
+            problems.append(f"{where}: right edge at x={um(box.right)}, within {um(t.psd_rim)} um "
+                            f"of the edge ntap strip (at most {um(gds.width - reach)})")
+    return problems
+
+
+def check_gds(path: str | Path, cell: str | None = None, sites: int | None = None) -> list[str]:
+    """Problems of the NWell and pSD edges against the row template, empty when the cell is clean.
+
+    The cell name defaults to the file name. Raises BuildError on a file
+    that cannot be checked at all.
+    """
+    t = template()
+    gds = read_cell(path, cell, sites, t)
+    return check_nwell(gds, t) + check_psd(gds, t)
+
+
+def require_wells(path: str | Path, cell: str | None = None, sites: int | None = None) -> None:
+    problems = check_gds(path, cell, sites)
+    if problems:
+        raise BuildError(f"{cell or Path(path).stem}: " + "; ".join(problems))
+
+
+def run(paths: list[str], check) -> int:
+    """Check every file, print one line per cell and return the exit status."""
+    failed = 0
+    for path in paths:
+        name = Path(path).stem
+        try:
+            problems = check(path)
+        except BuildError as error:
+            print(f"error: {error}")
+            failed += 1
+            continue
+        if problems:
+            print(f"{name}: " + "; ".join(problems))
+            failed += 1
+        else:
+            print(f"{name}: ok")
+    return 1 if failed else 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m emberkeep.wells",
+                                     description="hold NWell and pSD edges of built cells to the row template")
+    parser.add_argument("gds", nargs="+", help="cell GDS files, each named after its top cell")
+    args = parser.parse_args(argv)
+    return run(args.gds, check_gds)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
