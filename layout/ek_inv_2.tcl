@@ -9,11 +9,11 @@ box values -0.390 2.540 2.790 6.270
 paint nwell
 
 # NDIFF
-box values 0.540 0.480 1.860 1.220
+box values 0.550 0.480 1.870 1.220
 paint ndiff
 
 # PDIFF
-box values 0.540 3.520 1.860 4.640
+box values 0.550 3.520 1.870 4.640
 paint pdiff
 
 # PSD
@@ -37,17 +37,17 @@ box values 2.250 2.780 2.550 6.030
 paint nsd
 
 # POLY
-box values 0.880 0.300 1.010 1.630
+box values 0.890 0.300 1.020 1.630
 paint poly
-box values 1.390 0.300 1.520 1.630
+box values 0.890 3.450 1.020 4.820
 paint poly
-box values 0.570 1.630 1.520 1.930
+box values 1.400 0.300 1.530 1.630
 paint poly
-box values 0.880 3.450 1.010 4.820
+box values 1.400 3.450 1.530 4.820
 paint poly
-box values 1.390 3.450 1.520 4.820
+box values 0.580 1.630 1.530 1.930
 paint poly
-box values 0.570 3.150 1.520 3.450
+box values 0.580 3.150 1.530 3.450
 paint poly
 
 # METAL1
@@ -59,57 +59,57 @@ box values 0.090 -0.220 0.390 2.300
 paint metal1
 box values 0.090 2.780 0.390 6.100
 paint metal1
-box values 0.090 -0.220 0.820 1.150
+box values 0.570 -0.220 0.830 1.100
 paint metal1
-box values 1.580 -0.220 1.840 1.150
+box values 0.570 3.680 0.830 6.100
 paint metal1
-box values 0.090 3.660 0.820 6.100
+box values 1.590 -0.220 1.850 1.100
 paint metal1
-box values 1.580 3.660 1.840 6.100
+box values 1.590 3.680 1.850 6.100
 paint metal1
-box values 1.050 0.550 1.350 4.550
+box values 1.060 0.550 1.360 4.570
 paint metal1
-box values 0.570 1.630 0.870 3.450
+box values 0.580 1.630 0.880 3.450
 paint metal1
 
 # NDC
-box values 0.610 0.600 0.770 0.760
+box values 0.620 0.600 0.780 0.760
 paint ndc
-box values 0.610 0.940 0.770 1.100
+box values 0.620 0.940 0.780 1.100
 paint ndc
-box values 1.120 0.600 1.280 0.760
+box values 1.130 0.600 1.290 0.760
 paint ndc
-box values 1.120 0.940 1.280 1.100
+box values 1.130 0.940 1.290 1.100
 paint ndc
-box values 1.630 0.600 1.790 0.760
+box values 1.640 0.600 1.800 0.760
 paint ndc
-box values 1.630 0.940 1.790 1.100
+box values 1.640 0.940 1.800 1.100
 paint ndc
 
 # PDC
-box values 0.610 3.660 0.770 3.820
+box values 0.620 3.680 0.780 3.840
 paint pdc
-box values 0.610 4.000 0.770 4.160
+box values 0.620 4.020 0.780 4.180
 paint pdc
-box values 0.610 4.340 0.770 4.500
+box values 0.620 4.360 0.780 4.520
 paint pdc
-box values 1.120 3.660 1.280 3.820
+box values 1.130 3.680 1.290 3.840
 paint pdc
-box values 1.120 4.000 1.280 4.160
+box values 1.130 4.020 1.290 4.180
 paint pdc
-box values 1.120 4.340 1.280 4.500
+box values 1.130 4.360 1.290 4.520
 paint pdc
-box values 1.630 3.660 1.790 3.820
+box values 1.640 3.680 1.800 3.840
 paint pdc
-box values 1.630 4.000 1.790 4.160
+box values 1.640 4.020 1.800 4.180
 paint pdc
-box values 1.630 4.340 1.790 4.500
+box values 1.640 4.360 1.800 4.520
 paint pdc
 
 # PC
-box values 0.640 1.700 0.800 1.860
+box values 0.650 1.700 0.810 1.860
 paint pc
-box values 0.640 3.220 0.800 3.380
+box values 0.650 3.220 0.810 3.380
 paint pc
 
 # PSC
@@ -141,12 +141,12 @@ box values 0.160 2.850 0.320 3.010
 paint nsc
 
 # PORTS
-box values 0.570 1.630 0.870 3.450
+box values 0.580 1.630 0.880 3.450
 label A c metal1
 port make 1
 port use signal
 port class input
-box values 1.050 0.550 1.350 4.550
+box values 1.060 0.550 1.360 4.570
 label Y c metal1
 port make 2
 port use signal

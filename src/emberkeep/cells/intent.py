@@ -25,3 +25,38 @@ def check_pins(cell: CellLayout) -> None:
                      if port.rect.contains_point(x, y)]
         if not crossings:
             raise BuildError(f"{cell.name}: pin {port.name} covers no Metal1 and Metal2 track crossing")
+
+
+def check_metal1(cell: CellLayout) -> None:
+    """Metal1 clearance to the cell side, so that any neighbour keeps M1.b and M1.e.
+
+    Rails and the supply straps of the reserved columns are excepted: they meet
+    the same nets in every neighbour.
+    """
+    import klayout.db as db
+
+    t = template()
+    side = t.side_clearance
+    wide = rule_nm("M1_e_w")
+    wide_space = rule_nm("M1_e")
+    metal = db.Region()
+    for rect in cell.shapes("metal1"):
+        metal.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+    metal.merge()
+    rails = db.Region()
+    for rect in cell.rails.values():
+        rails.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+    inside = db.Region(db.Box(side, -t.rail_width, cell.width - side, t.height + t.rail_width))
+    for polygon in (metal - rails).each():
+        piece = db.Region(polygon)
+        if not (piece - inside).is_empty():
+            raise BuildError(f"{cell.name}: Metal1 at {polygon.bbox()} nm comes within {side} nm of the cell side")
+        # Wide metal is what survives shrinking by half the M1.e width.
+        broad = piece.sized(-wide // 2).sized(wide // 2)
+        if broad.is_empty():
+            continue
+        clear = db.Region(db.Box(wide_space, -t.rail_width, cell.width - wide_space, t.height + t.rail_width))
+        if not (broad - clear).is_empty():
+            raise BuildError(
+                f"{cell.name}: Metal1 wider than {wide} nm at {broad.bbox()} nm comes within {wide_space} nm "
+                f"of the cell side (M1.e)")
