@@ -79,37 +79,37 @@ def test_missing_schematic_raises(tmp_path):
 # VERDICT PARSER
 def test_log_without_verdict_raises():
     with pytest.raises(BuildError, match="ek_inv_2: no verdict in"):
-        klvs.parse_verdict("ek_inv_2", CASES / "no_verdict.log", CASES / "paired.lvsdb")
+        klvs.parse_verdict("ek_inv_2", CASES / "no_verdict_log.txt", CASES / "paired.lvsdb")
 
 
 def test_log_with_both_verdicts_raises(tmp_path):
     log = tmp_path / "both.log"
-    log.write_text((CASES / "match.log").read_text() + "x : ERROR : Netlists don't match\n")
+    log.write_text((CASES / "match_log.txt").read_text() + "x : ERROR : Netlists don't match\n")
     with pytest.raises(BuildError, match="both a match and a mismatch"):
         klvs.parse_verdict("ek_inv_2", log, CASES / "paired.lvsdb")
 
 
 def test_missing_report_raises(tmp_path):
     with pytest.raises(BuildError, match="ek_inv_2: the kit's LVS wrote no report"):
-        klvs.parse_verdict("ek_inv_2", CASES / "match.log", tmp_path / "ek_inv_2.lvsdb")
+        klvs.parse_verdict("ek_inv_2", CASES / "match_log.txt", tmp_path / "ek_inv_2.lvsdb")
 
 
 def test_report_that_is_not_one_raises():
     with pytest.raises(BuildError, match="ek_inv_2: cannot read report"):
-        klvs.parse_verdict("ek_inv_2", CASES / "match.log", CASES / "garbled.cdl")
+        klvs.parse_verdict("ek_inv_2", CASES / "match_log.txt", CASES / "garbled.cdl")
 
 
 def test_match_without_compared_circuit_raises():
     with pytest.raises(BuildError, match="reports a match, but .* compares no circuit ek_inv_2"):
-        klvs.parse_verdict("ek_inv_2", CASES / "match.log", CASES / "empty.lvsdb")
+        klvs.parse_verdict("ek_inv_2", CASES / "match_log.txt", CASES / "empty.lvsdb")
 
 
 def test_paired_report_and_match_log_match():
-    assert klvs.parse_verdict("ek_inv_2", CASES / "match.log", CASES / "paired.lvsdb").matched
+    assert klvs.parse_verdict("ek_inv_2", CASES / "match_log.txt", CASES / "paired.lvsdb").matched
 
 
 def test_ports_without_layout_nets_do_not_match():
-    verdict = klvs.parse_verdict("ek_tap_1", CASES / "match.log", CASES / "portless.lvsdb")
+    verdict = klvs.parse_verdict("ek_tap_1", CASES / "match_log.txt", CASES / "portless.lvsdb")
     assert not verdict.matched
     assert verdict.detail == "ports without a counterpart: VDD, VSS"
 
