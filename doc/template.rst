@@ -86,6 +86,14 @@ any other column. The straps belong to the ``VDD`` and ``VSS`` pins in the LEF.
 tie diffusion left out, and requires every middle-strip contact to reach its
 rail.
 
+The straps leave 0.48 um between them, less than a Metal1 wire needs, so signal
+Metal1 cannot cross a reserved column. Cells of up to 12 sites have only column
+0, at their left side. The block routes signals from Metal2 up, because the
+kit's technology LEF makes Metal1 a routing layer and every cell's straps cut
+it. No Metal1 comes within 0.09 um of the cell side, and no Metal1 wider than
+0.30 um within 0.22 um of it (``M1.e``), so that any neighbour keeps its
+spacing. Each generator checks both before it writes anything.
+
 Height budget
 -------------
 

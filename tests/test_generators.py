@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import pytest
 
@@ -29,6 +30,13 @@ def test_inverter_width_just_over_band():
 def test_inverter_too_narrow_for_a_contact():
     with pytest.raises(BuildError, match="too narrow"):
         inverter("ek_inv_2", 2, 0.295, 1.12)
+    inverter("ek_inv_2", 2, 0.30, 1.12)
+
+
+def test_pmos_contact_keeps_clear_of_the_gate_pad():
+    with pytest.raises(BuildError, match="too narrow"):
+        inverter("ek_inv_2", 2, 0.74, 0.335)
+    inverter("ek_inv_2", 2, 0.74, 0.34)
 
 
 def test_inverter_off_grid_width():
@@ -115,3 +123,21 @@ def test_narrow_metal1_near_side_is_not_wide():
 def test_strap_merged_with_a_source_is_wide():
     with pytest.raises(BuildError, match=r"M1\.e"):
         check_metal1(metal_cell(Rect(90, 220, 390, 2300), Rect(90, 220, 820, 1150)))
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("widths", [(1.08, 1.88), (0.30, 0.34), (1.01, 1.12)])
+def test_inverter_clean_in_magic_drc_across_its_range(tmp_path, widths):
+    from emberkeep import magic
+
+    cell = inverter("ek_inv_2", 2, *widths)
+    magic.write_tcl(cell, tmp_path)
+    magic.run_tcl("ek_inv_2", tmp_path)
+    script = tmp_path / "drc.tcl"
+    script.write_text("\n".join([
+        "load ek_inv_2", "select top cell", "drc style drc(full)", "drc check", "drc catchup",
+        'puts "DRCCOUNT [llength [drc listall why]] [drc listall why]"', "quit -noprompt", ""]))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.magicrc()), str(script)],
+                            cwd=tmp_path / "build" / "mag", capture_output=True, text=True)
+    line = next(line for line in result.stdout.splitlines() if line.startswith("DRCCOUNT "))
+    assert line.split()[1] == "0", line
