@@ -12,7 +12,7 @@ export JOBS
 # Prints the wall time of one step
 timed = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tech layout views extract klvs pytest signoff pending test clean
+.PHONY: all venv tech layout views extract klvs pytest signoff pending test review clean
 
 all: venv layout extract
 
@@ -56,3 +56,7 @@ test: all
 
 clean:
 	rm -rf build
+
+# Schematic study of the second review's cases (doc/review/second_review.rst)
+review: venv
+	@$(call timed,$(PY) doc/review/second_review.py,review)

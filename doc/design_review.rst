@@ -1,0 +1,274 @@
+Design review
+=============
+
+The plan was read by three reviewers before any cell was drawn (findings R1 to
+R13). The change that ties the middle strips to their rails was read by one
+more reviewer (T1 to T3), and a second reading of the plan raised five cases
+(S1 to S5). Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A finding whose part is
+not built yet says so, and its part stands in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Decks do not load the models
+     - The machines export ``PDK=sky130A``. The kit's ``.spiceinit`` finds
+       the PSP OSDI files through ``$PDK_ROOT/$PDK``, so an inverter deck
+       stopped with "Error opening osdi lib". ngspice also took two threads.
+     - high
+     - The Makefile, ``.ci/run`` and ``emberkeep.spice`` export
+       ``PDK=ihp-sg13g2``. ``run_deck`` copies the kit's ``.spiceinit`` beside
+       each deck, refuses a deck without ``set num_threads=1``, and raises on
+       any model that was not loaded. liberty-parser is in the one dependency
+       list of ``pyproject.toml``.
+     - ``tests/test_spice.py``: a smoke deck through the runner, and the same
+       deck with ``PDK=nokit``, a wrong section or no thread setting, which
+       must fail
+   * - R2
+     - pSD cannot be painted
+     - Painting ``psd`` over the PMOS band erased the PMOS, because ``psd`` is
+       p+ tie diffusion in the kit's Magic technology.
+     - high
+     - No implant is painted. Magic derives pSD when it writes GDS, and the
+       template gives its edges (3.20 to 3.34 um at the bottom, at or below
+       5.70 um at the top).
+     - ``tests/test_wells.py`` holds pSD (14/0) and NWell (31/0) of every built
+       GDS to the template, with cases 0.005 um past each edge.
+       ``tests/test_generators.py`` allows only the plan's Magic types.
+   * - R3
+     - LEF size and origin follow the wells
+     - Without ``FIXED_BBOX`` a 0.96 um cell came out of ``lef write`` as
+       ``SIZE 1.740 BY 6.490``, origin 0.39, 0.22.
+     - high
+     - Every Tcl sets ``FIXED_BBOX`` in um before it writes GDS and LEF, and
+       ``emberkeep.lef`` stops on a SIZE or ORIGIN off the template.
+     - ``tests/test_lef.py`` redraws a copy with a wider outline, a shifted
+       origin and no outline, and expects the LEF step to stop. signoff lef
+       passes on both cells.
+   * - R4
+     - Uncontacted middle strips break ``LU.d`` and ``LU.d1``
+     - Strip cells of 7.68 um and wider failed the kit's latch-up rules.
+     - high
+     - The middle strips are contacted in reserved columns 0, 12, 24 and so on
+       (and strapped to the rails, see S2).
+     - ``signoff run signoff/template.toml``: drc passes on ``ek_strip_16``,
+       whose run of the kit's deck includes ``LU.d`` and ``LU.d1``
+   * - R5
+     - A hit on a local clock or reset net flips a DICE cell
+     - A 20 fC hit on a shared ``GATE_B`` flipped a schematic latch whenever
+       ``D`` had changed.
+     - high
+     - The plan splits clock, reset and data buffers. S1 shows that a split
+       in two halves still fails. Not built yet.
+     - ``unbuilt:cell:ek_dice_dlhq_1``, ``unbuilt:spec:upset_dlhq`` and
+       ``unbuilt:spec:upset_dfrq``
+   * - R6
+     - The upset fault leaves a floating gate
+     - A cut cross-coupling wire left a gate that settled high, and the latch
+       still held 300 fC, so the fault was not caught.
+     - high
+     - The upset faults tie the cut gate to its off rail in generator and
+       schematic alike. Not built yet.
+     - ``unbuilt:fault:dice_cross_cut_upset`` and
+       ``unbuilt:fault:dice_slave_cut_upset``
+   * - R7
+     - Characterisation overruns the CI budget
+     - About 2,900 runs a corner at 0.8 to 2.2 s each gave 87 minutes against
+       60.
+     - high
+     - 3 by 3 constraint tables, bisections from the neighbour's bracket,
+       stops at 1 ps or 8 steps, time steps from the expected slew, one thread
+       a run. The characteriser is not built yet.
+     - ``run_deck`` already refuses a deck without one thread
+       (``tests/test_spice.py``). The budget is issue 3.
+   * - R8
+     - Flip-flop hits cover one clock phase
+     - Hits after the rising edge only reach a slave held by the master, and
+       a cut slave loop passed all 64 runs.
+     - medium
+     - Every flip-flop hit is made after both edges. Not built yet.
+     - ``unbuilt:fault:dice_slave_cut_upset``
+   * - R9
+     - The precharge arc's side state
+     - A footed OR4 at ss precharged in 93.8 ps with inputs falling, 111.7 ps
+       with one input high and 122.2 ps with all four high.
+     - medium
+     - The precharge arc holds every data input high. Not built yet.
+     - ``unbuilt:cell:ek_dor4_foot_1``
+   * - R10
+     - The FDSTDL stack as first read never conducts
+     - ``FOOT`` stayed at 0.085 to 0.13 V in evaluation, so ``N2`` stayed off.
+     - medium
+     - Both readings are simulated before the cell is drawn. Not built yet.
+     - ``unbuilt:cell:ek_dor4_fdst_1``
+   * - R11
+     - One-site cells break Activ and pSD spacing
+     - Two edge strips 0.18 um apart in one site (``Act.b`` 0.21, ``pSD.b``
+       0.31).
+     - medium
+     - A one-site cell draws each ring as one solid band.
+     - signoff drc and abutment pass on ``ek_tap_1`` and ``ek_strip_1``, alone,
+       side by side in every flip and in flipped rows
+   * - R12
+     - The critical charge hand check is 3 times off
+     - C x VDD / 2 gave 4.6 fC against 13.6 fC from the 5 ps and 50 ps
+       bisection.
+     - medium
+     - A short pulse (0.5 ps and 2.5 ps) against C x VDD, within 1.5 times.
+       Not built yet.
+     - ``unbuilt:cell:ek_dice_dfrq_1``
+   * - R13
+     - Unity noise gain does not bind the keeper
+     - A footed OR4 reached 0.94 V at tt, and at ss did not reach unity gain
+       at full swing.
+     - medium
+     - Full swing is checked first, and a DC noise row sets the keeper. Not
+       built yet.
+     - ``unbuilt:spec:dcn_dor4_foot`` and the other noise rows
+
+Review of the strap change
+--------------------------
+
+The strap change (S2) was read against the plan by one reviewer who had no part
+in it, with the kit's DRC on ``ek_inv_2``, strip cells of 2, 16 and 35 sites,
+abutted and mirrored pairs, and a 35-site strip with floating pads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Each reserved column is a Metal1 wall
+     - Between the ``VSS`` strap (to y = 2.30) and the ``VDD`` strap (from
+       y = 2.78) a 0.16 um wire failed ``M1.b`` at 0.14 um. Signal Metal1 can
+       not cross column 12 or 24 of a wide cell, only poly can. The flip-flop
+       (about 35 sites) needs at least six nets across column 12, so it may
+       need one or two more sites a column. This was argued, not run.
+     - high
+     - Open. Before the flip-flop is drawn its placement is sketched, and the
+       straps of interior columns are weighed against a Metal2 strap on the
+       column's own track or a vertical tie strip in the column. Cells of up
+       to 12 sites have only column 0, at their edge, and pay nothing.
+     - ``unbuilt:review:T1`` in ``signoff/pending``
+   * - T2
+     - A source merged with a strap is wide Metal1 at the side
+     - In ``ek_inv_2`` the ``VDD`` source and strap made one shape 0.73 um
+       wide at 0.09 um from the side. A neighbour's wire 0.09 um inside its
+       own edge failed ``M1.e`` (0.22 um from Metal1 over 0.30 um wide).
+     - medium
+     - Sources no longer merge with the strap. Every generator checks that no
+       Metal1 comes within 0.09 um of the side, and no Metal1 wider than
+       0.30 um within 0.22 um of it.
+     - ``tests/test_generators.py`` (cases 0.005 um inside each clearance, a
+       strap merged with a source)
+   * - T3
+     - The inverter breaks ``M1.b`` for wide NMOS
+     - The input column sits over the left source. From 1.01 um of NMOS width
+       the source Metal1 rose within 0.14 um of the gate pad.
+     - low
+     - Diffusion contacts keep ``M1.b`` from the gate pads, and source wires
+       end flush with their last contact.
+     - ``tests/test_generators.py`` builds the inverter at the full band
+       width
+
+The reviewer also confirmed the case behind S2: the kit's latch-up rules grow
+6 um of diffusion from any contact and never ask which net it is on, so a
+35-site strip with floating pads passed ``LU.d`` and ``LU.d1`` while the tie
+check flagged all three of its middle ptap contacts. The reviewer noted that the
+kit's technology LEF makes Metal1 a horizontal routing layer, so the block
+script must route signals from Metal2 up, because the straps cut Metal1 in
+every cell.
+
+Second review
+-------------
+
+The second reading of the plan was done on paper. We ran the shortest
+schematic simulation that shows each case, at tt, and the study is
+doc/review/second_review.rst (``python doc/review/second_review.py``, 215
+ngspice runs). Its figures belong to the schematics, not to drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A hit on one half of a two-way split local clock flips a DICE latch
+     - Held, in one stored state only (0101 with the ring as drawn, 1010 with
+       it reversed). A 30 fC hit on any net of either half flipped the latch,
+       4 of 4 runs in the failing state. One inverter pair per node held every
+       hit up to 300 fC. R5's fix is therefore not enough, and the reference
+       latch of the upset faults (R6) must be the four-way one.
+     - high
+     - Each storage node gets its own local clock and reset buffers from the
+       pin, four per DICE stage, and the outputs of those buffers join the
+       sensitive pairs. Not built yet. The rule stands in ``cells.toml`` and
+       ``tech/hardening.toml``.
+     - ``unbuilt:review:S1``. The upset benches must hit every buffer net.
+   * - S2
+     - Middle-strip pads are not joined to the supplies
+     - Held. A 35-site strip with floating pads passed the kit's ``LU.d`` and
+       ``LU.d1``, because the deck grows 6 um of diffusion from any contact,
+       whatever its net (run by the reviewer of the fix).
+     - high
+     - Fixed. A Metal1 strap in every reserved column joins each middle-strip
+       pad to its rail (doc/template.rst). T1 to T3 above are the review of
+       this change.
+     - ``tests/test_ties.py`` (connectivity without tie diffusion, every built
+       cell, straps cut in copies), and the ``strap_cut`` fault of
+       ``signoff/ember_keep.toml``
+   * - S3
+     - A domino input that falls after ``CLK`` rises leaves a false hit on
+       ``X``
+     - Held. With ``A`` falling 200 ps after ``CLK`` rises, ``X`` stays at
+       1.200 V until ``CLK`` falls. At 96.6 ps slews and 10 fF, ``DYN`` stays
+       above 90% of VDD only while ``A`` falls no later than 77 ps after
+       ``CLK`` rises.
+     - high
+     - Domino cells get a non-sequential constraint from falling inputs to
+       rising ``CLK`` in Liberty, and their Verilog holds ``X`` high until
+       ``CLK`` falls once any input was high during evaluation. The hit-OR
+       block's timing must hold it for the latch outputs that feed the
+       domino gates. Not built yet.
+     - ``unbuilt:review:S3``
+   * - S4
+     - Adjacent DICE nodes are sensitive pairs too
+     - Held. Each adjacent pair hit together flipped the latch at 5.1 to
+       5.2 fC in one stored state, below the listed pairs (11 to 14 fC). No
+       single node flipped at 1000 fC.
+     - high
+     - All six pairs of a stage's four nodes are sensitive pairs, in the
+       spacing list and the pair critical charge runs. Not built yet.
+     - ``unbuilt:review:S4``
+   * - S5
+     - Reset with ``CLK`` low and ``D`` high draws static current
+     - Held, at less current than claimed. The master stage drew 251 uA (47
+       to 78 uA per node with minimum reset devices), and the nodes stayed
+       near the data value. With ``D`` low there was no current.
+     - medium
+     - The master's data buffers drive the reset value while ``RESET_B`` is
+       low, each gated by its own node's reset net. This left 0.03 uA in the
+       study. Not built yet.
+     - ``unbuilt:review:S5``
