@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import BuildError
 from .tech import Template, template
-from .wells import NWELL, GdsCell, read_cell, run, um
+from .wells import NWELL, GdsCell, read_cell, require, run, um
 
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -109,9 +109,7 @@ def check_gds(path: str | Path, cell: str | None = None, sites: int | None = Non
 
 
 def require_ties(path: str | Path, cell: str | None = None, sites: int | None = None) -> None:
-    problems = check_gds(path, cell, sites)
-    if problems:
-        raise BuildError(f"{cell or Path(path).stem}: " + "; ".join(problems))
+    require(check_gds, path, cell, sites)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -164,10 +164,15 @@ def check_gds(path: str | Path, cell: str | None = None, sites: int | None = Non
     return check_nwell(gds, t) + check_psd(gds, t)
 
 
-def require_wells(path: str | Path, cell: str | None = None, sites: int | None = None) -> None:
-    problems = check_gds(path, cell, sites)
+def require(check, path: str | Path, cell: str | None = None, sites: int | None = None) -> None:
+    """Raise with every problem that a GDS check finds, naming the cell."""
+    problems = check(path, cell, sites)
     if problems:
         raise BuildError(f"{cell or Path(path).stem}: " + "; ".join(problems))
+
+
+def require_wells(path: str | Path, cell: str | None = None, sites: int | None = None) -> None:
+    require(check_gds, path, cell, sites)
 
 
 def run(paths: list[str], check) -> int:
