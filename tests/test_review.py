@@ -1,7 +1,5 @@
 import importlib.util
 
-import pytest
-
 from conftest import ROOT
 
 spec = importlib.util.spec_from_file_location("second_review", ROOT / "doc" / "review" / "second_review.py")

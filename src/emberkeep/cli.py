@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from . import BuildError, project_root
 from . import catalogue, lef, magic
-from .cells import ALL, GENERATORS, TEMPLATE_CELLS
+from .cells import ALL, GENERATORS
 
 # LEF of the strip-only template cells, kept apart from the library's views
 TEMPLATE_LEF = "build/template/lef"
