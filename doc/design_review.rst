@@ -185,8 +185,9 @@ abutted and mirrored pairs, and a 35-site strip with floating pads.
      - low
      - Diffusion contacts keep ``M1.b`` from the gate pads, and source wires
        end flush with their last contact.
-     - ``tests/test_generators.py`` builds the inverter at the full band
-       width
+     - ``tests/test_generators.py`` draws the inverter at the full band
+       width, at 1.01 um and at its narrowest, and Magic's own DRC finds
+       nothing in any of them
 
 The reviewer also confirmed the case behind S2: the kit's latch-up rules grow
 6 um of diffusion from any contact and never ask which net it is on, so a

@@ -1,6 +1,5 @@
 import os
 import subprocess
-import time
 from pathlib import Path
 
 from . import BuildError, project_root
@@ -56,11 +55,3 @@ def run_tcl(name: str, root: Path | None = None, timeout_s: int = 300) -> None:
         detail = "; ".join(problems[:5] + [f"missing {m}" for m in missing])
         raise BuildError(f"{name}: Magic failed (exit {result.returncode}): {detail} (log {log})")
 
-
-def timed(label: str):
-    start = time.monotonic()
-
-    def done(extra: str = "") -> None:
-        print(f"{label}: {time.monotonic() - start:.1f} s {extra}".rstrip(), flush=True)
-
-    return done

@@ -1,5 +1,5 @@
 from ..geometry import CellLayout, Rect
-from ..tech import rule_nm, template
+from ..tech import GRID_NM, rule_nm, template
 
 
 def contact_cuts(span_low: int, span_high: int, size: int) -> list[int]:
@@ -11,7 +11,7 @@ def contact_cuts(span_low: int, span_high: int, size: int) -> list[int]:
     count = (room - size) // pitch + 1
     used = size + (count - 1) * pitch
     start = span_low + (room - used) // 2
-    start -= start % 5
+    start -= start % GRID_NM
     return [start + k * pitch for k in range(count)]
 
 
@@ -79,11 +79,3 @@ def supply_ports(cell: CellLayout) -> None:
     cell.port("VDD", "power", "inout", cell.rails["VDD"])
     cell.port("VSS", "ground", "inout", cell.rails["VSS"])
 
-
-def strap_columns(cell: CellLayout) -> list[Rect]:
-    """Site columns that carry supply straps; devices keep their Metal1 out of them."""
-    t = template()
-    return [
-        Rect(c * t.site_width, -t.rail_width // 2, (c + 1) * t.site_width, t.height + t.rail_width // 2)
-        for c in t.contact_columns(cell.sites)
-    ]
