@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -34,7 +35,7 @@ def test_wrong_library_section_raises(tmp_path):
 @pytest.mark.tools
 def test_other_kit_raises(tmp_path, monkeypatch):
     # Stand in for an environment that does not pin PDK, to show the log scan catches it.
-    monkeypatch.setattr(spice, "environment", lambda: {**spice.os.environ, "PDK": "nokit"})
+    monkeypatch.setattr(spice, "environment", lambda: {**os.environ, "PDK": "nokit"})
     with pytest.raises(BuildError, match="ngspice failed"):
         spice.run_deck(INVERTER, tmp_path, "other_kit")
 

@@ -14,10 +14,11 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import BuildError, pending, project_root
+from .kit import environment, kit_root
 
 CONFIG = "signoff/ember_keep.toml"
 RUN_FOLDER = "build/klvs"
-RUNNER = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+RUNNER = Path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 CONSOLE = "run_lvs.out"
 TIMEOUT_S = 600
 
@@ -49,10 +50,7 @@ class Result:
 
 
 def runner() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set")
-    path = Path(root) / RUNNER
+    path = kit_root() / RUNNER
     if not path.is_file():
         raise BuildError(f"{path}: the kit's LVS runner is missing")
     return path
@@ -65,13 +63,6 @@ def python_exe() -> str:
     if not shutil.which(name):
         raise BuildError(f"PYTHON_EXE={name} is not an executable")
     return name
-
-
-def environment() -> dict[str, str]:
-    env = dict(os.environ)
-    # The machines export another kit in PDK.
-    env["PDK"] = "ihp-sg13g2"
-    return env
 
 
 def run_cell(cell: str, gds: Path, cdl: Path, run_dir: Path, timeout_s: int = TIMEOUT_S) -> Result:

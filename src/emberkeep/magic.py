@@ -1,18 +1,15 @@
-import os
 import subprocess
 from pathlib import Path
 
 from . import BuildError, project_root
+from .kit import kit_root
 from .geometry import CellLayout
 
 GENERATOR = "src/emberkeep/magic.py"
 
 
 def magicrc() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    path = kit_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     if not path.is_file():
         raise BuildError(f"{path}: the kit's magicrc is missing")
     return path

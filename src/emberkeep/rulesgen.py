@@ -1,24 +1,14 @@
 import hashlib
 import json
-import os
 import re
 import sys
 from pathlib import Path
 
 from . import BuildError, project_root
+from .kit import KIT, kit_root
 
 SOURCE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 GENERATOR = "src/emberkeep/rulesgen.py"
-
-
-def kit_folder() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2"
-    if not folder.is_dir():
-        raise BuildError(f"{folder}: the kit is not installed")
-    return folder
 
 
 def kit_version(kit: Path) -> str:
@@ -34,7 +24,7 @@ def kit_version(kit: Path) -> str:
 
 
 def generate() -> dict:
-    kit = kit_folder()
+    kit = kit_root()
     source = kit / SOURCE
     try:
         raw = source.read_bytes()
@@ -45,7 +35,7 @@ def generate() -> dict:
         raise BuildError(f"{source}: no drc_rules table")
     return {
         "generator": GENERATOR,
-        "kit": "ihp-sg13g2",
+        "kit": KIT,
         "kit_version": kit_version(kit),
         "source": SOURCE,
         "source_sha256": hashlib.sha256(raw).hexdigest(),

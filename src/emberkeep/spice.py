@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,6 +5,7 @@ import time
 from pathlib import Path
 
 from . import BuildError
+from .kit import environment, kit_root
 
 # Lines that mean ngspice did not load what the deck asked for, or did not run it.
 # ngspice drops a malformed line, or one with stray leading characters, with a
@@ -23,24 +23,8 @@ MEASURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?![\w.])", re.M)
 THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*(\S+)", re.I | re.M)
 
 
-def kit_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2"
-
-
 def model_lib() -> Path:
     return kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-
-
-def environment() -> dict[str, str]:
-    env = dict(os.environ)
-    # The machines export another kit in PDK, and the kit's .spiceinit finds
-    # its OSDI models through $PDK_ROOT/$PDK.
-    env["PDK"] = "ihp-sg13g2"
-    env["OMP_NUM_THREADS"] = "1"
-    return env
 
 
 def check_threads(deck: str, name: str) -> None:
