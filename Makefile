@@ -38,7 +38,7 @@ extract: layout
 	@$(call timed,signoff extract signoff/ember_keep.toml > build/extract.log 2>&1 || { cat build/extract.log; exit 1; },extraction)
 
 klvs: layout
-	@$(call timed,$(PY) -m emberkeep.klvs,klayout-lvs)
+	@$(call timed,$(PY) -m emberkeep.checks.klvs,klayout-lvs)
 
 pytest: venv
 	@$(call timed,$(PY) -m pytest -q -ra,pytest)

@@ -52,7 +52,7 @@ Plan review
        ``SIZE 1.740 BY 6.490``, origin 0.39, 0.22.
      - high
      - Every Tcl sets ``FIXED_BBOX`` in um before it writes GDS and LEF, and
-       ``emberkeep.lef`` stops on a SIZE or ORIGIN off the template.
+       ``emberkeep.flow.lef`` stops on a SIZE or ORIGIN off the template.
      - ``tests/test_lef.py`` redraws a copy with a wider outline, a shifted
        origin and no outline, and expects the LEF step to stop. signoff lef
        passes on both cells.

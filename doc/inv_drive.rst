@@ -22,7 +22,7 @@ ports in different orders.
 
 The figures below come from this command, run from the project's root after ``emberkeep layout``::
 
-    python -m emberkeep.drive --extract
+    python -m emberkeep.characterise.drive --extract
 
 Results
 -------

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from emberkeep import BuildError, drive, spice
+from emberkeep import BuildError, spice
+from emberkeep.characterise import drive
 
 CASES = Path(__file__).parent / "cases" / "spice"
 

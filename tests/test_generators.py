@@ -128,7 +128,7 @@ def test_strap_merged_with_a_source_is_wide():
 @pytest.mark.tools
 @pytest.mark.parametrize("widths", [(1.08, 1.88), (0.30, 0.34), (1.01, 1.12)])
 def test_inverter_clean_in_magic_drc_across_its_range(tmp_path, widths):
-    from emberkeep import magic
+    from emberkeep.flow import magic
 
     cell = inverter("ek_inv_2", 2, *widths)
     magic.write_tcl(cell, tmp_path)

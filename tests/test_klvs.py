@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from emberkeep import BuildError, klvs
+from emberkeep import BuildError
+from emberkeep.checks import klvs
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "klvs"

@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from emberkeep import BuildError, lef, magic
+from emberkeep import BuildError
+from emberkeep.flow import lef, magic
 
 from conftest import ROOT
 

@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from emberkeep import BuildError
-from emberkeep import pending
+from emberkeep.checks import pending
 
 from conftest import ROOT
 

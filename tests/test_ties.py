@@ -6,9 +6,9 @@ import pytest
 
 from emberkeep import BuildError
 from emberkeep.cells import ALL
-from emberkeep.ties import ACTIV, CONT, METAL1, METAL1_TEXT, check_gds, main, require_ties, strip_contacts
+from emberkeep.checks.ties import ACTIV, CONT, METAL1, METAL1_TEXT, check_gds, main, require_ties, strip_contacts
 from emberkeep.tech import template
-from emberkeep.wells import read_cell
+from emberkeep.checks.wells import read_cell
 
 from test_wells import built_gds, write_cell
 

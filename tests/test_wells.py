@@ -6,7 +6,7 @@ import pytest
 
 from emberkeep import BuildError
 from emberkeep.cells import ALL
-from emberkeep.wells import BOUNDARY, NWELL, PSD, check_gds, main, require_wells
+from emberkeep.checks.wells import BOUNDARY, NWELL, PSD, check_gds, main, require_wells
 
 from conftest import build_once
 

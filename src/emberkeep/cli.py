@@ -5,7 +5,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from . import BuildError, project_root
-from . import catalogue, lef, magic
+from . import catalogue
+from .flow import lef, magic
 from .cells import ALL, GENERATORS
 
 # LEF of the strip-only template cells, kept apart from the library's views

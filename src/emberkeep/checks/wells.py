@@ -5,8 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import BuildError
-from .tech import Template, template
+from .. import BuildError
+from ..tech import Template, template
 
 NWELL = (31, 0)
 PSD = (14, 0)
@@ -195,7 +195,7 @@ def run(paths: list[str], check) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m emberkeep.wells",
+    parser = argparse.ArgumentParser(prog="python -m emberkeep.checks.wells",
                                      description="hold NWell and pSD edges of built cells to the row template")
     parser.add_argument("gds", nargs="+", help="cell GDS files, each named after its top cell")
     args = parser.parse_args(argv)

@@ -1,11 +1,11 @@
 import subprocess
 from pathlib import Path
 
-from . import BuildError, project_root
-from .kit import kit_root
-from .geometry import CellLayout
+from .. import BuildError, project_root
+from ..kit import kit_root
+from ..geometry import CellLayout
 
-GENERATOR = "src/emberkeep/magic.py"
+GENERATOR = "src/emberkeep/flow/magic.py"
 
 
 def magicrc() -> Path:

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import BuildError
-from .tech import Template, template
+from .. import BuildError
+from ..tech import Template, template
 from .wells import NWELL, GdsCell, read_cell, require, run, um
 
 ACTIV = (1, 0)
@@ -113,7 +113,7 @@ def require_ties(path: str | Path, cell: str | None = None, sites: int | None = 
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m emberkeep.ties",
+    parser = argparse.ArgumentParser(prog="python -m emberkeep.checks.ties",
                                      description="check that middle tie strips reach their rails in Metal1")
     parser.add_argument("gds", nargs="+", help="cell GDS files, each named after its top cell")
     args = parser.parse_args(argv)

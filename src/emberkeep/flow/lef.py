@@ -1,8 +1,8 @@
 import re
 from pathlib import Path
 
-from . import BuildError, project_root
-from .tech import template
+from .. import BuildError, project_root
+from ..tech import template
 
 GENERATOR = "src/emberkeep/lef.py"
 

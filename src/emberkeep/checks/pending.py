@@ -2,8 +2,8 @@ import re
 import sys
 from pathlib import Path
 
-from . import BuildError, catalogue, project_root
-from .tech import load_toml
+from .. import BuildError, catalogue, project_root
+from ..tech import load_toml
 
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 

@@ -7,8 +7,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import BuildError, project_root
-from .spice import run_deck
+from .. import BuildError, project_root
+from ..spice import run_deck
 
 OURS = "ek_inv_2"
 KIT = "sg13g2_inv_2"
@@ -252,7 +252,7 @@ def report(drives: list[Drive], comparison: Comparison) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m emberkeep.drive",
+    parser = argparse.ArgumentParser(prog="python -m emberkeep.characterise.drive",
                                      description=f"compare the drive of {OURS} with {KIT} at tt")
     parser.add_argument("--extract", action="store_true", help="run signoff extract on both cells first")
     args = parser.parse_args(argv)

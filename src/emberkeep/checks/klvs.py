@@ -13,8 +13,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import BuildError, pending, project_root
-from .kit import environment, kit_root
+from .. import BuildError, project_root
+from . import pending
+from ..kit import environment, kit_root
 
 CONFIG = "signoff/ember_keep.toml"
 RUN_FOLDER = "build/klvs"
@@ -231,7 +232,7 @@ def jobs() -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m emberkeep.klvs",
+    parser = argparse.ArgumentParser(prog="python -m emberkeep.checks.klvs",
                                      description="Run the kit's KLayout LVS on library cells.")
     parser.add_argument("cells", nargs="*", help=f"default: every cell in [library] of {CONFIG}")
     args = parser.parse_args(argv)
