@@ -164,3 +164,47 @@ in ``signoff/template.toml``: the kit's DRC on each cell, abutted in every pair
 and flip and in flipped rows, and LEF. The 16-site cell (7.68 um) is wider than the 7.2 um at which
 uncontacted middle strips begin to fail ``LU.d`` (finding R4 of
 doc/design_review.rst).
+
+Cells with no logic
+-------------------
+
+``ek_tap_1`` and the strip cells have no input or output, so signoff's logic
+and arcs checks have nothing to simulate. Each carries ``bench = "supply"`` and
+a ``reason`` in its configuration, and the supply bench stands in. The bench
+feeds every cell from its own source at the corner's VDD and prints two figures
+for it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+     - Limit
+   * - ``supply.CELL_leak_pa``
+     - DC current drawn from VDD (operating point)
+     - at most 10 pA (``supply_tap`` in the locked specification, and
+       ``supply_strip_1``, ``supply_strip_2``, ``supply_strip_16`` in
+       ``signoff/template.toml``)
+   * - ``supply.CELL_decap_ff``
+     - VDD to VSS capacitance, the imaginary part of the current drawn by a
+       1 V AC source at 1 MHz over 2 pi f
+     - none, reported only
+
+``benches/supply.sp`` holds ``ek_tap_1`` and ``benches/supply_template.sp`` the
+strip cells. The fill cells join ``benches/supply.sp`` when they are drawn.
+
+The extracted netlist of a cell with no devices holds only the wiring
+capacitance, so the current is 0 pA at tt and ss. The well junction leaks in
+silicon, but Magic's extraction does not model it, and signoff simulates the
+extracted netlist. ``signoff run signoff/ember_keep.toml`` gave 0 pA for
+``supply_tap`` at tt and ss. ``signoff sim signoff/template.toml supply`` gave
+0.222, 0.222 and 0.550 fF for the strips of 1, 2 and 16 sites, and
+``signoff sim signoff/ember_keep.toml supply`` gave 0.222 fF for ``ek_tap_1``,
+at both corners.
+
+``tests/test_supply.py`` runs both decks with our own runner
+(``emberkeep.benches.deck``). Each capacitance equals the sum of the VDD to VSS
+capacitors in the cell's extracted netlist within 5%, and the three strips
+differ, so a figure printed under the wrong name fails. A copy of
+``ek_strip_1`` with 1 Mohm from VDD to VSS (``tests/cases/supply``) draws
+1.2 uA at tt and 1.08 uA at ss, far above the limit.

@@ -85,7 +85,7 @@ def test_missing_netlist_raises(tmp_path):
 
 
 def test_stale_netlist_raises(tmp_path):
-    netlist = tmp_path / "build" / "extracted" / "ek_inv_2.spice"
+    netlist = tmp_path / drive.EXTRACT_FOLDER / "netlists" / "ek_inv_2.spice"
     layout = tmp_path / "build" / "gds" / "ek_inv_2.gds"
     for path in (netlist, layout):
         path.parent.mkdir(parents=True)

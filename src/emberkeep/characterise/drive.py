@@ -1,19 +1,19 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import BuildError, project_root
+from ..flow.extract import extract as extract_cells
 from ..spice import run_deck
 
 OURS = "ek_inv_2"
 KIT = "sg13g2_inv_2"
 PORTS = ("A", "Y", "VDD", "VSS")
-SIGNOFF_CONFIG = "signoff/ember_keep.toml"
+EXTRACT_FOLDER = "build/drive/extract"
 
 # CONDITIONS
 CORNER = "mos_tt"
@@ -99,14 +99,14 @@ def compare(ours: Drive, kit: Drive, limit: float = LIMIT) -> Comparison:
 
 # NETLISTS
 def netlist(cell: str, root: Path) -> Path:
-    path = root / "build" / "extracted" / f"{cell}.spice"
+    path = root / EXTRACT_FOLDER / "netlists" / f"{cell}.spice"
     if not path.is_file():
         raise BuildError(f"{cell}: no extracted netlist {path.relative_to(root)}; "
-                         f"run signoff extract {SIGNOFF_CONFIG} {cell}")
+                         f"run python -m emberkeep.characterise.drive --extract")
     layout = root / "build" / "gds" / f"{cell}.gds"
     if layout.is_file() and layout.stat().st_mtime > path.stat().st_mtime:
         raise BuildError(f"{cell}: {path.relative_to(root)} is older than {layout.relative_to(root)}; "
-                         f"run signoff extract {SIGNOFF_CONFIG} {cell}")
+                         f"run python -m emberkeep.characterise.drive --extract")
     return path
 
 
@@ -128,23 +128,8 @@ def subckt_ports(path: Path, cell: str) -> list[str]:
     raise BuildError(f"{cell}: {path.name} holds no .subckt {cell}")
 
 
-def extract(cells: list[str], root: Path | None = None) -> None:
-    root = root or project_root()
-    # Logs go to a folder of our own, because signoff refuses to share its
-    # default one with an extraction that another job runs at the same time.
-    command = ["signoff", "extract", SIGNOFF_CONFIG, *cells, "--out", "build/drive/extract"]
-    start = time.monotonic()
-    try:
-        result = subprocess.run(command, cwd=root,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-    except FileNotFoundError:
-        raise BuildError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BuildError("signoff extract did not finish in 600 s") from None
-    if result.returncode:
-        output = (result.stdout + result.stderr).strip()
-        raise BuildError(f"signoff extract failed (exit {result.returncode}): {output}")
-    print(f"signoff extract {' '.join(cells)}: {time.monotonic() - start:.2f} s", flush=True)
+def extract(cells: list[str], root: Path | None = None) -> Path:
+    return extract_cells(cells, out=EXTRACT_FOLDER, root=root)
 
 
 # DECK
