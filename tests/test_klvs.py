@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from emberkeep import BuildError
-from emberkeep.checks import klvs
+from emberkeep.checks import klvs, pending
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "klvs"
@@ -47,12 +47,13 @@ def test_garbled_schematic_raises(inverter_gds, tmp_path):
 
 
 @pytest.mark.tools
-def test_tap_cell_gets_a_verdict(built_layout, tmp_path):
+def test_tap_cell_gets_the_verdict_the_pending_list_expects(built_layout, tmp_path):
     gds = tmp_path / "ek_tap_1.gds"
     shutil.copyfile(built_layout / "gds" / "ek_tap_1.gds", gds)
     result = klvs.run_cell("ek_tap_1", gds, ROOT / "schematics" / "ek_tap_1.cdl", tmp_path / "run")
+    listed_miss = "klvs:ek_tap_1" in pending.rows(ROOT / "signoff" / "pending")
     assert result.cell == "ek_tap_1"
-    assert result.matched or result.detail
+    assert result.matched is not listed_miss, result.detail
 
 
 @pytest.mark.tools
@@ -136,6 +137,12 @@ def test_listed_miss_does_not_fail(tmp_path, monkeypatch, capsys):
 def test_unlisted_mismatch_fails(tmp_path, monkeypatch):
     fake_project(tmp_path, monkeypatch, "klvs:ek_tap_1  no devices to compare\n", {"ek_inv_2": False, "ek_tap_1": False})
     assert klvs.main([]) == 1
+
+
+def test_miss_for_a_cell_outside_the_library_fails(tmp_path, monkeypatch, capsys):
+    fake_project(tmp_path, monkeypatch, "klvs:ek_no_such_cell  made up\n", {"ek_inv_2": True, "ek_tap_1": True})
+    assert klvs.main([]) == 1
+    assert "klvs:ek_no_such_cell names a cell that is not in [library]" in capsys.readouterr().err
 
 
 def test_listed_miss_that_matches_fails(tmp_path, monkeypatch, capsys):

@@ -240,11 +240,16 @@ def main(argv: list[str] | None = None) -> int:
     try:
         listed, layout, schematic = library(root)
         workers = jobs()
-        misses = {key.removeprefix("klvs:"): reason for key, reason in pending.rows(root / "signoff" / "pending").items()
-                  if key.startswith("klvs:")}
+        rows = pending.rows(root / "signoff" / "pending")
     except BuildError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    stray = pending.klvs_problems(rows, listed)
+    for problem in stray:
+        print(f"error: signoff/pending: {problem}", file=sys.stderr)
+    if stray:
+        return 1
+    misses = {key.removeprefix("klvs:"): reason for key, reason in rows.items() if key.startswith("klvs:")}
     cells = args.cells or listed
 
     start = time.monotonic()

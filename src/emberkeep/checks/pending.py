@@ -3,9 +3,12 @@ import sys
 from pathlib import Path
 
 from .. import BuildError, catalogue, project_root
-from ..tech import load_toml
+from ..catalogue import CONFIGS, configuration
 
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+REVIEW_ROW = re.compile(r"^\s*\* - ([A-Z]\d+)\s*$", re.M)
+
+UNBUILT_KINDS = ("cell", "spec", "fault", "review", "corner", "next")
 
 
 def rows(path: Path) -> dict[str, str]:
@@ -28,14 +31,35 @@ def rows(path: Path) -> dict[str, str]:
     return result
 
 
-def problems(root: Path | None = None) -> list[str]:
-    """Cells of the catalogue against the configuration and the unbuilt rows."""
-    root = root or project_root()
-    listed = rows(root / "signoff" / "pending")
-    config = load_toml(root / "signoff" / "ember_keep.toml")
-    library = set(config.get("library", {}).get("cells", []))
+def library_cells(config: dict) -> list[str]:
+    return list(config.get("library", {}).get("cells", []))
+
+
+def spec_rows(config: dict) -> set[str]:
+    return {row["name"] for row in config.get("spec", []) if "name" in row}
+
+
+def review_findings(root: Path) -> set[str]:
+    path = root / "doc" / "design_review.rst"
+    try:
+        return set(REVIEW_ROW.findall(path.read_text()))
+    except FileNotFoundError:
+        raise BuildError(f"{path}: file not found") from None
+
+
+def fault_names(config: dict) -> set[str]:
+    names = set()
+    for fault in config.get("fault", []):
+        name = fault.get("name") or Path(fault.get("patch", "")).stem
+        if name:
+            names.add(name)
+    return names
+
+
+def cell_problems(listed: dict[str, str], cells: list[dict], library: list[str], root: Path) -> list[str]:
     found = []
-    for cell in catalogue.cells(root):
+    known = {cell["name"] for cell in cells}
+    for cell in cells:
         name = cell["name"]
         key = f"unbuilt:cell:{name}"
         if cell.get("built"):
@@ -45,15 +69,86 @@ def problems(root: Path | None = None) -> list[str]:
                 found.append(f"{name} is built but not in signoff/ember_keep.toml")
             if not (root / "schematics" / f"{name}.cdl").is_file():
                 found.append(f"{name} is built but has no schematics/{name}.cdl")
-        elif key not in listed:
-            found.append(f"{name} is not built and has no {key} row")
-    limits = load_toml(root / "signoff" / "ember_keep.limits.toml")
-    for spec in limits.get("spec", []):
-        signoff_key = f"ember_keep:spec:{spec['name']}"
-        unbuilt_key = f"unbuilt:spec:{spec['name']}"
-        if unbuilt_key in listed and signoff_key not in listed:
-            found.append(f"{unbuilt_key} stands without {signoff_key}")
+        else:
+            if key not in listed:
+                found.append(f"{name} is not built and has no {key} row")
+            if name in library:
+                found.append(f"{name} is not built in cells.toml but stands in [library] of signoff/ember_keep.toml")
+    for name in library:
+        if name not in known:
+            found.append(f"{name} stands in [library] of signoff/ember_keep.toml but not in cells.toml")
     return found
+
+
+def spec_problems(listed: dict[str, str], configs: dict[str, dict]) -> list[str]:
+    found = []
+    library_rows = spec_rows(configs["ember_keep"])
+    for name, config in configs.items():
+        known = spec_rows(config)
+        for key in listed:
+            if key.startswith(f"{name}:spec:"):
+                row = key.split(":")[2]
+                if row not in known:
+                    found.append(f"{key} names no [[spec]] row of {CONFIGS[name]}")
+    for key in listed:
+        if not key.startswith("unbuilt:spec:"):
+            continue
+        row = key.removeprefix("unbuilt:spec:")
+        if row not in library_rows:
+            found.append(f"{key} names no [[spec]] row of {CONFIGS['ember_keep']}")
+        elif f"ember_keep:spec:{row}" not in listed:
+            found.append(f"{key} stands without ember_keep:spec:{row}")
+    return found
+
+
+def unbuilt_problems(listed: dict[str, str], cells: list[dict], config: dict, root: Path) -> list[str]:
+    found = []
+    known_cells = {cell["name"] for cell in cells}
+    planned_faults = {fault for cell in cells for fault in cell.get("faults", [])}
+    built_faults = fault_names(config)
+    corners = {corner["name"] for corner in config.get("corner", [])}
+    findings = review_findings(root)
+    for key in listed:
+        if not key.startswith("unbuilt:"):
+            continue
+        parts = key.split(":")
+        kind = parts[1] if len(parts) == 3 else ""
+        name = parts[2] if len(parts) == 3 else ""
+        if kind not in UNBUILT_KINDS or not name:
+            found.append(f"{key} is not unbuilt:KIND:NAME with KIND one of {', '.join(UNBUILT_KINDS)}")
+        elif kind == "cell" and name not in known_cells:
+            found.append(f"{key} names no cell of cells.toml")
+        elif kind == "fault" and name in built_faults:
+            found.append(f"{key} names a [[fault]] that signoff/ember_keep.toml already holds")
+        elif kind == "fault" and name not in planned_faults:
+            found.append(f"{key} names no fault planned in cells.toml")
+        elif kind == "review" and name not in findings:
+            found.append(f"{key} names no finding of doc/design_review.rst")
+        elif kind == "corner" and name in corners:
+            found.append(f"{key} names a corner that signoff/ember_keep.toml already holds")
+    for fault in sorted(planned_faults - built_faults):
+        if f"unbuilt:fault:{fault}" not in listed:
+            found.append(f"fault {fault} is planned in cells.toml but has neither a [[fault]] nor an "
+                         f"unbuilt:fault:{fault} row")
+    return found
+
+
+def klvs_problems(listed: dict[str, str], library: list[str]) -> list[str]:
+    return [f"{key} names a cell that is not in [library] of signoff/ember_keep.toml"
+            for key in listed if key.startswith("klvs:") and key.removeprefix("klvs:") not in library]
+
+
+def problems(root: Path | None = None) -> list[str]:
+    """Rows of signoff/pending that name nothing, and cells or faults that a row should name."""
+    root = root or project_root()
+    listed = rows(root / "signoff" / "pending")
+    configs = {name: configuration(name, root) for name in CONFIGS}
+    library = library_cells(configs["ember_keep"])
+    cells = catalogue.cells(root)
+    return (cell_problems(listed, cells, library, root)
+            + spec_problems(listed, configs)
+            + unbuilt_problems(listed, cells, configs["ember_keep"], root)
+            + klvs_problems(listed, library))
 
 
 def main() -> int:
