@@ -69,6 +69,15 @@ cells share their edge strips. A cell one site wide draws each ring as one solid
 band across its width, because two edge strips 0.18 um apart would break
 ``Act.b`` and ``pSD.b``.
 
+Sign-off does not judge the rings, so ``emberkeep.checks.rings``
+(``tests/test_rings.py``) checks them in every built GDS. It takes p+ tie as
+Activ under pSD outside NWell and n+ tie as Activ in NWell without pSD, because
+the GDS has no nSD layer. Each NMOS channel, with the whole Activ piece that
+holds it, must lie in a hole of the p+ tie, and each PMOS channel in a hole of
+the n+ tie. In cells of more than one site the NMOS and PMOS bands, between the
+inner edges of the edge strips, must do the same. A one-site cell may hold no
+device.
+
 Reserved columns and supply straps
 ----------------------------------
 

@@ -1,0 +1,381 @@
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from emberkeep import BuildError
+from emberkeep.cells import ALL
+from emberkeep.checks.rings import GATPOLY, check_gds, main, require_rings
+from emberkeep.checks.ties import ACTIV
+from emberkeep.checks.wells import NWELL, PSD, box_um, um
+from emberkeep.tech import GRID_NM, template
+
+from conftest import build_once
+
+BOUNDARY = (189, 4)
+SITES = 5
+SIDES = ("left", "right", "bottom", "top")
+
+
+def built_gds() -> Path:
+    return build_once() / "gds"
+
+
+# BUILT CELL COPIES
+def edited_copy(name: str, folder: Path, window: db.Box, cut: tuple = (), paint: tuple = ()) -> Path:
+    """A copy of a built cell with one window cleared on some layers and filled on others."""
+    path = folder / f"{name}.gds"
+    shutil.copy(built_gds() / f"{name}.gds", path)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    for layer in cut:
+        shapes = cell.shapes(layout.find_layer(*layer))
+        kept = db.Region(shapes) - db.Region(window)
+        shapes.clear()
+        shapes.insert(kept)
+    for layer in paint:
+        cell.shapes(layout.layer(*layer)).insert(window)
+    layout.write(str(path))
+    return path
+
+
+def left_edge_strip(low: int, high: int, reach: int) -> db.Box:
+    """A window across the left edge strip, reaching the given distance either side of the cell edge."""
+    return db.Box(-reach, low, reach, high)
+
+
+# SYNTHETIC CELLS
+def ring_strips(sites: int) -> tuple[list[db.Box], list[db.Box]]:
+    """Activ of the ptap and ntap strips, as the row frame draws them."""
+    t = template()
+    width, top, half = t.width(sites), t.height, t.strip_width // 2
+    ptap_low, ptap_high = t.ptap_middle
+    ntap_low, ntap_high = t.ntap_middle
+    if sites == 1:
+        return ([db.Box(-half, -half, width + half, ptap_high)],
+                [db.Box(-half, ntap_low, width + half, top + half)])
+    ptap = [db.Box(0, -half, width, half), db.Box(0, ptap_low, width, ptap_high)]
+    ntap = [db.Box(0, top - half, width, top + half), db.Box(0, ntap_low, width, ntap_high)]
+    for edge in (0, width):
+        ptap.append(db.Box(edge - half, -half, edge + half, ptap_high))
+        ntap.append(db.Box(edge - half, ntap_low, edge + half, top + half))
+    return ptap, ntap
+
+
+def template_nwell(sites: int) -> db.Region:
+    t = template()
+    return db.Region(db.Box(-t.nwell_overhang, t.nwell_bottom, t.width(sites) + t.nwell_overhang, t.nwell_top))
+
+
+def gate(device: db.Box) -> db.Box:
+    """Gate across the middle of a device's Activ, which is also its channel."""
+    middle = device.center().x
+    half = template().gate_length // 2
+    return db.Box(middle - half, device.bottom, middle + half, device.top)
+
+
+def write_cell(path: Path, devices: list[tuple[str, db.Box]], sites: int = SITES,
+               nwell: db.Region | None = None) -> Path:
+    """A cell of the row template with the given devices, in nanometres.
+
+    Each device is its Activ box with a gate across its middle. A PMOS gets
+    pSD over its Activ alone, so that one drawn near the ring leaves the ntap
+    strip whole.
+    """
+    t = template()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(path.stem)
+
+    def draw(layer: tuple[int, int], shape) -> None:
+        cell.shapes(layout.layer(*layer)).insert(shape)
+
+    draw(BOUNDARY, db.Box(0, 0, t.width(sites), t.height))
+    ptap, ntap = ring_strips(sites)
+    for box in ptap:
+        draw(ACTIV, box)
+        draw(PSD, box.enlarged(t.psd_rim, t.psd_rim))
+    for box in ntap:
+        draw(ACTIV, box)
+    draw(NWELL, template_nwell(sites) if nwell is None else nwell)
+
+    # DEVICES
+    for kind, box in devices:
+        draw(ACTIV, box)
+        draw(GATPOLY, gate(box))
+        if kind == "PMOS":
+            draw(PSD, box)
+    layout.write(str(path))
+    return path
+
+
+def hole(kind: str, sites: int = SITES) -> db.Box:
+    """Inside of the template ring around one device kind."""
+    t = template()
+    half = t.strip_width // 2
+    right = t.width(sites) - half
+    if kind == "NMOS":
+        return db.Box(half, half, right, t.ptap_middle[0])
+    return db.Box(half, t.ntap_middle[1], right, t.height - half)
+
+
+def band(kind: str, sites: int) -> db.Box:
+    """The device band of one kind between the inner edges of the edge strips."""
+    t = template()
+    half = t.strip_width // 2
+    low, high = t.nmos_band if kind == "NMOS" else t.pmos_band
+    return db.Box(half, low, t.width(sites) - half, high)
+
+
+def band_device(kind: str, column: int = 2) -> db.Box:
+    """One site of device Activ across the band of its kind."""
+    t = template()
+    low, high = t.nmos_band if kind == "NMOS" else t.pmos_band
+    return db.Box(column * t.site_width, low, (column + 1) * t.site_width, high)
+
+
+def against(box: db.Box, inside: db.Box, side: str, gap: int) -> db.Box:
+    """The box moved to one side of another, the given gap inside it (negative: past it)."""
+    if side == "left":
+        return box.moved(inside.left + gap - box.left, 0)
+    if side == "right":
+        return box.moved(inside.right - gap - box.right, 0)
+    if side == "bottom":
+        return box.moved(0, inside.bottom + gap - box.bottom)
+    return box.moved(0, inside.top - gap - box.top)
+
+
+def nwell_enclosure() -> int:
+    t = template()
+    return t.nwell_overhang - t.strip_width // 2
+
+
+# BUILT CELLS
+@pytest.mark.tools
+@pytest.mark.parametrize("name", sorted(ALL))
+def test_built_cell_passes(name):
+    path = built_gds() / f"{name}.gds"
+    assert check_gds(path, name) == []
+    require_rings(path, name)
+
+
+@pytest.mark.tools
+def test_command_line_on_built_cells(capsys):
+    paths = sorted(built_gds() / f"{name}.gds" for name in ALL)
+    assert main([str(path) for path in paths]) == 0
+    assert capsys.readouterr().out.splitlines() == [f"{path.stem}: ok" for path in paths]
+
+
+# OPENED RINGS
+@pytest.mark.tools
+def test_left_ptap_strip_cut_names_nmos_ring(tmp_path):
+    t = template()
+    window = left_edge_strip(*t.nmos_band, t.strip_width)
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(ACTIV, PSD)))
+    assert problems and problems[0].startswith("NMOS band ")
+    assert len(problems) == 3
+    assert all(problem.startswith("NMOS ") and problem.endswith("lies in no closed ptap ring")
+               for problem in problems)
+
+
+@pytest.mark.tools
+def test_left_ntap_strip_cut_names_pmos_ring(tmp_path):
+    t = template()
+    window = left_edge_strip(*t.pmos_band, t.strip_width)
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(ACTIV,)))
+    assert problems and problems[0].startswith("PMOS band ")
+    assert len(problems) == 3
+    assert all(problem.startswith("PMOS ") and problem.endswith("lies in no closed ntap ring")
+               for problem in problems)
+
+
+@pytest.mark.tools
+def test_middle_ptap_strip_cut_fails(tmp_path):
+    t = template()
+    left = 2 * t.site_width
+    window = db.Box(left, t.ptap_middle[0] - t.psd_rim, left + t.strip_width, t.ptap_middle[1] + t.psd_rim)
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(ACTIV, PSD)))
+    assert problems and problems[0].startswith("NMOS band ")
+    assert all(problem.endswith("lies in no closed ptap ring") for problem in problems)
+
+
+@pytest.mark.tools
+def test_cut_of_one_grid_step_fails(tmp_path):
+    t = template()
+    low = t.nmos_band[0]
+    window = left_edge_strip(low, low + GRID_NM, t.strip_width)
+    assert check_gds(built_gds() / "ek_inv_2.gds") == []
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(ACTIV,)))
+    assert problems and problems[0].startswith("NMOS band ")
+
+
+@pytest.mark.tools
+def test_ptap_strip_without_psd_fails(tmp_path):
+    t = template()
+    window = left_edge_strip(*t.nmos_band, t.strip_width)
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(PSD,)))
+    assert problems and problems[0].startswith("NMOS band ")
+
+
+@pytest.mark.tools
+def test_ntap_strip_under_psd_fails(tmp_path):
+    t = template()
+    window = left_edge_strip(*t.pmos_band, t.strip_width)
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, paint=(PSD,)))
+    assert problems and problems[0].startswith("PMOS band ")
+
+
+@pytest.mark.tools
+def test_ptap_strip_under_nwell_fails(tmp_path):
+    t = template()
+    window = left_edge_strip(*t.nmos_band, t.strip_width)
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, paint=(NWELL,)))
+    assert problems and problems[0].startswith("NMOS band ")
+
+
+@pytest.mark.tools
+def test_ntap_strip_out_of_nwell_fails(tmp_path):
+    t = template()
+    window = left_edge_strip(*t.pmos_band, t.nwell_overhang)
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(NWELL,)))
+    assert problems and problems[0].startswith("PMOS band ")
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("strip", ["ptap_middle", "ntap_middle"])
+def test_gate_across_middle_strip_is_no_device(tmp_path, strip):
+    t = template()
+    low, high = getattr(t, strip)
+    left = 3 * t.site_width
+    window = db.Box(left, low - t.psd_rim, left + t.gate_length, high + t.psd_rim)
+    assert check_gds(edited_copy("ek_inv_2", tmp_path, window, paint=(GATPOLY,))) == []
+
+
+@pytest.mark.tools
+def test_strip_cell_ring_is_judged(tmp_path):
+    t = template()
+    left = 5 * t.site_width
+    window = db.Box(left, t.ntap_middle[0], left + t.strip_width, t.ntap_middle[1])
+    path = edited_copy("ek_strip_16", tmp_path, window, cut=(ACTIV,))
+    assert check_gds(path) == [f"PMOS band {box_um(band('PMOS', 16))} lies in no closed ntap ring"]
+
+
+@pytest.mark.tools
+def test_raising_check_names_cell_and_ring(tmp_path):
+    t = template()
+    window = left_edge_strip(*t.nmos_band, t.strip_width)
+    path = edited_copy("ek_inv_2", tmp_path, window, cut=(ACTIV, PSD))
+    with pytest.raises(BuildError, match=r"^ek_inv_2: NMOS band .* ptap ring"):
+        require_rings(path)
+
+
+@pytest.mark.tools
+def test_command_line_fails_on_opened_ring(tmp_path, capsys):
+    t = template()
+    window = left_edge_strip(*t.pmos_band, t.strip_width)
+    path = edited_copy("ek_strip_2", tmp_path, window, cut=(ACTIV,))
+    assert main([str(path)]) == 1
+    problem = f"PMOS band {box_um(band('PMOS', 2))} lies in no closed ntap ring"
+    assert capsys.readouterr().out == f"ek_strip_2: {problem}\n"
+
+
+# DEVICE AT THE RING
+@pytest.mark.parametrize("kind", ["NMOS", "PMOS"])
+@pytest.mark.parametrize("side", SIDES)
+def test_device_one_grid_step_inside_hole_passes(tmp_path, kind, side):
+    box = against(band_device(kind), hole(kind), side, GRID_NM)
+    assert check_gds(write_cell(tmp_path / "ek_case.gds", [(kind, box)])) == []
+
+
+@pytest.mark.parametrize("kind, ring", [("NMOS", "ptap"), ("PMOS", "ntap")])
+@pytest.mark.parametrize("side", SIDES)
+def test_device_one_grid_step_into_ring_fails(tmp_path, kind, ring, side):
+    box = against(band_device(kind), hole(kind), side, -GRID_NM)
+    problems = check_gds(write_cell(tmp_path / "ek_case.gds", [(kind, box)]))
+    channels = [problem for problem in problems if problem.startswith(f"{kind} channel ")]
+    assert len(channels) == 1
+    assert channels[0].endswith(f"lies in no closed {ring} ring")
+
+
+def test_clean_synthetic_cell_passes(tmp_path):
+    devices = [("NMOS", band_device("NMOS")), ("PMOS", band_device("PMOS"))]
+    assert check_gds(write_cell(tmp_path / "ek_case.gds", devices)) == []
+
+
+# WRONG RING
+def test_nmos_in_ntap_ring_fails(tmp_path):
+    device = band_device("PMOS")
+    nwell = template_nwell(SITES) - db.Region(hole("PMOS").enlarged(-nwell_enclosure(), -nwell_enclosure()))
+    problems = check_gds(write_cell(tmp_path / "ek_case.gds", [("NMOS", device)], nwell=nwell))
+    assert problems == [f"NMOS channel {box_um(gate(device))} lies in no closed ptap ring, "
+                        "only in a closed ntap ring"]
+
+
+def test_pmos_in_ptap_ring_fails(tmp_path):
+    device = band_device("NMOS")
+    nwell = template_nwell(SITES) + db.Region(device.enlarged(nwell_enclosure(), nwell_enclosure()))
+    problems = check_gds(write_cell(tmp_path / "ek_case.gds", [("PMOS", device)], nwell=nwell))
+    assert problems == [f"PMOS channel {box_um(gate(device))} lies in no closed ntap ring, "
+                        "only in a closed ptap ring"]
+
+
+# ONE-SITE CELLS
+def test_one_site_cell_without_device_passes(tmp_path):
+    assert check_gds(write_cell(tmp_path / "ek_case.gds", [], sites=1)) == []
+
+
+@pytest.mark.parametrize("kind", ["NMOS", "PMOS"])
+def test_one_site_cell_with_device_fails(tmp_path, kind):
+    t = template()
+    if kind == "NMOS":
+        # Between the ptap band and NWell, the only place off pSD and out of NWell
+        device = db.Box(0, t.ptap_middle[1] + t.psd_rim, t.site_width, t.nwell_bottom)
+    else:
+        device = band_device(kind, column=0)
+    problems = check_gds(write_cell(tmp_path / "ek_case.gds", [(kind, device)], sites=1))
+    assert len(problems) == 1
+    assert problems and problems[0].startswith(f"{kind} channel ")
+    assert problems[0].endswith("in a one-site cell, whose strips are solid and close no ring")
+
+
+# SEVERAL PROBLEMS
+@pytest.mark.parametrize("reverse", [False, True])
+def test_every_device_out_of_ring_named_in_either_order(tmp_path, reverse):
+    devices = [("NMOS", against(band_device("NMOS", column=1), hole("NMOS"), "top", -GRID_NM)),
+               ("NMOS", against(band_device("NMOS", column=3), hole("NMOS"), "bottom", -GRID_NM)),
+               ("PMOS", against(band_device("PMOS", column=2), hole("PMOS"), "top", -GRID_NM))]
+    named = [(kind, um(gate(box).left)) for kind, box in devices]
+    if reverse:
+        devices.reverse()
+    problems = check_gds(write_cell(tmp_path / "ek_case.gds", devices))
+    assert [(problem.split()[0], problem.split()[2]) for problem in problems] == named
+
+
+# UNUSABLE INPUT
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(BuildError, match="file not found"):
+        check_gds(tmp_path / "ek_inv_2.gds")
+
+
+def test_garbled_file_raises(tmp_path):
+    path = tmp_path / "ek_inv_2.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbled" * 40)
+    with pytest.raises(BuildError, match="not a readable GDS"):
+        check_gds(path)
+
+
+@pytest.mark.tools
+def test_truncated_built_file_raises(tmp_path):
+    source = built_gds() / "ek_inv_2.gds"
+    path = tmp_path / "ek_inv_2.gds"
+    path.write_bytes(source.read_bytes()[: source.stat().st_size // 2])
+    with pytest.raises(BuildError, match="not a readable GDS"):
+        check_gds(path)
+
+
+def test_missing_nwell_raises(tmp_path):
+    path = write_cell(tmp_path / "ek_case.gds", [], nwell=db.Region())
+    with pytest.raises(BuildError, match=r"no NWell \(31/0\)"):
+        check_gds(path)
