@@ -18,7 +18,7 @@ make test     # make, then pytest, the kit's KLayout LVS, signoff and the pendin
 | Cell | Function | State |
 |---|---|---|
 | `ek_inv_2` | `Y = !A` | drawn, DRC, LVS, abutment and LEF clean |
-| `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean |
+| `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean; row `supply_tap` met with 0 pA at tt and ss in `signoff run signoff/ember_keep.toml` |
 | `ek_dice_dlhq_1` | latch, transparent while `GATE` is high | not built |
 | `ek_dice_dfrq_1` | flip-flop on the rising `CLK` edge, reset by `RESET_B` low | not built |
 | `ek_dor4_foot_1` | `X = CLK & (A \| B \| C \| D)`, footed domino | not built |
