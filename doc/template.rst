@@ -51,8 +51,20 @@ diffusions, and Magic writes pSD (14/0) from the diffusion types when it writes
 GDS: 0.18 um around pdiff, 0.30 um around PMOS gates and 0.03 um around p+ ties.
 The PMOS band is placed so that the derived pSD edge lies between y = 3.20 and
 3.34 um at the bottom, and at or below 5.70 um at the top. A PMOS narrower than
-the band starts at the band's bottom edge. ``tests/test_wells.py`` reads pSD and
-NWell from every built GDS and holds their edges to these values.
+the band starts at the band's bottom edge.
+
+``checks/wells.py`` reads NWell, pSD, Activ and GatPoly from every built GDS
+and holds pSD to these rules:
+
+- the ptap strips are covered by one pSD piece whose outer and hole edges are
+  the strip edges grown by the tie rim, with no hole in a cell one site wide;
+- each PMOS (Activ in NWell that GatPoly crosses) lies in a pSD piece that
+  encloses its Activ by ``pSD.c``, keeps to the bottom and top limits above and
+  stays half a strip plus the tie rim inside each cell side;
+- no pSD lies over NMOS Activ or the ntap strips, and a pSD piece over neither
+  the ptap strips nor a PMOS is an error.
+
+``tests/test_wells.py`` runs the check on every built cell.
 
 Tie strips are 0.30 um wide (``psd`` with ``psc``, ``nsd`` with ``nsc``):
 

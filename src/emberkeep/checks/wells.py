@@ -6,8 +6,10 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import BuildError
-from ..tech import Template, template
+from ..tech import Template, rule_nm, template
 
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
 NWELL = (31, 0)
 PSD = (14, 0)
 BOUNDARY = (189, 4)
@@ -113,48 +115,149 @@ def check_nwell(gds: GdsCell, t: Template) -> list[str]:
     return problems
 
 
-def check_psd(gds: GdsCell, t: Template) -> list[str]:
+def tie_strips(gds: GdsCell, t: Template) -> tuple[db.Region, db.Region]:
+    """The ptap and ntap rings as the row code draws them."""
+    half = t.strip_width // 2
+    width, top = gds.width, t.height
+    ptap = db.Region(db.Box(-half, -half, width + half, t.ptap_middle[1]))
+    ntap = db.Region(db.Box(-half, t.ntap_middle[0], width + half, top + half))
+
+    # A cell one site wide draws each ring as one solid band
+    if gds.sites > 1:
+        ptap -= db.Region(db.Box(half, half, width - half, t.ptap_middle[0]))
+        ntap -= db.Region(db.Box(half, t.ntap_middle[1], width - half, top - half))
+    return ptap, ntap
+
+
+def hole_boxes(polygon: db.Polygon) -> list[db.Box]:
+    return sorted(db.Polygon(list(polygon.each_point_hole(n))).bbox() for n in range(polygon.holes()))
+
+
+def ring_edges(where: str, kind: str, found: db.Box, wanted: db.Box) -> list[str]:
     problems = []
+    edges = (
+        ("left", "x", found.left, wanted.left),
+        ("right", "x", found.right, wanted.right),
+        ("bottom", "y", found.bottom, wanted.bottom),
+        ("top", "y", found.top, wanted.top),
+    )
+    for edge, axis, value, rim in edges:
+        if value != rim:
+            problems.append(f"{where}: {kind}{edge} edge at {axis}={um(value)}, ptap strip rim {um(rim)}")
+    return problems
+
+
+def check_ring(piece: db.Polygon, ring: db.Region, t: Template) -> list[str]:
+    where = f"pSD (14/0) piece {box_um(piece.bbox())}"
+    wanted = next(ring.each())
+    problems = ring_edges(where, "", piece.bbox(), wanted.bbox())
+
+    # HOLE
+    holes, wanted_holes = hole_boxes(piece), hole_boxes(wanted)
+    if len(holes) != len(wanted_holes):
+        problems.append(f"{where}: {len(holes)} hole(s), the tie ring has {len(wanted_holes)}")
+    else:
+        for found, hole in zip(holes, wanted_holes):
+            problems += ring_edges(where, "hole ", found, hole)
+
+    # SHAPE
+    # Notches and bumps that leave every edge in place show only here.
+    if not problems:
+        off = db.Region(piece) ^ ring
+        if not off.is_empty():
+            problems.append(f"{where}: not the ptap strips grown by {um(t.psd_rim)} um, "
+                            f"off over {box_um(off.bbox())}")
+    return problems
+
+
+def check_pmos(piece: db.Polygon, devices: db.Region, gds: GdsCell, t: Template) -> list[str]:
+    box = piece.bbox()
+    where = f"pSD (14/0) piece {box_um(box)}"
+    problems = []
+
+    # OUTER BOUNDS
     reach = t.strip_width // 2 + t.psd_rim
     low, high = t.psd_pmos_bottom
-    for piece in gds.region(PSD).merged().each():
-        box = piece.bbox()
-        where = f"pSD (14/0) piece {box_um(box)}"
+    if not low <= box.bottom <= high:
+        problems.append(f"{where}: bottom edge at y={um(box.bottom)}, outside the PMOS window "
+                        f"{um(low)}..{um(high)}")
+    if box.top > t.psd_pmos_top:
+        problems.append(f"{where}: top edge at y={um(box.top)}, above {um(t.psd_pmos_top)} "
+                        "under the top ntap strip")
+    if box.left < reach:
+        problems.append(f"{where}: left edge at x={um(box.left)}, within {um(t.psd_rim)} um "
+                        f"of the edge ntap strip (at least {um(reach)})")
+    if box.right > gds.width - reach:
+        problems.append(f"{where}: right edge at x={um(box.right)}, within {um(t.psd_rim)} um "
+                        f"of the edge ntap strip (at most {um(gds.width - reach)})")
 
-        # TIE STRIPS
-        if box.bottom < t.nwell_bottom:
-            if box.bottom < -reach:
-                problems.append(f"{where}: bottom edge at y={um(box.bottom)}, below the bottom strip "
-                                f"rim {um(-reach)}")
-            if box.top > t.ptap_middle[1] + t.psd_rim:
-                problems.append(f"{where}: top edge at y={um(box.top)}, above the middle ptap strip "
-                                f"rim {um(t.ptap_middle[1] + t.psd_rim)}")
-            if box.left < -reach:
-                problems.append(f"{where}: left edge at x={um(box.left)}, outside the edge strip "
-                                f"rim {um(-reach)}")
-            if box.right > gds.width + reach:
-                problems.append(f"{where}: right edge at x={um(box.right)}, outside the edge strip "
-                                f"rim {um(gds.width + reach)}")
-            continue
+    # INNER BOUNDS
+    region = db.Region(piece)
+    mine = devices.overlapping(region)
+    if mine.is_empty():
+        return problems + [f"{where}: over no PMOS device"]
+    enclosure = rule_nm("pSD_c")
+    need = mine.bbox().enlarged(enclosure, enclosure)
+    inner = []
+    if box.left > need.left:
+        inner.append(f"{where}: left edge at x={um(box.left)}, inside {um(enclosure)} um "
+                     f"around PMOS Activ (at most {um(need.left)})")
+    if box.right < need.right:
+        inner.append(f"{where}: right edge at x={um(box.right)}, inside {um(enclosure)} um "
+                     f"around PMOS Activ (at least {um(need.right)})")
+    if box.bottom > need.bottom:
+        inner.append(f"{where}: bottom edge at y={um(box.bottom)}, inside {um(enclosure)} um "
+                     f"around PMOS Activ (at most {um(need.bottom)})")
+    if box.top < need.top:
+        inner.append(f"{where}: top edge at y={um(box.top)}, inside {um(enclosure)} um "
+                     f"around PMOS Activ (at least {um(need.top)})")
+    if not inner:
+        bare = mine.sized(enclosure) - region
+        if not bare.is_empty():
+            inner.append(f"{where}: leaves {box_um(bare.bbox())} within {um(enclosure)} um "
+                         "of PMOS Activ uncovered")
+    return problems + inner
 
-        # PMOS WINDOW
-        if not low <= box.bottom <= high:
-            problems.append(f"{where}: bottom edge at y={um(box.bottom)}, outside the PMOS window "
-                            f"{um(low)}..{um(high)}")
-        if box.top > t.psd_pmos_top:
-            problems.append(f"{where}: top edge at y={um(box.top)}, above {um(t.psd_pmos_top)} "
-                            "under the top ntap strip")
-        if box.left < reach:
-            problems.append(f"{where}: left edge at x={um(box.left)}, within {um(t.psd_rim)} um "
-                            f"of the edge ntap strip (at least {um(reach)})")
-        if box.right > gds.width - reach:
-            problems.append(f"{where}: right edge at x={um(box.right)}, within {um(t.psd_rim)} um "
-                            f"of the edge ntap strip (at most {um(gds.width - reach)})")
+
+def check_psd(gds: GdsCell, t: Template) -> list[str]:
+    psd = gds.region(PSD).merged()
+    nwell = gds.region(NWELL)
+    activ = gds.region(ACTIV)
+    ptap, ntap = tie_strips(gds, t)
+    devices = ((activ & nwell) - ntap).merged().overlapping(gds.region(GATPOLY))
+    nmos = (activ - nwell - ptap).merged()
+    problems = []
+
+    # TIE RING
+    ring = ptap.sized(t.psd_rim)
+    ring_pieces = psd.overlapping(ptap)
+    if ring_pieces.is_empty():
+        problems.append(f"no pSD (14/0) tie ring, the ptap strips grown by {um(t.psd_rim)} um "
+                        f"cover {box_um(ring.bbox())}")
+    for piece in ring_pieces.each():
+        problems += check_ring(piece, ring, t)
+
+    # PMOS WINDOW
+    window_pieces = psd.not_overlapping(ptap)
+    for piece in window_pieces.each():
+        problems += check_pmos(piece, devices, gds, t)
+    for device in devices.not_overlapping(window_pieces).each():
+        problems.append(f"PMOS Activ (1/0) {box_um(device.bbox())}: no pSD (14/0) piece of its own")
+
+    # NMOS AND NTAP
+    for piece in psd.overlapping(nmos).each():
+        over = db.Region(piece) & nmos
+        problems.append(f"pSD (14/0) piece {box_um(piece.bbox())}: over NMOS Activ (1/0) "
+                        f"{box_um(over.bbox())}")
+    for piece in psd.overlapping(ntap).each():
+        over = db.Region(piece) & ntap
+        problems.append(f"pSD (14/0) piece {box_um(piece.bbox())}: over the ntap strips "
+                        f"at {box_um(over.bbox())}")
     return problems
 
 
 def check_gds(path: str | Path, cell: str | None = None, sites: int | None = None) -> list[str]:
-    """Problems of the NWell and pSD edges against the row template, empty when the cell is clean.
+    """Problems of NWell and pSD against the row template and the cell's devices, empty when the cell is clean.
 
     The cell name defaults to the file name. Raises BuildError on a file
     that cannot be checked at all.
@@ -196,7 +299,7 @@ def run(paths: list[str], check) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m emberkeep.checks.wells",
-                                     description="hold NWell and pSD edges of built cells to the row template")
+                                     description="hold NWell and pSD of built cells to the row template and their devices")
     parser.add_argument("gds", nargs="+", help="cell GDS files, each named after its top cell")
     args = parser.parse_args(argv)
     return run(args.gds, check_gds)
