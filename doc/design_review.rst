@@ -4,7 +4,8 @@ Design review
 The plan was read by three reviewers before any cell was drawn (findings R1 to
 R13). The change that ties the middle strips to their rails was read by one
 more reviewer (T1 to T3), and a second reading of the plan raised five cases
-(S1 to S5). Each row gives the failing case, its severity, the fix or the
+(S1 to S5). A review of the first landing found five faults in what had been
+built (L1 to L5). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -44,8 +45,9 @@ Plan review
        template gives its edges (3.20 to 3.34 um at the bottom, at or below
        5.70 um at the top).
      - ``tests/test_wells.py`` holds pSD (14/0) and NWell (31/0) of every built
-       GDS to the template, with cases 0.005 um past each edge.
-       ``tests/test_generators.py`` allows only the plan's Magic types.
+       GDS to the template and the cell's devices, with cases 0.005 um past
+       and inside each edge (see L2). ``tests/test_generators.py`` allows only
+       the plan's Magic types.
    * - R3
      - LEF size and origin follow the wells
      - Without ``FIXED_BBOX`` a 0.96 um cell came out of ``lef write`` as
@@ -273,3 +275,93 @@ ngspice runs). Its figures belong to the schematics, not to drawn cells.
        low, each gated by its own node's reset net. This left 0.03 uA in the
        study. Not built yet.
      - ``unbuilt:review:S5``
+
+Review of the first landing
+---------------------------
+
+The review read what had landed with issue 2 and tried each suspect on a copy
+of main: a supply bench on the strip cells, pSD edited out of copies of the
+built ``ek_inv_2.gds``, an edge strip cut out of it, and made-up rows in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The row ``template:logic`` was not true
+     - It blamed signoff for judging nothing in cells without outputs. With
+       ``bench`` and ``reason`` and a deck that prints the current from VDD,
+       the logic item of ``ek_strip_1`` passed, and the other strip cells were
+       refused only because the deck did not hold them.
+     - medium
+     - ``ek_tap_1`` and the strip cells carry ``bench = "supply"`` and a
+       reason. ``benches/supply.sp`` and ``benches/supply_template.sp`` print
+       each cell's current from VDD and its VDD to VSS capacitance, and
+       ``supply_strip_1``, ``supply_strip_2`` and ``supply_strip_16`` in
+       ``signoff/template.toml`` bind the current with the limit of
+       ``supply_tap``. ``template:logic`` is removed.
+     - ``signoff run signoff/template.toml`` passes logic and spec.
+       ``signoff run signoff/ember_keep.toml`` passes ``supply_tap`` at tt and
+       ss. ``tests/test_supply.py``: each capacitance against the sum of the
+       netlist's VDD to VSS capacitors, and a strip copy with 1 Mohm from VDD to
+       VSS (``tests/cases/supply``) above the limit at both corners
+   * - L2
+     - The pSD check could not fail when pSD was missing
+     - On copies of ``ek_inv_2.gds``, no problem with all pSD deleted, with the
+       PMOS pSD deleted, or with pSD over the whole NMOS band. Replacing both
+       right-edge conditions of ``check_psd`` with ``if False`` left
+       ``tests/test_wells.py`` passing.
+     - high
+     - ``emberkeep.checks.wells`` requires the ptap ring pSD exactly at the
+       strips grown by 0.03 um, outer and hole edges, and a pSD piece around
+       each PMOS device, bounded outside by the template window and inside by
+       its Activ grown by ``pSD.c``. pSD over NMOS Activ, over the ntap strips
+       or over no device is a problem.
+     - ``tests/test_wells.py``: every bounded edge 0.005 um past and inside its
+       limit, both right-edge conditions included, and the three copies of
+       ``ek_inv_2.gds`` above. Each condition of the check was switched off in
+       turn on a scratch copy, and each time a test failed.
+   * - L3
+     - Nothing checked the closed tie rings
+     - Cutting the left edge strip (pSD and Activ) out of ``ek_inv_2`` opened
+       the NMOS ring, and both the wells and the tie checks found nothing.
+     - high
+     - ``emberkeep.checks.rings`` requires each NMOS, with its whole Activ
+       piece, inside a hole of the p+ tie diffusion and each PMOS inside a hole
+       of the n+ tie, and in cells of more than one site the template's device
+       bands as well. A one-site cell may hold no device.
+     - ``tests/test_rings.py``: every built cell, edge and middle strips cut,
+       a cut of 0.005 um, devices 0.005 um inside each hole edge and 0.005 um
+       into the ring on all four sides, devices in the wrong ring. The
+       ``ring_open`` fault of ``signoff/ember_keep.toml``.
+   * - L4
+     - The pending rows were never checked against the project
+     - ``pending.problems()`` accepted ``unbuilt:cell:ek_no_such_cell``, a pair
+       of rows for a spec row that does not exist, and a cell with
+       ``built = false`` in ``[library]``. ``emberkeep.klvs`` accepted a
+       ``klvs:`` row for a cell outside the library.
+     - medium
+     - Every ``unbuilt:`` row must name a cell of ``cells.toml``, a spec row,
+       a fault planned in ``cells.toml`` and not yet a ``[[fault]]``, a finding
+       of this document or a corner not yet configured. ``NAME:spec:ROW`` rows
+       must name a row of their configuration. A ``klvs:`` row must name a
+       library cell, in the pending check and in ``emberkeep.checks.klvs``.
+     - ``tests/test_pending.py`` (one made-up row of each kind) and
+       ``tests/test_klvs.py``
+   * - L5
+     - The tap LVS test passed whatever the verdict, and a wheel was committed
+     - ``test_tap_cell_gets_a_verdict`` asserted ``matched or detail``, and the
+       mismatch detail is never empty. A lint wheel stood at the repository's
+       root, though nothing imports it.
+     - low
+     - The test asserts the verdict that ``signoff/pending`` expects: a
+       mismatch while ``klvs:ek_tap_1`` stands, a match once it is gone. The
+       wheel is removed.
+     - ``tests/test_klvs.py``
