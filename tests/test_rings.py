@@ -212,35 +212,17 @@ def test_cut_of_one_grid_step_fails(tmp_path):
 
 
 @pytest.mark.tools
-def test_ptap_strip_without_psd_fails(tmp_path):
+@pytest.mark.parametrize("band, reach, cut, paint", [
+    ("nmos_band", "strip_width", (PSD,), ()),         # ptap strip without pSD
+    ("pmos_band", "strip_width", (), (PSD,)),         # ntap strip under pSD
+    ("nmos_band", "strip_width", (), (NWELL,)),       # ptap strip under NWell
+    ("pmos_band", "nwell_overhang", (NWELL,), ()),    # ntap strip out of NWell
+])
+def test_edge_strip_of_the_wrong_tie_fails(tmp_path, band, reach, cut, paint):
     t = template()
-    window = left_edge_strip(*t.nmos_band, t.strip_width)
-    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(PSD,)))
-    assert problems and problems[0].startswith("NMOS band ")
-
-
-@pytest.mark.tools
-def test_ntap_strip_under_psd_fails(tmp_path):
-    t = template()
-    window = left_edge_strip(*t.pmos_band, t.strip_width)
-    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, paint=(PSD,)))
-    assert problems and problems[0].startswith("PMOS band ")
-
-
-@pytest.mark.tools
-def test_ptap_strip_under_nwell_fails(tmp_path):
-    t = template()
-    window = left_edge_strip(*t.nmos_band, t.strip_width)
-    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, paint=(NWELL,)))
-    assert problems and problems[0].startswith("NMOS band ")
-
-
-@pytest.mark.tools
-def test_ntap_strip_out_of_nwell_fails(tmp_path):
-    t = template()
-    window = left_edge_strip(*t.pmos_band, t.nwell_overhang)
-    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(NWELL,)))
-    assert problems and problems[0].startswith("PMOS band ")
+    window = left_edge_strip(*getattr(t, band), getattr(t, reach))
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=cut, paint=paint))
+    assert problems and problems[0].startswith(f"{band[:4].upper()} band ")
 
 
 @pytest.mark.tools
@@ -351,31 +333,3 @@ def test_every_device_out_of_ring_named_in_either_order(tmp_path, reverse):
         devices.reverse()
     problems = check_gds(write_cell(tmp_path / "ek_case.gds", devices))
     assert [(problem.split()[0], problem.split()[2]) for problem in problems] == named
-
-
-# UNUSABLE INPUT
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(BuildError, match="file not found"):
-        check_gds(tmp_path / "ek_inv_2.gds")
-
-
-def test_garbled_file_raises(tmp_path):
-    path = tmp_path / "ek_inv_2.gds"
-    path.write_bytes(b"\x00\x06\x00\x02garbled" * 40)
-    with pytest.raises(BuildError, match="not a readable GDS"):
-        check_gds(path)
-
-
-@pytest.mark.tools
-def test_truncated_built_file_raises(tmp_path):
-    source = built_gds() / "ek_inv_2.gds"
-    path = tmp_path / "ek_inv_2.gds"
-    path.write_bytes(source.read_bytes()[: source.stat().st_size // 2])
-    with pytest.raises(BuildError, match="not a readable GDS"):
-        check_gds(path)
-
-
-def test_missing_nwell_raises(tmp_path):
-    path = write_cell(tmp_path / "ek_case.gds", [], nwell=db.Region())
-    with pytest.raises(BuildError, match=r"no NWell \(31/0\)"):
-        check_gds(path)

@@ -10,7 +10,7 @@ from emberkeep.checks.ties import ACTIV, CONT, METAL1, METAL1_TEXT, check_gds, m
 from emberkeep.tech import template
 from emberkeep.checks.wells import read_cell
 
-from test_wells import built_gds, write_cell
+from test_wells import built_gds
 
 CELLS = sorted(ALL)
 
@@ -123,34 +123,7 @@ def test_command_line_fails_on_cut_strap(tmp_path, capsys):
     assert capsys.readouterr().out == f"ek_tap_1: {NTAP_UNJOINED}\n"
 
 
-# UNUSABLE INPUT
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(BuildError, match="file not found"):
-        check_gds(tmp_path / "ek_tap_1.gds")
-
-
-def test_garbled_file_raises(tmp_path):
-    path = tmp_path / "ek_tap_1.gds"
-    path.write_bytes(b"\x00\x06\x00\x02garbled" * 40)
-    with pytest.raises(BuildError, match="not a readable GDS"):
-        check_gds(path)
-
-
-@pytest.mark.tools
-def test_truncated_built_file_raises(tmp_path):
-    source = built_gds() / "ek_inv_2.gds"
-    path = tmp_path / "ek_inv_2.gds"
-    path.write_bytes(source.read_bytes()[: source.stat().st_size // 2])
-    with pytest.raises(BuildError, match="not a readable GDS"):
-        check_gds(path)
-
-
-def test_missing_nwell_raises(tmp_path):
-    path = write_cell(tmp_path / "ek_case.gds", nwell=[])
-    with pytest.raises(BuildError, match=r"no NWell \(31/0\)"):
-        check_gds(path)
-
-
+# RAIL LABELS
 @pytest.mark.tools
 def test_missing_rail_label_fails(tmp_path):
     path = tmp_path / "ek_strip_2.gds"

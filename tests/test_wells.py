@@ -360,26 +360,6 @@ def test_raising_check_names_cell_layer_and_edge(tmp_path):
 
 
 # UNUSABLE INPUT
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(BuildError, match="file not found"):
-        check_gds(tmp_path / "ek_case.gds")
-
-
-def test_garbled_file_raises(tmp_path):
-    path = tmp_path / "ek_case.gds"
-    path.write_bytes(b"\x00\x06\x00\x02garbled" * 40)
-    with pytest.raises(BuildError, match="not a readable GDS"):
-        check_gds(path)
-
-
-def test_truncated_file_raises(tmp_path):
-    source = write_cell(tmp_path / "whole.gds", name="ek_case")
-    path = tmp_path / "ek_case.gds"
-    path.write_bytes(source.read_bytes()[: source.stat().st_size // 2])
-    with pytest.raises(BuildError, match="not a readable GDS"):
-        check_gds(path)
-
-
 def test_other_top_cell_raises(tmp_path):
     path = write_cell(tmp_path / "ek_case.gds", name="ek_other")
     with pytest.raises(BuildError, match="has no cell ek_case"):

@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -6,10 +5,7 @@ import klayout.db as db
 
 from .. import BuildError
 from ..tech import Template, template
-from .ties import ACTIV
-from .wells import NWELL, PSD, GdsCell, box_um, read_cell, require, run
-
-GATPOLY = (5, 0)
+from .wells import ACTIV, GATPOLY, NWELL, PSD, GdsCell, box_um, read_cell, require, run
 
 # Each device kind and the tie ring that must close around it
 RINGS = {"NMOS": "ptap", "PMOS": "ntap"}
@@ -97,11 +93,8 @@ def require_rings(path: str | Path, cell: str | None = None, sites: int | None =
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m emberkeep.checks.rings",
-                                     description="check that every device lies in a closed tie ring of its own kind")
-    parser.add_argument("gds", nargs="+", help="cell GDS files, each named after its top cell")
-    args = parser.parse_args(argv)
-    return run(args.gds, check_gds)
+    return run(argv, check_gds, "python -m emberkeep.checks.rings",
+               "check that every device lies in a closed tie ring of its own kind")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -6,9 +5,8 @@ import klayout.db as db
 
 from .. import BuildError
 from ..tech import Template, template
-from .wells import NWELL, GdsCell, read_cell, require, run, um
+from .wells import ACTIV, NWELL, GdsCell, read_cell, require, run, um
 
-ACTIV = (1, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
@@ -113,11 +111,8 @@ def require_ties(path: str | Path, cell: str | None = None, sites: int | None = 
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m emberkeep.checks.ties",
-                                     description="check that middle tie strips reach their rails in Metal1")
-    parser.add_argument("gds", nargs="+", help="cell GDS files, each named after its top cell")
-    args = parser.parse_args(argv)
-    return run(args.gds, check_gds)
+    return run(argv, check_gds, "python -m emberkeep.checks.ties",
+               "check that middle tie strips reach their rails in Metal1")
 
 
 if __name__ == "__main__":

@@ -278,10 +278,12 @@ def require_wells(path: str | Path, cell: str | None = None, sites: int | None =
     require(check_gds, path, cell, sites)
 
 
-def run(paths: list[str], check) -> int:
-    """Check every file, print one line per cell and return the exit status."""
+def run(argv: list[str] | None, check, prog: str, description: str) -> int:
+    """Check every GDS named on the command line, print one line per cell and return the exit status."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("gds", nargs="+", help="cell GDS files, each named after its top cell")
     failed = 0
-    for path in paths:
+    for path in parser.parse_args(argv).gds:
         name = Path(path).stem
         try:
             problems = check(path)
@@ -298,11 +300,8 @@ def run(paths: list[str], check) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m emberkeep.checks.wells",
-                                     description="hold NWell and pSD of built cells to the row template and their devices")
-    parser.add_argument("gds", nargs="+", help="cell GDS files, each named after its top cell")
-    args = parser.parse_args(argv)
-    return run(args.gds, check_gds)
+    return run(argv, check_gds, "python -m emberkeep.checks.wells",
+               "hold NWell and pSD of built cells to the row template and their devices")
 
 
 if __name__ == "__main__":
