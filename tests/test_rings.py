@@ -170,24 +170,17 @@ def test_command_line_on_built_cells(capsys):
 
 # OPENED RINGS
 @pytest.mark.tools
-def test_left_ptap_strip_cut_names_nmos_ring(tmp_path):
+@pytest.mark.parametrize("kind, band, ring, cut", [
+    ("NMOS", "nmos_band", "ptap", (ACTIV, PSD)),
+    ("PMOS", "pmos_band", "ntap", (ACTIV,)),
+])
+def test_left_edge_strip_cut_names_its_ring(tmp_path, kind, band, ring, cut):
     t = template()
-    window = left_edge_strip(*t.nmos_band, t.strip_width)
-    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(ACTIV, PSD)))
-    assert problems and problems[0].startswith("NMOS band ")
+    window = left_edge_strip(*getattr(t, band), t.strip_width)
+    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=cut))
+    assert problems and problems[0].startswith(f"{kind} band ")
     assert len(problems) == 3
-    assert all(problem.startswith("NMOS ") and problem.endswith("lies in no closed ptap ring")
-               for problem in problems)
-
-
-@pytest.mark.tools
-def test_left_ntap_strip_cut_names_pmos_ring(tmp_path):
-    t = template()
-    window = left_edge_strip(*t.pmos_band, t.strip_width)
-    problems = check_gds(edited_copy("ek_inv_2", tmp_path, window, cut=(ACTIV,)))
-    assert problems and problems[0].startswith("PMOS band ")
-    assert len(problems) == 3
-    assert all(problem.startswith("PMOS ") and problem.endswith("lies in no closed ntap ring")
+    assert all(problem.startswith(f"{kind} ") and problem.endswith(f"lies in no closed {ring} ring")
                for problem in problems)
 
 

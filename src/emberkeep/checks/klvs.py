@@ -6,7 +6,6 @@ import signal
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,10 +13,11 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import BuildError, project_root
+from ..catalogue import CONFIGS, configuration
 from . import pending
 from ..kit import environment, kit_root
 
-CONFIG = "signoff/ember_keep.toml"
+CONFIG = CONFIGS["ember_keep"]
 RUN_FOLDER = "build/klvs"
 RUNNER = Path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 CONSOLE = "run_lvs.out"
@@ -208,15 +208,10 @@ def mismatch_detail(cell: str, lvs: kdb.LayoutVsSchematic, pair, report: Path) -
 
 # COMMAND LINE
 def library(root: Path) -> tuple[list[str], str, str]:
-    path = root / CONFIG
-    try:
-        with path.open("rb") as handle:
-            table = tomllib.load(handle).get("library", {})
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BuildError(f"{path}: {error}") from None
+    table = configuration("ember_keep", root).get("library", {})
     cells = table.get("cells")
     if not cells:
-        raise BuildError(f"{path}: [library] cells is empty")
+        raise BuildError(f"{root / CONFIG}: [library] cells is empty")
     return list(cells), table.get("layout", "build/gds/{cell}.gds"), table.get("schematic", "schematics/{cell}.cdl")
 
 
