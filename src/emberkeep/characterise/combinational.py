@@ -1,0 +1,184 @@
+import itertools
+from collections.abc import Callable
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import BuildError
+from .fixture import Edge, Fixture
+from .model import Corner, Leakage, Pin, PowerArc, Table, TimingArc
+from .session import Session
+from .sweep import EDGE_AT_S, Point, Progress, sweep_table
+
+NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+CAPACITANCE_POINT = (1, 1)   # slew and load index where input charge is read
+
+
+@dataclass(frozen=True)
+class Logic:
+    """A cell's output as a function of its inputs, for choosing side states."""
+
+    output: str
+    inputs: tuple[str, ...]
+    evaluate: Callable[[dict[str, bool]], bool]
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """One side state with one input edge: a table sweep of its own."""
+
+    pin: str
+    state: tuple[tuple[str, int], ...]   # the other inputs
+    input_rising: bool
+    output_rising: bool
+
+    @property
+    def label(self) -> str:
+        state = "".join(f"{name}{level}" for name, level in self.state) or "alone"
+        return f"{self.pin}_{'rise' if self.input_rising else 'fall'}_{state}"
+
+
+def when_text(state: tuple[tuple[str, int], ...]) -> str:
+    return "&".join(name if level else f"!{name}" for name, level in state)
+
+
+def side_states(logic: Logic, pin: str, allowed: Callable[[dict[str, bool]], bool] | None = None) -> list[Candidate]:
+    """Every state of the other inputs in which pin toggles the output, both edges, that `allowed` admits."""
+    if pin not in logic.inputs:
+        raise BuildError(f"{pin} is not an input of {logic.output}")
+    others = [name for name in logic.inputs if name != pin]
+    candidates = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        state = tuple(zip(others, levels))
+        values = {name: bool(level) for name, level in state}
+        if allowed and not allowed(values):
+            continue
+        low = logic.evaluate({**values, pin: False})
+        high = logic.evaluate({**values, pin: True})
+        if low == high:
+            continue
+        candidates.append(Candidate(pin, state, True, high))
+        candidates.append(Candidate(pin, state, False, low))
+    if not candidates:
+        raise BuildError(f"{pin} never changes {logic.output} in the allowed states")
+    return candidates
+
+
+def sense(candidates: list[Candidate]) -> str:
+    following = {candidate.input_rising == candidate.output_rising for candidate in candidates}
+    if following == {True}:
+        return "positive_unate"
+    if following == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def slowest(tables: list[tuple[str, list[list[Point]]]]) -> tuple[list[list[Point]], list[list[str]]]:
+    """Per grid point, the point with the longest delay among the candidates, and the candidate it came from."""
+    if not tables:
+        raise BuildError("no candidate tables to choose from")
+    shapes = {(len(table), tuple(len(row) for row in table)) for _, table in tables}
+    if len(shapes) != 1:
+        raise BuildError("candidate tables differ in shape")
+    rows = len(tables[0][1])
+    columns = len(tables[0][1][0])
+    chosen: list[list[Point]] = []
+    labels: list[list[str]] = []
+    for row in range(rows):
+        chosen.append([])
+        labels.append([])
+        for column in range(columns):
+            label, table = max(tables, key=lambda item: item[1][row][column].delay)
+            chosen[row].append(table[row][column])
+            labels[row].append(label)
+    return chosen, labels
+
+
+# SWEEPS
+def fixture(cell: str, netlist: Path, corner: Corner, logic: Logic, candidate: Candidate,
+            load_pin_parameter: str = "load") -> Fixture:
+    initial = {name: level for name, level in candidate.state}
+    initial[candidate.pin] = 0 if candidate.input_rising else 1
+    edges = {candidate.pin: [Edge("t0", 1 if candidate.input_rising else 0)]}
+    return Fixture(cell, netlist, corner, initial, edges, {logic.output: load_pin_parameter},
+                   {"slew": 0.1e-9, load_pin_parameter: 1e-15, "t0": EDGE_AT_S})
+
+
+def sweep_candidate(cell: str, netlist: Path, corner: Corner, logic: Logic, candidate: Candidate,
+                    slews_ns: tuple[float, ...], loads_pf: tuple[float, ...], run_dir: Path,
+                    progress: Progress | None = None) -> list[list[Point]]:
+    deck = fixture(cell, netlist, corner, logic, candidate).deck(f"{cell} {candidate.label} at {corner.name}")
+    with Session(deck, run_dir / candidate.label, candidate.label) as session:
+        return sweep_table(session, tuple(s / NS for s in slews_ns), tuple(c / PF for c in loads_pf), "load",
+                           candidate.pin, logic.output, candidate.input_rising, candidate.output_rising,
+                           corner.vdd, progress)
+
+
+# TABLES
+def table(slews_ns, loads_pf, points: list[list[Point]], figure: Callable[[Point, float], float]) -> Table:
+    values = tuple(tuple(figure(point, loads_pf[column]) for column, point in enumerate(row)) for row in points)
+    return Table(tuple(slews_ns), tuple(loads_pf), values)
+
+
+def internal_energy(point: Point, load_pf: float, vdd: float, leakage_w: float, output_rising: bool) -> float:
+    """pJ drawn from VDD, less leakage over the run and, on a rising output, the load's C x VDD^2."""
+    energy = point.supply_charge * vdd - leakage_w * point.stop
+    if output_rising:
+        energy -= load_pf / PF * vdd * vdd
+    return energy * PJ
+
+
+def arcs(pin: str, candidates: list[Candidate], results: dict[str, list[list[Point]]], slews_ns, loads_pf,
+         vdd: float, leakage_w: float, when: str | None = None) -> tuple[TimingArc, PowerArc]:
+    timing = TimingArc(pin, "combinational", sense(candidates), when)
+    power = PowerArc(pin, when)
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        group = [(candidate.label, results[candidate.label]) for candidate in candidates
+                 if candidate.output_rising == rising]
+        if not group:
+            continue
+        points, _ = slowest(group)
+        timing.tables[f"cell_{edge}"] = table(slews_ns, loads_pf, points, lambda p, c: p.delay * NS)
+        timing.tables[f"{edge}_transition"] = table(slews_ns, loads_pf, points, lambda p, c: p.slew * NS)
+        power.tables[f"{edge}_power"] = table(
+            slews_ns, loads_pf, points,
+            lambda p, c, rising=rising: internal_energy(p, c, vdd, leakage_w, rising))
+    return timing, power
+
+
+def input_capacitance(pin: Pin, candidates: list[Candidate], results: dict[str, list[list[Point]]],
+                      vdd: float) -> None:
+    """Charge over swing at the capacitance point, mean over the side states, for each input edge."""
+    row, column = CAPACITANCE_POINT
+    for rising in (True, False):
+        charges = [results[c.label][row][column].input_charge for c in candidates if c.input_rising == rising]
+        # The source delivers charge on a rising input and takes it back on a falling one.
+        value = abs(sum(charges) / len(charges)) / vdd * PF
+        if rising:
+            pin.rise_capacitance = value
+        else:
+            pin.fall_capacitance = value
+    pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
+
+
+# LEAKAGE
+def leakage(cell: str, netlist: Path, corner: Corner, logic: Logic, run_dir: Path,
+            progress: Progress | None = None) -> list[Leakage]:
+    """Power drawn from VDD with the inputs held, for every input state."""
+    states = list(itertools.product((0, 1), repeat=len(logic.inputs)))
+    parameters = {f"level_{name.lower()}": 0.0 for name in logic.inputs}
+    initial = {name: 0 for name in logic.inputs}
+    deck = Fixture(cell, netlist, corner, initial, loads={logic.output: "load"},
+                   parameters={**parameters, "load": 1e-15}, static=True).deck(f"{cell} leakage at {corner.name}")
+    result = []
+    with Session(deck, run_dir / "leakage", "leakage") as session:
+        for levels in states:
+            values = session.run({f"level_{name.lower()}": level * corner.vdd for name, level in zip(logic.inputs, levels)},
+                                 "op", ["let drawn = -i(VVDD)"], ["drawn"])
+            if values["drawn"] is None:
+                raise BuildError(f"{cell}: no supply current in state {levels}; log in {session.log.name}")
+            state = tuple(zip(logic.inputs, levels))
+            result.append(Leakage(when_text(state), values["drawn"] * corner.vdd * PW))
+            if progress:
+                progress.tick()
+    return result

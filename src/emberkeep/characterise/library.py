@@ -1,0 +1,211 @@
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import BuildError, project_root
+from ..catalogue import configuration, entry
+from . import combinational, liberty, verilog
+from .combinational import Candidate, Logic
+from .function import Function
+from .model import LOADS_PF, SLEWS_NS, Cell, Corner, Library, Pin
+from .sweep import Progress
+
+NETLISTS = "build/extracted"
+RUNS = "build/characterise"
+LIB_OUT = "build/lib"
+VERILOG_OUT = "build/verilog"
+NO_LOGIC = {"tap", "fill"}
+
+
+@dataclass
+class Plan:
+    """The sweeps of one logic cell at one corner, each a job for the pool."""
+
+    cell: str
+    corner: Corner
+    logic: Logic
+    netlist: Path
+    run_dir: Path
+    candidates: dict[str, list[Candidate]] = field(default_factory=dict)   # by input pin
+
+    @property
+    def runs(self) -> int:
+        sweeps = sum(len(group) for group in self.candidates.values())
+        return sweeps * len(SLEWS_NS) * len(LOADS_PF) + 2 ** len(self.logic.inputs)
+
+
+# INPUTS
+def corners(config: dict) -> list[Corner]:
+    result = []
+    for item in config.get("corner", []):
+        try:
+            result.append(Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"])))
+        except KeyError as missing:
+            raise BuildError(f"corner {item.get('name', '?')} has no {missing}") from None
+    names = [corner.name for corner in result]
+    if not result or len(set(names)) != len(names):
+        raise BuildError("the configuration needs corners with unique names")
+    return result
+
+
+def netlist(cell: str, root: Path) -> Path:
+    path = root / NETLISTS / f"{cell}.spice"
+    if not path.is_file():
+        raise BuildError(f"{cell}: no extracted netlist {NETLISTS}/{cell}.spice; run make extract")
+    layout = root / "build" / "gds" / f"{cell}.gds"
+    if layout.is_file() and layout.stat().st_mtime > path.stat().st_mtime:
+        raise BuildError(f"{cell}: {NETLISTS}/{cell}.spice is older than build/gds/{cell}.gds; run make extract")
+    return path
+
+
+def area(cell: str, root: Path) -> float:
+    path = root / "build" / "lef" / f"{cell}.lef"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise BuildError(f"{cell}: no LEF {path.relative_to(root)}; run make layout") from None
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
+    if not size:
+        raise BuildError(f"{cell}: {path.name} has no SIZE line")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def logic_of(cell: str, root: Path) -> Logic | None:
+    item = entry(cell, root)
+    if item.get("family") in NO_LOGIC:
+        return None
+    function = Function.parse(item.get("function", ""))
+    pins = item.get("pins", {})
+    declared = {name for name, direction in pins.items() if direction == "input"}
+    if set(function.inputs) != declared or pins.get(function.output) != "output":
+        raise BuildError(f"{cell}: function {item['function']!r} does not match pins {pins} in cells.toml")
+    return Logic(function.output, tuple(function.inputs), function.evaluate)
+
+
+# PLAN
+def plan(cells: list[str], corner_list: list[Corner], root: Path) -> list[Plan]:
+    plans = []
+    for corner in corner_list:
+        for cell in cells:
+            logic = logic_of(cell, root)
+            if logic is None:
+                continue
+            item = Plan(cell, corner, logic, netlist(cell, root), root / RUNS / corner.name / cell)
+            for pin in logic.inputs:
+                item.candidates[pin] = combinational.side_states(logic, pin)
+            plans.append(item)
+    return plans
+
+
+def build_cell(item: Plan, results: dict, leakage) -> Cell:
+    cell = Cell(item.cell, area(item.cell, project_root()))
+    cell.leakage = leakage
+    cell.cell_leakage_power = sum(state.value for state in leakage) / len(leakage)
+    leakage_w = cell.cell_leakage_power * 1e-12
+    function = Function.parse(entry(item.cell)["function"])
+    output = Pin(item.logic.output, "output", function=function.liberty(), max_capacitance=max(LOADS_PF))
+    for pin, candidates in item.candidates.items():
+        timing, power = combinational.arcs(pin, candidates, results, SLEWS_NS, LOADS_PF, item.corner.vdd, leakage_w)
+        output.timing.append(timing)
+        output.power.append(power)
+        input_pin = Pin(pin, "input", max_transition=max(SLEWS_NS))
+        combinational.input_capacitance(input_pin, candidates, results, item.corner.vdd)
+        cell.pins.append(input_pin)
+    cell.pins.append(output)
+    return cell
+
+
+def no_logic_cell(cell: str, root: Path) -> Cell:
+    return Cell(cell, area(cell, root), flags={"dont_touch": True, "dont_use": True})
+
+
+# RUN
+def characterise(cells: list[str], corner_list: list[Corner], jobs: int, root: Path) -> list[Library]:
+    plans = plan(cells, corner_list, root)
+    progress = Progress(sum(item.runs for item in plans), every=25)
+    start = time.monotonic()
+
+    def sweep(item: Plan, candidate: Candidate):
+        return combinational.sweep_candidate(item.cell, item.netlist, item.corner, item.logic, candidate,
+                                             SLEWS_NS, LOADS_PF, item.run_dir, progress)
+
+    def leak(item: Plan):
+        return combinational.leakage(item.cell, item.netlist, item.corner, item.logic, item.run_dir, progress)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = []
+        for item in plans:
+            futures.append((item, None, pool.submit(leak, item)))
+            for group in item.candidates.values():
+                for candidate in group:
+                    futures.append((item, candidate.label, pool.submit(sweep, item, candidate)))
+        outcome: dict[int, dict] = {}
+        for item, label, future in futures:
+            outcome.setdefault(id(item), {})[label] = future.result()
+
+    libraries = []
+    for corner in corner_list:
+        library = Library(corner, [])
+        for cell in cells:
+            item = next((p for p in plans if p.cell == cell and p.corner == corner), None)
+            if item is None:
+                library.cells.append(no_logic_cell(cell, root))
+                continue
+            results = outcome[id(item)]
+            library.cells.append(build_cell(item, results, results.pop(None)))
+        libraries.append(library)
+    seconds = time.monotonic() - start
+    print(f"characterise: {progress.done} runs of {len(cells)} cells at {len(corner_list)} corners "
+          f"in {seconds:.1f} s on {jobs} workers", flush=True)
+    return libraries
+
+
+def write(libraries: list[Library], cells: list[str], root: Path) -> list[Path]:
+    written = []
+    lib_dir, verilog_dir = root / LIB_OUT, root / VERILOG_OUT
+    lib_dir.mkdir(parents=True, exist_ok=True)
+    verilog_dir.mkdir(parents=True, exist_ok=True)
+    for library in libraries:
+        path = lib_dir / f"{library.name}.lib"
+        path.write_text(liberty.write(library))
+        written.append(path)
+    typical = next((lib for lib in libraries if lib.corner.name == "tt"), libraries[0])
+    for cell in typical.cells:
+        logic = logic_of(cell.name, root)
+        function = Function.parse(entry(cell.name, root)["function"]) if logic else None
+        path = verilog_dir / f"{cell.name}.v"
+        path.write_text(verilog.write(cell, function, f"lib/{typical.name}.lib"))
+        written.append(path)
+    return written
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m emberkeep.characterise.library",
+                                     description="characterise the library's cells into Liberty and Verilog")
+    parser.add_argument("cells", nargs="*", help="default: every cell of signoff/ember_keep.toml")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", os.cpu_count() or 1)))
+    args = parser.parse_args(argv)
+    root = project_root()
+    try:
+        config = configuration("ember_keep", root)
+        library_cells = config.get("library", {}).get("cells", [])
+        cells = args.cells or library_cells
+        unknown = [cell for cell in cells if cell not in library_cells]
+        if unknown:
+            raise BuildError(f"{', '.join(unknown)} not in the library of signoff/ember_keep.toml")
+        libraries = characterise(cells, corners(config), max(1, args.jobs), root)
+        for path in write(libraries, cells, root):
+            print(f"wrote {path.relative_to(root)}", flush=True)
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
