@@ -12,9 +12,9 @@ export JOBS
 # Prints the wall time of one step
 timed = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tech layout views extract klvs pytest signoff pending test review clean
+.PHONY: all venv tech layout views extract lib klvs pytest signoff pending test review clean
 
-all: venv layout extract
+all: venv layout extract lib
 
 venv: $(VENV)/.installed
 
@@ -29,13 +29,20 @@ layout: venv
 	@$(call timed,$(PY) -m emberkeep layout --jobs $(JOBS),layout)
 
 # Copies the built views that are committed
-views: layout
-	rm -f layout/*.tcl lef/*.lef
+views: layout lib
+	rm -f layout/*.tcl lef/*.lef lib/*.lib verilog/*.v
+	mkdir -p lib verilog
 	cp build/tcl/*.tcl layout/
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 extract: layout
 	@$(call timed,signoff extract signoff/ember_keep.toml > build/extract.log 2>&1 || { cat build/extract.log; exit 1; },extraction)
+
+# Liberty at every corner and Verilog, from the extracted netlists
+lib: extract
+	@$(call timed,$(PY) -m emberkeep.characterise.library --jobs $(JOBS) && $(PY) -m emberkeep.characterise.library --config template,characterisation)
 
 klvs: layout
 	@$(call timed,$(PY) -m emberkeep.checks.klvs,klayout-lvs)

@@ -38,4 +38,10 @@ def configuration(name: str, root: Path | None = None) -> dict:
                 config[key] = value + config.get(key, [])
             else:
                 config.setdefault(key, value)
+    # The lock gives each corner's conditions and the project its lib, so entries of one name add up.
+    if "corner" in config:
+        corners: dict[str, dict] = {}
+        for corner in config["corner"]:
+            corners.setdefault(corner.get("name"), {}).update(corner)
+        config["corner"] = list(corners.values())
     return config

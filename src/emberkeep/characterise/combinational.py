@@ -164,21 +164,29 @@ def input_capacitance(pin: Pin, candidates: list[Candidate], results: dict[str, 
 # LEAKAGE
 def leakage(cell: str, netlist: Path, corner: Corner, logic: Logic, run_dir: Path,
             progress: Progress | None = None) -> list[Leakage]:
-    """Power drawn from VDD with the inputs held, for every input state."""
+    """Power delivered by every source with the inputs held, for every input state.
+
+    An input held high feeds gate leakage, so its source counts as well as VDD.
+    """
     states = list(itertools.product((0, 1), repeat=len(logic.inputs)))
     parameters = {f"level_{name.lower()}": 0.0 for name in logic.inputs}
     initial = {name: 0 for name in logic.inputs}
     deck = Fixture(cell, netlist, corner, initial, loads={logic.output: "load"},
                    parameters={**parameters, "load": 1e-15}, static=True).deck(f"{cell} leakage at {corner.name}")
+    sources = {"VDD": "VVDD", **{name: f"V{name}" for name in logic.inputs}}
     result = []
     with Session(deck, run_dir / "leakage", "leakage") as session:
         for levels in states:
-            values = session.run({f"level_{name.lower()}": level * corner.vdd for name, level in zip(logic.inputs, levels)},
-                                 "op", ["let drawn = -i(VVDD)"], ["drawn"])
-            if values["drawn"] is None:
-                raise BuildError(f"{cell}: no supply current in state {levels}; log in {session.log.name}")
+            held = {"VDD": corner.vdd, **{name: level * corner.vdd for name, level in zip(logic.inputs, levels)}}
+            values = session.run({f"level_{name.lower()}": held[name] for name in logic.inputs}, "op",
+                                 [f"let drawn_{name.lower()} = -i({source})" for name, source in sources.items()],
+                                 [f"drawn_{name.lower()}" for name in sources])
+            missing = [name for name, value in values.items() if value is None]
+            if missing:
+                raise BuildError(f"{cell}: no {', '.join(missing)} in state {levels}; log in {session.log.name}")
+            power = sum(held[name] * values[f"drawn_{name.lower()}"] for name in sources)
             state = tuple(zip(logic.inputs, levels))
-            result.append(Leakage(when_text(state), values["drawn"] * corner.vdd * PW))
+            result.append(Leakage(when_text(state), power * PW))
             if progress:
                 progress.tick()
     return result

@@ -17,9 +17,22 @@ from .sweep import Progress
 
 NETLISTS = "build/extracted"
 RUNS = "build/characterise"
-LIB_OUT = "build/lib"
-VERILOG_OUT = "build/verilog"
-NO_LOGIC = {"tap", "fill"}
+
+
+@dataclass(frozen=True)
+class Target:
+    """Where one signoff configuration's views are read and written."""
+
+    prefix: str
+    lef: str
+    lib: str
+    verilog: str
+
+
+TARGETS = {
+    "ember_keep": Target("ember_keep", "build/lef", "build/lib", "build/verilog"),
+    "template": Target("ember_keep_template", "build/template/lef", "build/template/lib", "build/template/verilog"),
+}
 
 
 @dataclass
@@ -63,8 +76,8 @@ def netlist(cell: str, root: Path) -> Path:
     return path
 
 
-def area(cell: str, root: Path) -> float:
-    path = root / "build" / "lef" / f"{cell}.lef"
+def area(cell: str, root: Path, lef: str = "build/lef") -> float:
+    path = root / lef / f"{cell}.lef"
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -75,10 +88,16 @@ def area(cell: str, root: Path) -> float:
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
-def logic_of(cell: str, root: Path) -> Logic | None:
+def benches(config: dict) -> set[str]:
+    """Cells whose bench stands in for logic and arcs in the signoff configuration."""
+    cells = set(config.get("library", {}).get("cells", []))
+    if config.get("library", {}).get("bench"):
+        return cells
+    return {item["name"] for item in config.get("cell", []) if item.get("bench")} & cells
+
+
+def logic_of(cell: str, root: Path) -> Logic:
     item = entry(cell, root)
-    if item.get("family") in NO_LOGIC:
-        return None
     function = Function.parse(item.get("function", ""))
     pins = item.get("pins", {})
     declared = {name for name, direction in pins.items() if direction == "input"}
@@ -88,13 +107,13 @@ def logic_of(cell: str, root: Path) -> Logic | None:
 
 
 # PLAN
-def plan(cells: list[str], corner_list: list[Corner], root: Path) -> list[Plan]:
+def plan(cells: list[str], no_logic: set[str], corner_list: list[Corner], root: Path) -> list[Plan]:
     plans = []
     for corner in corner_list:
         for cell in cells:
-            logic = logic_of(cell, root)
-            if logic is None:
+            if cell in no_logic:
                 continue
+            logic = logic_of(cell, root)
             item = Plan(cell, corner, logic, netlist(cell, root), root / RUNS / corner.name / cell)
             for pin in logic.inputs:
                 item.candidates[pin] = combinational.side_states(logic, pin)
@@ -102,8 +121,8 @@ def plan(cells: list[str], corner_list: list[Corner], root: Path) -> list[Plan]:
     return plans
 
 
-def build_cell(item: Plan, results: dict, leakage) -> Cell:
-    cell = Cell(item.cell, area(item.cell, project_root()))
+def build_cell(item: Plan, results: dict, leakage, lef: str) -> Cell:
+    cell = Cell(item.cell, area(item.cell, project_root(), lef))
     cell.leakage = leakage
     cell.cell_leakage_power = sum(state.value for state in leakage) / len(leakage)
     leakage_w = cell.cell_leakage_power * 1e-12
@@ -120,13 +139,14 @@ def build_cell(item: Plan, results: dict, leakage) -> Cell:
     return cell
 
 
-def no_logic_cell(cell: str, root: Path) -> Cell:
-    return Cell(cell, area(cell, root), flags={"dont_touch": True, "dont_use": True})
+def no_logic_cell(cell: str, root: Path, lef: str) -> Cell:
+    return Cell(cell, area(cell, root, lef), flags={"dont_touch": True, "dont_use": True})
 
 
 # RUN
-def characterise(cells: list[str], corner_list: list[Corner], jobs: int, root: Path) -> list[Library]:
-    plans = plan(cells, corner_list, root)
+def characterise(cells: list[str], no_logic: set[str], corner_list: list[Corner], target: Target, jobs: int,
+                 root: Path) -> list[Library]:
+    plans = plan(cells, no_logic, corner_list, root)
     progress = Progress(sum(item.runs for item in plans), every=25)
     start = time.monotonic()
 
@@ -150,14 +170,14 @@ def characterise(cells: list[str], corner_list: list[Corner], jobs: int, root: P
 
     libraries = []
     for corner in corner_list:
-        library = Library(corner, [])
+        library = Library(corner, [], target.prefix)
         for cell in cells:
             item = next((p for p in plans if p.cell == cell and p.corner == corner), None)
             if item is None:
-                library.cells.append(no_logic_cell(cell, root))
+                library.cells.append(no_logic_cell(cell, root, target.lef))
                 continue
             results = outcome[id(item)]
-            library.cells.append(build_cell(item, results, results.pop(None)))
+            library.cells.append(build_cell(item, results, results.pop(None), target.lef))
         libraries.append(library)
     seconds = time.monotonic() - start
     print(f"characterise: {progress.done} runs of {len(cells)} cells at {len(corner_list)} corners "
@@ -165,9 +185,9 @@ def characterise(cells: list[str], corner_list: list[Corner], jobs: int, root: P
     return libraries
 
 
-def write(libraries: list[Library], cells: list[str], root: Path) -> list[Path]:
+def write(libraries: list[Library], no_logic: set[str], target: Target, root: Path) -> list[Path]:
     written = []
-    lib_dir, verilog_dir = root / LIB_OUT, root / VERILOG_OUT
+    lib_dir, verilog_dir = root / target.lib, root / target.verilog
     lib_dir.mkdir(parents=True, exist_ok=True)
     verilog_dir.mkdir(parents=True, exist_ok=True)
     for library in libraries:
@@ -176,8 +196,7 @@ def write(libraries: list[Library], cells: list[str], root: Path) -> list[Path]:
         written.append(path)
     typical = next((lib for lib in libraries if lib.corner.name == "tt"), libraries[0])
     for cell in typical.cells:
-        logic = logic_of(cell.name, root)
-        function = Function.parse(entry(cell.name, root)["function"]) if logic else None
+        function = None if cell.name in no_logic else Function.parse(entry(cell.name, root)["function"])
         path = verilog_dir / f"{cell.name}.v"
         path.write_text(verilog.write(cell, function, f"lib/{typical.name}.lib"))
         written.append(path)
@@ -187,19 +206,22 @@ def write(libraries: list[Library], cells: list[str], root: Path) -> list[Path]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m emberkeep.characterise.library",
                                      description="characterise the library's cells into Liberty and Verilog")
-    parser.add_argument("cells", nargs="*", help="default: every cell of signoff/ember_keep.toml")
+    parser.add_argument("cells", nargs="*", help="default: every cell of the configuration")
+    parser.add_argument("--config", choices=sorted(TARGETS), default="ember_keep")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", os.cpu_count() or 1)))
     args = parser.parse_args(argv)
     root = project_root()
     try:
-        config = configuration("ember_keep", root)
+        config = configuration(args.config, root)
+        target = TARGETS[args.config]
         library_cells = config.get("library", {}).get("cells", [])
         cells = args.cells or library_cells
         unknown = [cell for cell in cells if cell not in library_cells]
         if unknown:
-            raise BuildError(f"{', '.join(unknown)} not in the library of signoff/ember_keep.toml")
-        libraries = characterise(cells, corners(config), max(1, args.jobs), root)
-        for path in write(libraries, cells, root):
+            raise BuildError(f"{', '.join(unknown)} not in the library of the {args.config} configuration")
+        no_logic = benches(config)
+        libraries = characterise(cells, no_logic, corners(config), target, max(1, args.jobs), root)
+        for path in write(libraries, no_logic, target, root):
             print(f"wrote {path.relative_to(root)}", flush=True)
     except BuildError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -22,11 +22,15 @@ class Corner:
     temp: float
 
     @property
-    def library(self) -> str:
-        """ember_keep_tt_1p20V_25C: the corner in the kit's Liberty file names."""
+    def tag(self) -> str:
+        """tt_1p20V_25C: the corner as the kit's Liberty file names give it."""
         volts = f"{self.vdd:.2f}".replace(".", "p")
         temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
-        return f"ember_keep_{self.name}_{volts}V_{temp}C"
+        return f"{self.name}_{volts}V_{temp}C"
+
+    @property
+    def library(self) -> str:
+        return f"ember_keep_{self.tag}"
 
 
 @dataclass
@@ -101,7 +105,8 @@ class Cell:
 class Library:
     corner: Corner
     cells: list[Cell]
+    prefix: str = "ember_keep"
 
     @property
     def name(self) -> str:
-        return self.corner.library
+        return f"{self.prefix}_{self.corner.tag}"

@@ -1,0 +1,1 @@
+garbled  netlist without a subckt

@@ -1,0 +1,184 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from emberkeep import BuildError
+from emberkeep.characterise import combinational
+from emberkeep.characterise.combinational import Candidate, Logic
+from emberkeep.characterise.fixture import subckt_ports
+from emberkeep.characterise.model import Corner
+from emberkeep.characterise.sweep import Point
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+TT = Corner("tt", "tt", 1.2, 25)
+BUFFER = Logic("Y", ("A",), lambda values: values["A"])
+AOI21 = Logic("Y", ("A", "B", "C"), lambda values: not (values["A"] or (values["B"] and values["C"])))
+
+
+def point(delay_ps: float, slew_ps: float = 10.0) -> Point:
+    return Point(delay_ps * 1e-12, slew_ps * 1e-12, 0.0, 0.0, 1e-9)
+
+
+def rc_crossing(fraction: float, ramp: float, tau: float, rising: bool = True) -> float:
+    """Time after the ramp starts at which an RC-filtered full-swing ramp crosses fraction of the swing."""
+    def level(t: float) -> float:
+        if t <= ramp:
+            return (t - tau * (1 - math.exp(-t / tau))) / ramp
+        return 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-t / tau)
+
+    target = fraction if rising else 1 - fraction
+    low, high = 0.0, ramp + 50 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if level(middle) < target else (low, middle)
+    return (low + high) / 2
+
+
+# SIDE STATES
+def test_inverter_has_one_state_each_edge():
+    logic = Logic("Y", ("A",), lambda values: not values["A"])
+    candidates = combinational.side_states(logic, "A")
+    assert [(c.input_rising, c.output_rising) for c in candidates] == [(True, False), (False, True)]
+    assert combinational.sense(candidates) == "negative_unate"
+
+
+def test_aoi21_input_a_toggles_in_three_states():
+    candidates = combinational.side_states(AOI21, "A")
+    states = sorted({candidate.state for candidate in candidates})
+    assert states == [(("B", 0), ("C", 0)), (("B", 0), ("C", 1)), (("B", 1), ("C", 0))]
+
+
+def test_when_limits_the_states():
+    candidates = combinational.side_states(AOI21, "A", lambda values: values["B"] and not values["C"])
+    assert {candidate.state for candidate in candidates} == {(("B", 1), ("C", 0))}
+
+
+def test_when_that_admits_no_toggling_state_raises():
+    with pytest.raises(BuildError, match="never changes Y"):
+        combinational.side_states(AOI21, "A", lambda values: values["B"] and values["C"])
+
+
+def test_xor_is_non_unate():
+    logic = Logic("Y", ("A", "B"), lambda values: values["A"] != values["B"])
+    assert combinational.sense(combinational.side_states(logic, "A")) == "non_unate"
+
+
+def test_unknown_pin_raises():
+    with pytest.raises(BuildError, match="not an input"):
+        combinational.side_states(AOI21, "D")
+
+
+# SLOWEST SIDE STATE
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_slowest_is_picked_in_either_order(order):
+    delays = {"slow": 30.0, "fast": 20.0}
+    tables = [(label, [[point(delays[label])]]) for label in order]
+    chosen, labels = combinational.slowest(tables)
+    assert labels == [["slow"]]
+    assert chosen[0][0].delay == pytest.approx(30e-12)
+
+
+def test_slowest_is_picked_point_by_point():
+    first = [[point(10), point(40)]]
+    second = [[point(20), point(30)]]
+    chosen, labels = combinational.slowest([("first", first), ("second", second)])
+    assert labels == [["second", "first"]]
+    assert [p.delay for p in chosen[0]] == pytest.approx([20e-12, 40e-12])
+
+
+def test_slowest_keeps_the_slew_of_the_slowest_state():
+    chosen, _ = combinational.slowest([("a", [[point(10, slew_ps=99)]]), ("b", [[point(11, slew_ps=5)]])])
+    assert chosen[0][0].slew == pytest.approx(5e-12)
+
+
+def test_slowest_refuses_unequal_shapes():
+    with pytest.raises(BuildError, match="shape"):
+        combinational.slowest([("a", [[point(1)]]), ("b", [[point(1), point(2)]])])
+
+
+# NETLISTS
+def test_ports_come_in_subckt_order():
+    assert subckt_ports(CASES / "aoi21.spice", "aoi21") == ["A", "B", "C", "Y", "VDD", "VSS"]
+
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(BuildError, match="not found"):
+        subckt_ports(tmp_path / "none.spice", "ek_inv_2")
+
+
+def test_garbled_netlist_raises():
+    with pytest.raises(BuildError, match="holds no .subckt"):
+        subckt_ports(CASES / "garbled.spice", "ek_inv_2")
+
+
+def test_netlist_cut_off_before_ends_raises(tmp_path):
+    cut = tmp_path / "aoi21.spice"
+    cut.write_text((CASES / "aoi21.spice").read_text().replace(".ends aoi21", ""))
+    with pytest.raises(BuildError, match="no .ends"):
+        subckt_ports(cut, "aoi21")
+
+
+# THRESHOLDS
+@pytest.mark.tools
+@pytest.mark.parametrize("rising", [True, False])
+def test_rc_buffer_delay_and_slew_match_the_formula(tmp_path, rising):
+    slews, loads = (0.0186, 0.3294), (0.001,)
+    candidate = Candidate("A", (), rising, rising)
+    table = combinational.sweep_candidate("rc_buffer", CASES / "rc_buffer.spice", TT, BUFFER, candidate,
+                                          slews, loads, tmp_path)
+    tau = 10e3 * (1e-15 + loads[0] * 1e-12)
+    for row, slew_ns in enumerate(slews):
+        ramp = slew_ns * 1e-9 / 0.6
+        delay = rc_crossing(0.5, ramp, tau) - ramp / 2
+        slew = rc_crossing(0.8, ramp, tau) - rc_crossing(0.2, ramp, tau)
+        measured = table[row][0]
+        assert measured.delay == pytest.approx(delay, rel=0.01, abs=0.2e-12)
+        assert measured.slew == pytest.approx(slew, rel=0.01, abs=0.2e-12)
+
+
+@pytest.mark.tools
+def test_output_settled_just_inside_the_limit_passes(tmp_path):
+    candidate = Candidate("A", (), True, True)
+    table = combinational.sweep_candidate("short_buffer_951", CASES / "short_buffer.spice", TT, BUFFER,
+                                          candidate, (0.0186,), (0.001,), tmp_path)
+    assert table[0][0].delay > 0
+
+
+@pytest.mark.tools
+def test_output_settled_just_outside_the_limit_raises(tmp_path):
+    candidate = Candidate("A", (), True, True)
+    with pytest.raises(BuildError, match="did not rise.*ends at"):
+        combinational.sweep_candidate("short_buffer_949", CASES / "short_buffer.spice", TT, BUFFER,
+                                      candidate, (0.0186,), (0.001,), tmp_path)
+
+
+# AOI21 SIDE STATES
+@pytest.mark.tools
+def test_aoi21_rising_output_is_slowest_through_one_pmos(tmp_path):
+    candidates = [c for c in combinational.side_states(AOI21, "A") if c.output_rising]
+    results = {c.label: combinational.sweep_candidate("aoi21", CASES / "aoi21.spice", TT, AOI21, c,
+                                                      (0.0966,), (0.0234,), tmp_path)
+               for c in candidates}
+    _, labels = combinational.slowest(list(results.items()))
+    delays = {label: table[0][0].delay for label, table in results.items()}
+    # Both PMOS on in B0C0, so that state is the fastest pull-up; the two one-PMOS states are slower.
+    assert labels[0][0] != "A_fall_B0C0"
+    assert delays[labels[0][0]] > delays["A_fall_B0C0"] * 1.05
+
+
+# FAILED RUNS
+@pytest.mark.tools
+def test_unknown_model_fails_with_its_name(tmp_path):
+    candidate = Candidate("A", (), True, False)
+    with pytest.raises(BuildError, match="ngspice failed"):
+        combinational.sweep_candidate("bad_model", CASES / "bad_model.spice", TT, BUFFER, candidate,
+                                      (0.0186,), (0.001,), tmp_path)
+
+
+@pytest.mark.tools
+def test_missing_subckt_fails_before_ngspice(tmp_path):
+    candidate = Candidate("A", (), True, False)
+    with pytest.raises(BuildError, match="holds no .subckt ek_inv_9"):
+        combinational.sweep_candidate("ek_inv_9", CASES / "aoi21.spice", TT, BUFFER, candidate,
+                                      (0.0186,), (0.001,), tmp_path)
