@@ -66,13 +66,13 @@ def corners(config: dict) -> list[Corner]:
     return result
 
 
-def netlist(cell: str, root: Path) -> Path:
-    path = root / NETLISTS / f"{cell}.spice"
+def netlist(cell: str, root: Path, folder: str = NETLISTS) -> Path:
+    path = root / folder / f"{cell}.spice"
     if not path.is_file():
-        raise BuildError(f"{cell}: no extracted netlist {NETLISTS}/{cell}.spice; run make extract")
+        raise BuildError(f"{cell}: no extracted netlist {folder}/{cell}.spice; run make extract")
     layout = root / "build" / "gds" / f"{cell}.gds"
     if layout.is_file() and layout.stat().st_mtime > path.stat().st_mtime:
-        raise BuildError(f"{cell}: {NETLISTS}/{cell}.spice is older than build/gds/{cell}.gds; run make extract")
+        raise BuildError(f"{cell}: {folder}/{cell}.spice is older than build/gds/{cell}.gds; run make extract")
     return path
 
 
@@ -107,14 +107,15 @@ def logic_of(cell: str, root: Path) -> Logic:
 
 
 # PLAN
-def plan(cells: list[str], no_logic: set[str], corner_list: list[Corner], root: Path) -> list[Plan]:
+def plan(cells: list[str], no_logic: set[str], corner_list: list[Corner], root: Path,
+         netlists: str = NETLISTS) -> list[Plan]:
     plans = []
     for corner in corner_list:
         for cell in cells:
             if cell in no_logic:
                 continue
             logic = logic_of(cell, root)
-            item = Plan(cell, corner, logic, netlist(cell, root), root / RUNS / corner.name / cell)
+            item = Plan(cell, corner, logic, netlist(cell, root, netlists), root / RUNS / corner.name / cell)
             for pin in logic.inputs:
                 item.candidates[pin] = combinational.side_states(logic, pin)
             plans.append(item)
@@ -145,8 +146,8 @@ def no_logic_cell(cell: str, root: Path, lef: str) -> Cell:
 
 # RUN
 def characterise(cells: list[str], no_logic: set[str], corner_list: list[Corner], target: Target, jobs: int,
-                 root: Path) -> list[Library]:
-    plans = plan(cells, no_logic, corner_list, root)
+                 root: Path, netlists: str = NETLISTS) -> list[Library]:
+    plans = plan(cells, no_logic, corner_list, root, netlists)
     progress = Progress(sum(item.runs for item in plans), every=25)
     start = time.monotonic()
 
