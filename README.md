@@ -2,23 +2,23 @@
 
 ember-keep is a radiation-hardened cell library for IHP SG13G2 at 1.2 V, built on the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos`. It serves the digital periphery of a pixel read-out chip. Storage cells are DICE latches and flip-flops, which keep their state after a hit on any single node. The hit-OR tree is built from wide domino OR gates whose delay must not depend on which pixel fired.
 
-Every cell sits in one row of 14 Metal1 tracks (5.88 um) on its own site, `ek_site`, with a closed tie ring around each NMOS and PMOS group. The row is described in doc/template.rst. Layouts are generated: Python writes Magic Tcl, Magic draws and writes GDS and LEF in batch, and nothing is drawn by hand.
+Every cell sits in one row of 14 Metal1 tracks (5.88 um) on its own site, `ek_site`, with a closed tie ring around each NMOS and PMOS group. The row is described in doc/template.rst. Layouts are generated: Python writes Magic Tcl, Magic draws and writes GDS and LEF in batch, and nothing is drawn by hand. Our own ngspice characteriser turns the extracted netlists into Liberty (`lib/`) and Verilog (`verilog/`) at tt and ss, as doc/characterisation.rst describes.
 
 ## Commands
 
 ```
-make          # virtual environment, every cell drawn and extracted
+make          # virtual environment, every cell drawn, extracted and characterised
 make test     # make, then pytest, the kit's KLayout LVS, signoff and the pending list
 ```
 
-`make test` needs the installed command `signoff`, the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` a run ends in `SIGNOFF OPEN`, which lists them. It also needs Magic, ngspice, KLayout, netgen, Python 3.11 and the IHP kit under `$PDK_ROOT`, and `$PYTHON_EXE` for the kit's KLayout LVS.
+`make test` needs the installed command `signoff`, the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` a run ends in `SIGNOFF OPEN`, which lists them. It also needs Magic, ngspice, KLayout, netgen, OpenSTA, Yosys, Icarus Verilog, Python 3.11 and the IHP kit under `$PDK_ROOT`, and `$PYTHON_EXE` for the kit's KLayout LVS. `make lib` characterises again on `JOBS` workers (default: every core).
 
 ## Cells
 
 | Cell | Function | State |
 |---|---|---|
-| `ek_inv_2` | `Y = !A` | drawn, DRC, LVS, abutment and LEF clean |
-| `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean; row `supply_tap` met with 0 pA at tt and ss in `signoff run signoff/ember_keep.toml` |
+| `ek_inv_2` | `Y = !A` | drawn, DRC, LVS, abutment and LEF clean; Liberty and Verilog at tt and ss pass logic, liberty and arcs |
+| `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean; area-only Liberty; row `supply_tap` met with 0 pA at tt and ss in `signoff run signoff/ember_keep.toml` |
 | `ek_dice_dlhq_1` | latch, transparent while `GATE` is high | not built |
 | `ek_dice_dfrq_1` | flip-flop on the rising `CLK` edge, reset by `RESET_B` low | not built |
 | `ek_dor4_foot_1` | `X = CLK & (A \| B \| C \| D)`, footed domino | not built |
@@ -34,6 +34,15 @@ cells.toml holds the whole catalogue, and `signoff/pending` lists what is not bu
 | `ek_tap_1` | 1 | 2.822 | | | |
 
 The areas are the figures `ek_inv_2.area_um2` and `ek_tap_1.area_um2` of `signoff run signoff/ember_keep.toml`. The taller row and the tie rings cost the difference.
+
+## Timing
+
+| Cell | Corner | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Input capacitance (fF) | Leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| `ek_inv_2` | tt, 1.20 V, 25 C | 238.7 | 223.2 | 172.7 | 142.2 | 7.14 | 116 |
+| `ek_inv_2` | ss, 1.08 V, 125 C | 305.0 | 286.6 | 226.3 | 186.6 | 6.90 | 607 |
+
+Delays and 20-80% slews are read from `lib/ember_keep_tt_1p20V_25C.lib` and `lib/ember_keep_ss_1p08V_125C.lib` at the middle of the grid (0.3294 ns input slew, 64.8 fF load), as `make lib` wrote them. Leakage is the mean over both input states.
 
 ## Targets
 
