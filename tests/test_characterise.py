@@ -182,3 +182,28 @@ def test_missing_subckt_fails_before_ngspice(tmp_path):
     with pytest.raises(BuildError, match="holds no .subckt ek_inv_9"):
         combinational.sweep_candidate("ek_inv_9", CASES / "aoi21.spice", TT, BUFFER, candidate,
                                       (0.0186,), (0.001,), tmp_path)
+
+
+# WHEN
+@pytest.mark.tools
+def test_arc_with_when_holds_its_own_state_and_reaches_liberty(tmp_path):
+    from liberty.parser import parse_liberty
+
+    from emberkeep.characterise import liberty
+    from emberkeep.characterise.model import Cell, Library, Pin
+
+    when = "B&!C"
+    candidates = combinational.side_states(AOI21, "A", lambda values: values["B"] and not values["C"])
+    results = {c.label: combinational.sweep_candidate("aoi21", CASES / "aoi21.spice", TT, AOI21, c,
+                                                      (0.0966,), (0.0234,), tmp_path)
+               for c in candidates}
+    timing, power = combinational.arcs("A", candidates, results, (0.0966,), (0.0234,), TT.vdd, 0.0, when)
+    output = Pin("Y", "output", function="!(A|(B&C))", timing=[timing], power=[power])
+    inputs = [Pin(name, "input", capacitance=0.002) for name in ("A", "B", "C")]
+    text = liberty.write(Library(TT, [Cell("aoi21", 1.0, [*inputs, output])]))
+
+    parsed = parse_liberty(text).get_groups("cell")[0]
+    arc = [pin for pin in parsed.get_groups("pin") if pin.args[0] == "Y"][0].get_groups("timing")[0]
+    assert str(arc["when"]).strip('"') == when
+    fall = float(str(arc.get_groups("cell_fall")[0]["values"][0]).strip('"'))
+    assert fall * 1e-9 == pytest.approx(results["A_rise_B1C0"][0][0].delay, rel=1e-5)
