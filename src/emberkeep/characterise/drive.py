@@ -9,6 +9,7 @@ from pathlib import Path
 from .. import BuildError, project_root
 from ..flow.extract import extract as extract_cells
 from ..spice import run_deck
+from . import fixture
 
 OURS = "ek_inv_2"
 KIT = "sg13g2_inv_2"
@@ -111,21 +112,11 @@ def netlist(cell: str, root: Path) -> Path:
 
 
 def subckt_ports(path: Path, cell: str) -> list[str]:
-    """Ports of .subckt cell in the order of its line, continuation lines included."""
-    lines = path.read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            ports = [port for port in ports if "=" not in port]
-            if sorted(port.upper() for port in ports) != sorted(PORTS):
-                raise BuildError(f"{cell}: {path.name} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
-            return ports
-    raise BuildError(f"{cell}: {path.name} holds no .subckt {cell}")
+    """Ports of .subckt cell in the order of its line, which must be those of an inverter."""
+    ports = fixture.subckt_ports(path, cell)
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise BuildError(f"{cell}: {path.name} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    return ports
 
 
 def extract(cells: list[str], root: Path | None = None) -> Path:
