@@ -207,3 +207,23 @@ def test_arc_with_when_holds_its_own_state_and_reaches_liberty(tmp_path):
     assert str(arc["when"]).strip('"') == when
     fall = float(str(arc.get_groups("cell_fall")[0]["values"][0]).strip('"'))
     assert fall * 1e-9 == pytest.approx(results["A_rise_B1C0"][0][0].delay, rel=1e-5)
+
+
+# TIME STEP
+@pytest.mark.tools
+def test_step_is_refined_when_the_output_is_faster_than_expected(tmp_path):
+    from emberkeep.characterise.session import Session
+    from emberkeep.characterise.sweep import run_point
+
+    candidate = Candidate("A", (("B", 0), ("C", 0)), True, False)
+    deck = combinational.fixture("aoi21", CASES / "aoi21.spice", TT, AOI21, candidate).deck("aoi21 step")
+    parameters = {"slew": 2.5074e-9, "load": 1e-15}
+    with Session(deck, tmp_path / "guided", "guided") as session:
+        guided = run_point(session, parameters, "A", "Y", True, False, TT.vdd, 5e-12, 200e-12)
+        assert session.runs == 1
+    with Session(deck, tmp_path / "misled", "misled") as session:
+        # A guide of 1 ns gives a 50 ps step, too coarse for this output, so the point is run again.
+        misled = run_point(session, parameters, "A", "Y", True, False, TT.vdd, 1e-9, 200e-12)
+        assert session.runs == 2
+    assert misled.slew == pytest.approx(guided.slew, rel=0.02)
+    assert misled.delay == pytest.approx(guided.delay, rel=0.02)
