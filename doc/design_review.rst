@@ -35,7 +35,10 @@ Plan review
        list of ``pyproject.toml``.
      - ``tests/test_spice.py``: a smoke deck through the runner, and the same
        deck with ``PDK=nokit``, a wrong section or no thread setting, which
-       must fail
+       must fail. ``tests/test_library.py``: ``ek_inv_2`` at tt through the
+       characteriser's pool on two workers, every planned run counted.
+       ``tests/test_characterise.py``: a netlist with an unknown model stops
+       its session
    * - R2
      - pSD cannot be painted
      - Painting ``psd`` over the PMOS band erased the PMOS, because ``psd`` is
