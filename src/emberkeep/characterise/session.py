@@ -46,7 +46,11 @@ class Session:
         except FileNotFoundError:
             self.log.close()
             raise BuildError("ngspice is not on PATH") from None
-        self.command([])
+        try:
+            self.command([])
+        except BuildError:
+            self.close()
+            raise
 
     def __enter__(self):
         return self

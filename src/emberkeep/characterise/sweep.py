@@ -32,20 +32,25 @@ class Progress:
     def tick(self, runs: int = 1) -> None:
         with self.lock:
             self.done += runs
-            if self.done % self.every == 0 or self.done >= self.planned:
+            if self.done // self.every != (self.done - runs) // self.every or self.done >= self.planned:
                 print(f"{self.label}: {self.done}/{self.planned} runs, {time.monotonic() - self.start:.1f} s",
                       flush=True)
 
 
 @dataclass
 class Point:
-    """One grid point of one edge: delay and 20-80% slew in s, charges in C."""
+    """One grid point of one edge: delay and 20-80% slew in s, charges in C.
+
+    Charges are taken over the measured window, which opens EDGE_AT_S before
+    the measured edge and closes at the end of the run.
+    """
 
     delay: float
     slew: float
-    supply_charge: float     # drawn from VDD over the whole run
+    supply_charge: float     # drawn from VDD over the window
     input_charge: float      # delivered by the switching input's source
-    stop: float              # run length, for the leakage share of the supply charge
+    stop: float              # window length, for the leakage share of the supply charge
+    initial: float           # output voltage as the measured edge starts
 
 
 def thresholds(vdd: float) -> tuple[float, float, float]:
@@ -56,20 +61,25 @@ def edge_word(rising: bool) -> str:
     return "rise" if rising else "fall"
 
 
-def measures(pin: str, output: str, input_rising: bool, output_rising: bool, vdd: float, stop: float) -> list[str]:
+def measures(pin: str, output: str, input_rising: bool, output_rising: bool, vdd: float, stop: float,
+             edge_at: float = EDGE_AT_S) -> list[str]:
     half, lower, upper = thresholds(vdd)
     into, out = edge_word(input_rising), edge_word(output_rising)
+    after = f"td={edge_at:.6g}"
+    start = edge_at - EDGE_AT_S
     return [
-        f"meas tran delay trig v({pin}) val={half:.6g} {into}=1 targ v({output}) val={half:.6g} {out}=1",
-        f"meas tran t_lower when v({output})={lower:.6g} {out}=1",
-        f"meas tran t_upper when v({output})={upper:.6g} {out}=1",
-        f"meas tran supply integ i(VVDD) from=0 to={stop:.6g}",
-        f"meas tran drawn integ i(V{pin}) from=0 to={stop:.6g}",
+        f"meas tran delay trig v({pin}) val={half:.6g} {after} {into}=1 "
+        f"targ v({output}) val={half:.6g} {after} {out}=1",
+        f"meas tran t_lower when v({output})={lower:.6g} {after} {out}=1",
+        f"meas tran t_upper when v({output})={upper:.6g} {after} {out}=1",
+        f"meas tran supply integ i(VVDD) from={start:.6g} to={stop:.6g}",
+        f"meas tran drawn integ i(V{pin}) from={start:.6g} to={stop:.6g}",
         f"meas tran final find v({output}) at={stop * 0.9999:.6g}",
+        f"meas tran initial find v({output}) at={edge_at:.6g}",
     ]
 
 
-RESULTS = ["delay", "t_lower", "t_upper", "supply", "drawn", "final"]
+RESULTS = ["delay", "t_lower", "t_upper", "supply", "drawn", "final", "initial"]
 
 
 def settled(final: float | None, rising: bool, vdd: float) -> bool:
@@ -79,15 +89,19 @@ def settled(final: float | None, rising: bool, vdd: float) -> bool:
 
 
 def run_point(session: Session, parameters: dict[str, float], pin: str, output: str, input_rising: bool,
-              output_rising: bool, vdd: float, expected_slew: float, expected_span: float) -> Point:
-    """Run one grid point; the step follows the expected slew and the run is lengthened until the output settles."""
+              output_rising: bool, vdd: float, expected_slew: float, expected_span: float,
+              edge_at_s: float = EDGE_AT_S) -> Point:
+    """Run one grid point; the step follows the expected slew and the run is lengthened until the output settles.
+
+    The measured edge of `pin` starts at edge_at_s; earlier edges prepare the cell.
+    """
     ramp = parameters["slew"] / 0.6
     step = max(STEP_FLOOR_S, min(parameters["slew"], expected_slew) / STEPS_PER_SLEW)
-    stop = EDGE_AT_S + ramp + max(3 * expected_span, 100e-12)
+    stop = edge_at_s + ramp + max(3 * expected_span, 100e-12)
     for attempt in range(RETRIES + 2):
         stop = float(f"{stop:.4g}")
         values = session.run(parameters, f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                             measures(pin, output, input_rising, output_rising, vdd, stop), RESULTS)
+                             measures(pin, output, input_rising, output_rising, vdd, stop, edge_at_s), RESULTS)
         complete = all(values[name] is not None for name in RESULTS)
         if complete and settled(values["final"], output_rising, vdd):
             slew = abs(values["t_upper"] - values["t_lower"])
@@ -97,10 +111,11 @@ def run_point(session: Session, parameters: dict[str, float], pin: str, output: 
             if values["delay"] <= 0:
                 raise BuildError(f"{session.name}: {pin} to {output} has a negative delay "
                                  f"{values['delay']:.3g} s at {format_point(parameters)}")
-            return Point(values["delay"], slew, -values["supply"], -values["drawn"], stop)
+            return Point(values["delay"], slew, -values["supply"], -values["drawn"], stop - edge_at_s + EDGE_AT_S,
+                         values["initial"])
         if attempt >= RETRIES:
             break
-        stop = EDGE_AT_S + ramp + 2 * (stop - EDGE_AT_S - ramp)
+        stop = edge_at_s + ramp + 2 * (stop - edge_at_s - ramp)
     missing = [name for name in RESULTS if values[name] is None]
     reason = f"no {', '.join(missing)}" if missing else f"{output} ends at {values['final']:.3g} V"
     raise BuildError(f"{session.name}: {output} did not {edge_word(output_rising)} after {pin} "
@@ -112,6 +127,32 @@ def format_point(parameters: dict[str, float]) -> str:
     return ", ".join(f"{key} {value:.4g}" for key, value in parameters.items())
 
 
+def guide(table: list[list[Point]], points: list[Point], slews_s: tuple[float, ...], loads_f: tuple[float, ...],
+          row: int, column: int) -> tuple[float, float]:
+    """Expected output slew and span (delay plus slew) of the next point, from the point before it.
+
+    A smaller load, or a faster input, gives a faster output, so the
+    neighbour's slew is a safe step guide.
+    """
+    if column:
+        before = points[column - 1]
+        span = (before.delay + before.slew) * (loads_f[column] + 5e-15) / (loads_f[column - 1] + 5e-15)
+        return before.slew, span
+    if row:
+        before = table[row - 1][0]
+        return before.slew, before.delay + before.slew + slews_s[row]
+    return 5e-12, 200e-12
+
+
+def counted(progress: Progress | None, session: Session, runs_before: int) -> None:
+    """Tick the runs a point took, adding any retries to the plan of one run."""
+    if progress:
+        runs = session.runs - runs_before
+        if runs != 1:
+            progress.add(runs - 1)
+        progress.tick(runs)
+
+
 def sweep_table(session: Session, slews_s: tuple[float, ...], loads_f: tuple[float, ...], load_parameter: str,
                 pin: str, output: str, input_rising: bool, output_rising: bool, vdd: float,
                 progress: Progress | None = None) -> list[list[Point]]:
@@ -120,21 +161,11 @@ def sweep_table(session: Session, slews_s: tuple[float, ...], loads_f: tuple[flo
     for row, slew in enumerate(slews_s):
         points: list[Point] = []
         for column, load in enumerate(loads_f):
-            # A smaller load, or a faster input, gives a faster output, so the
-            # neighbour's slew is a safe step guide.
-            if column:
-                guide = points[column - 1]
-                span = (guide.delay + guide.slew) * (load + 5e-15) / (loads_f[column - 1] + 5e-15)
-            elif row:
-                guide = table[row - 1][0]
-                span = guide.delay + guide.slew + slew
-            else:
-                guide, span = None, 200e-12
-            expected_slew = guide.slew if guide else 5e-12
+            expected_slew, span = guide(table, points, slews_s, loads_f, row, column)
+            runs_before = session.runs
             point = run_point(session, {"slew": slew, load_parameter: load}, pin, output, input_rising,
                               output_rising, vdd, expected_slew, span)
             points.append(point)
-            if progress:
-                progress.tick()
+            counted(progress, session, runs_before)
         table.append(points)
     return table
