@@ -1,0 +1,322 @@
+import itertools
+from functools import cache
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from emberkeep import BuildError
+from emberkeep.characterise import reference, search, sequential
+from emberkeep.characterise.model import Corner
+from emberkeep.characterise.sweep import RETRIES, Point, Progress
+from emberkeep.flow.extract import extract
+from emberkeep.kit import kit_root
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "sequential"
+FOLDER = "build/test_sequential"
+KIT_FLOP = "sg13g2_dfrbp_1"
+FLOP = sequential.FlipFlop("CLK", "D", "RESET_B", (("Q", True), ("Q_N", False)))
+TT = Corner("tt", "tt", 1.2, 25)
+VDD = 1.2
+FASTEST_S = 0.0186e-9
+
+# A netlist with the flip-flop's ports whose devices name no model of the kit
+BAD_MODEL = CASES / "bad_model.spice"
+
+
+@cache
+def kit_flop() -> Path:
+    """sg13g2_dfrbp_1 extracted once per session into a folder of its own."""
+    return extract([KIT_FLOP], out=FOLDER, root=ROOT) / f"{KIT_FLOP}.spice"
+
+
+def check(label: str) -> sequential.Check:
+    return next(item for item in sequential.checks(FLOP) if item.label == label)
+
+
+def scene(label: str) -> sequential.Scene:
+    return next(item for item in sequential.scenes(FLOP) if item.label == label)
+
+
+# CONSTRAINT SEARCH
+@pytest.mark.tools
+def test_setup_of_rising_data_at_the_fastest_point(tmp_path):
+    setup = check("setup_rising_D_rise")
+    with sequential.Bench(KIT_FLOP, kit_flop(), TT, FLOP, setup, tmp_path) as bench:
+        probe = bench.at(FASTEST_S, FASTEST_S)
+        reference_delay = probe.reference.delay
+        result = search.search(probe, reference_delay, None, probe.default, sequential.WIDEN_FLOOR_S)
+        fail_end, pass_end = result.bracket
+        assert min(probe.default) <= result.value_s <= max(probe.default)
+        assert fail_end < result.value_s == pass_end
+        assert search.criterion(probe(result.value_s), reference_delay)
+        assert not search.criterion(probe(fail_end), reference_delay)
+
+    library = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    kit = reference.kit_tables(library, (KIT_FLOP,))[(KIT_FLOP, "D", "CLK", "setup_rising", "rise_constraint")]
+    assert kit.index_1[0] == kit.index_2[0] == FASTEST_S * 1e9
+    ours_ns = setup.table_value(result.value_s) * 1e9
+    assert kit.values[0][0] / 2 <= ours_ns <= 2 * kit.values[0][0]
+
+
+@pytest.mark.tools
+def test_failed_ngspice_run_names_the_model(tmp_path):
+    with pytest.raises(BuildError, match=r"ngspice failed \(.*sg13_lv_nmosx"):
+        sequential.Bench("bad_model", BAD_MODEL, TT, FLOP, check("setup_rising_D_rise"), tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BuildError, match=r"netlist .*absent\.spice not found"):
+        sequential.Bench(KIT_FLOP, tmp_path / "absent.spice", TT, FLOP, check("setup_rising_D_rise"), tmp_path)
+
+
+def test_netlist_without_ends_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(BAD_MODEL.read_text().replace(".ends", ""))
+    with pytest.raises(BuildError, match="no .ends"):
+        sequential.Bench("bad_model", garbled, TT, FLOP, check("setup_rising_D_rise"), tmp_path)
+
+
+def test_holds_and_removal_pass_late_and_give_the_offset_negated():
+    checks = {item.label: item for item in sequential.checks(FLOP)}
+    late = {"hold_rising_D_rise", "hold_rising_D_fall", "removal_rising_RESET_B_rise"}
+    early = {"setup_rising_D_rise", "setup_rising_D_fall", "recovery_rising_RESET_B_rise"}
+    assert set(checks) == late | early
+    for label in late:
+        assert checks[label].late_passes
+        assert checks[label].table_value(-30e-12) == 30e-12
+    for label in early:
+        assert not checks[label].late_passes
+        assert checks[label].table_value(30e-12) == 30e-12
+
+
+@pytest.mark.parametrize("neighbour", [(0.3294e-9, 0.0186e-9), (0.0186e-9, 0.3294e-9)])
+def test_widening_grows_with_either_slew(neighbour):
+    assert sequential.widening((0.0186e-9, 0.0186e-9), (0.0186e-9, 0.0186e-9)) == sequential.WIDEN_FLOOR_S
+    assert sequential.widening((0.0186e-9, 0.0186e-9), neighbour) == pytest.approx(
+        sequential.WIDEN_FLOOR_S + sequential.WIDEN_PER_SLEW * 0.3108e-9)
+
+
+# PREPARATION
+def test_cleared_flop_cannot_store_one():
+    with pytest.raises(BuildError, match="cannot store 1"):
+        sequential.preparation(FLOP, 1, {"CLK": 0, "D": 1, "RESET_B": 0})
+
+
+def test_levels_must_name_every_input():
+    with pytest.raises(BuildError, match="levels must be given"):
+        sequential.preparation(FLOP, 0, {"CLK": 0, "D": 1})
+
+
+@pytest.mark.parametrize("stored, levels", sequential.states(FLOP))
+def test_preparation_reaches_the_state_before_it_is_ready(stored, levels):
+    prepared = sequential.preparation(FLOP, stored, levels)
+    for pin, level in levels.items():
+        edges = prepared.edges.get(pin, [])
+        times = [float(edge.at) for edge in edges]
+        assert times == sorted(times)
+        assert all(time + sequential.prepare_ramp() < prepared.ready for time in times)
+        assert (edges[-1].level if edges else prepared.initial[pin]) == level
+    writes = [edge for edge in prepared.edges.get("CLK", []) if edge.level == 1]
+    assert len(writes) == (1 if levels["RESET_B"] and (stored or levels["CLK"]) else 0)
+    if writes:
+        assert prepared.initial["D"] == stored
+        assert float(writes[0].at) == pytest.approx(prepared.written_at)
+
+
+@pytest.mark.parametrize("initial, rising, expected", [
+    (0.0049 * VDD, True, True),
+    (0.0051 * VDD, True, False),
+    (0.9951 * VDD, False, True),
+    (0.9949 * VDD, False, False),
+    (None, True, False),
+])
+def test_output_must_start_within_half_a_percent_of_its_rail(initial, rising, expected):
+    assert sequential.started(initial, rising, VDD) is expected
+
+
+# DELAY ARCS
+def test_scenes_follow_each_output_polarity():
+    assert scene("CLK_rise_Q_rise_D1RESET_B1").stored == 0
+    assert scene("CLK_rise_Q_N_fall_D1RESET_B1").stored == 0
+    assert scene("CLK_rise_Q_fall_D0RESET_B1").stored == 1
+    presets = [item for item in sequential.scenes(FLOP) if item.timing_type == "preset"]
+    clears = [item for item in sequential.scenes(FLOP) if item.timing_type == "clear"]
+    assert {item.output for item in presets} == {"Q_N"} and len(presets) == 4
+    assert {item.output for item in clears} == {"Q"} and len(clears) == 4
+    assert all(item.stored == 1 and item.output_rising for item in presets)
+    assert all(item.stored == 1 and not item.output_rising for item in clears)
+
+
+def made_up(delay_s: float) -> Point:
+    return Point(delay_s, 10e-12, 0.0, 0.0, 1e-9, 0.0)
+
+
+def test_clear_takes_the_slowest_side_state_at_each_point():
+    clears = [item for item in sequential.scenes(FLOP) if item.output == "Q" and item.timing_type == "clear"]
+    delays = ([100e-12, 300e-12], [200e-12, 150e-12], [50e-12, 60e-12], [60e-12, 50e-12])
+    results = {item.label: [[made_up(delay) for delay in row]] for item, row in zip(clears, delays)}
+    arcs = sequential.delay_arcs(FLOP, clears, results, (0.0186,), (0.001, 0.0234), VDD, 0.0)
+    (timing,), _ = arcs["Q"]
+    assert (timing.related_pin, timing.timing_type, timing.timing_sense) == ("RESET_B", "clear", "positive_unate")
+    assert timing.tables["cell_fall"].values[0] == pytest.approx((0.2, 0.3))
+
+
+class QuietSession:
+    """Stands in for an ngspice session where the runs themselves are replaced."""
+
+    def __init__(self, deck: str = "", run_dir: Path | None = None, name: str = "quiet"):
+        self.name = name
+        self.runs = 0
+        self.log = SimpleNamespace(name=f"{name}.log")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+
+def fake_points(monkeypatch, initials: list[float]) -> list[float]:
+    """Replace run_point with one that starts the output at each level in turn; returns the edge times asked for."""
+    edges = []
+
+    def run_point(session, parameters, pin, output, input_rising, output_rising, vdd, expected_slew, span,
+                  edge_at_s):
+        edges.append(edge_at_s)
+        session.runs += 1
+        return Point(100e-12, 10e-12, 0.0, 0.0, 1e-9, initials[len(edges) - 1])
+
+    monkeypatch.setattr(sequential, "Session", QuietSession)
+    monkeypatch.setattr(sequential, "run_point", run_point)
+    return edges
+
+
+def sweep_one_point(item: sequential.Scene, tmp_path: Path, progress: Progress | None = None):
+    return sequential.sweep_scene("bad_model", BAD_MODEL, TT, FLOP, item, (0.0186,), (0.001,), tmp_path, progress)
+
+
+def test_written_output_gets_twice_the_time_until_it_starts_at_its_rail(monkeypatch, tmp_path):
+    edges = fake_points(monkeypatch, [1.19, 1.2])
+    item = scene("CLK_rise_Q_fall_D0RESET_B1")
+    progress = Progress(1)
+    sweep_one_point(item, tmp_path, progress)
+    written_at = sequential.preparation(FLOP, 1, dict(item.levels)).written_at
+    assert edges[1] - written_at == pytest.approx(2 * (edges[0] - written_at))
+    assert (progress.done, progress.planned) == (2, 2)
+
+
+def test_written_output_that_never_settles_fails(monkeypatch, tmp_path):
+    edges = fake_points(monkeypatch, [1.19] * (RETRIES + 1))
+    with pytest.raises(BuildError, match="not at its rail"):
+        sweep_one_point(scene("CLK_rise_Q_fall_D0RESET_B1"), tmp_path)
+    assert len(edges) == RETRIES + 1
+
+
+def test_output_from_the_operating_point_off_its_rail_fails_at_once(monkeypatch, tmp_path):
+    edges = fake_points(monkeypatch, [0.1])
+    with pytest.raises(BuildError, match="Q is at 0.1 V, not at its rail"):
+        sweep_one_point(scene("CLK_rise_Q_rise_D1RESET_B1"), tmp_path)
+    assert len(edges) == 1
+
+
+# LEAKAGE
+class ScriptedSession(QuietSession):
+    def __init__(self, script: list[dict]):
+        super().__init__(name="leakage")
+        self.script = list(script)
+        self.analyses = []
+
+    def run(self, parameters, analysis, measures, results):
+        self.runs += 1
+        self.analyses.append(analysis)
+        return self.script.pop(0)
+
+
+def rest(monkeypatch, script: list[dict]) -> ScriptedSession:
+    session = ScriptedSession(script)
+    monkeypatch.setattr(sequential, "resting_run", lambda *args: session)
+    monkeypatch.setattr(sequential, "states", lambda ff: [(1, {"CLK": 0, "D": 0, "RESET_B": 1})])
+    return session
+
+
+def halves(first_a: float, second_a: float, q: float = VDD, q_n: float = 0.0) -> dict:
+    return {"first": -first_a, "second": -second_a, "q_level": q, "q_n_level": q_n}
+
+
+def test_leakage_run_doubles_while_its_halves_differ_by_more_than_two_percent(monkeypatch, tmp_path):
+    session = rest(monkeypatch, [halves(1e-9, 1.021e-9), halves(1e-9, 1.019e-9)])
+    (state,) = sequential.leakage("bad_model", BAD_MODEL, TT, FLOP, tmp_path)
+    assert state.when == "!CLK&!D&RESET_B&Q&!Q_N"
+    assert state.value == pytest.approx(1.019e-9 * VDD * 1e12)
+    assert session.analyses == [f"tran {sequential.REST_S / sequential.REST_STEPS:.4g} {sequential.REST_S:.4g}",
+                                f"tran {2 * sequential.REST_S / sequential.REST_STEPS:.4g} "
+                                f"{2 * sequential.REST_S:.4g}"]
+
+
+def test_leakage_that_never_settles_fails(monkeypatch, tmp_path):
+    rest(monkeypatch, [halves(1e-9, 1.1e-9)] * (RETRIES + 1))
+    with pytest.raises(BuildError, match="still changes"):
+        sequential.leakage("bad_model", BAD_MODEL, TT, FLOP, tmp_path)
+
+
+def test_leakage_in_the_wrong_state_fails(monkeypatch, tmp_path):
+    rest(monkeypatch, [halves(1e-9, 1e-9, q=0.0, q_n=VDD)])
+    with pytest.raises(BuildError, match="Q is at 0 V at rest, not 1"):
+        sequential.leakage("bad_model", BAD_MODEL, TT, FLOP, tmp_path)
+
+
+def test_leakage_without_a_measure_fails(monkeypatch, tmp_path):
+    rest(monkeypatch, [{**halves(1e-9, 1e-9), "second": None}])
+    with pytest.raises(BuildError, match="no second"):
+        sequential.leakage("bad_model", BAD_MODEL, TT, FLOP, tmp_path)
+
+
+# PIN CAPACITANCE
+@pytest.mark.parametrize("pin", ["CLK", "D", "RESET_B"])
+def test_quiet_states_keep_the_stored_value(pin):
+    quiet = sequential.quiet_states(FLOP, pin)
+    assert quiet
+    for stored, levels in quiet:
+        assert levels[pin] == (1 if pin == "RESET_B" else 0)
+        if pin == "CLK" and levels["RESET_B"]:
+            assert levels["D"] == stored
+        if pin == "RESET_B":
+            assert stored == 0
+
+
+def test_capacitance_is_the_mean_charge_over_swing_for_each_edge():
+    pin = sequential.Pin("D", "input")
+    sequential.capacitance(pin, [(1.2e-15, -2.4e-15), (3.6e-15, -1.2e-15)], VDD)
+    assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx((0.002, 0.0015))
+    assert pin.capacitance == pytest.approx(0.00175)
+
+
+def test_capacitance_needs_a_quiet_state():
+    with pytest.raises(BuildError, match="no quiet state"):
+        sequential.capacitance(sequential.Pin("D", "input"), [], VDD)
+
+
+def test_every_rest_state_is_listed_once():
+    rests = sequential.states(FLOP)
+    assert len(rests) == 12
+    assert len({(stored, tuple(levels.items())) for stored, levels in rests}) == 12
+    assert all(stored == 0 for stored, levels in rests if not levels["RESET_B"])
+
+
+def test_jobs_count_every_run_in_the_shared_progress():
+    progress = Progress(0)
+    jobs = [sequential.Job("one", "table point", 2, lambda counter: [counter.tick() for _ in range(2)]),
+            sequential.Job("two", "leakage state", 1, lambda counter: counter.tick())]
+    sequential.run_jobs(jobs, 2, progress)
+    assert (progress.done, progress.planned) == (3, 3)
+    assert [job.runs for job in jobs] == [2, 1]
+
+
+def test_follower_output_is_the_one_that_follows_data():
+    assert FLOP.follower == "Q"
+    inverted = sequential.FlipFlop("CLK", "D", "RESET_B", (("Q_N", False),))
+    with pytest.raises(BuildError, match="follows D"):
+        inverted.follower
+    assert [FLOP.value(output, stored) for output, stored in itertools.product(("Q", "Q_N"), (0, 1))] == [0, 1, 1, 0]
