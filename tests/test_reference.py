@@ -108,13 +108,40 @@ def test_tables_on_one_side_are_listed():
 
 
 # COST
+MEASURED = [reference.Cost(reference.FLOP, "table point", 10, 30.0),
+            reference.Cost(reference.FLOP, "bisection step", 20, 20.0),
+            reference.Cost(reference.FLOP, "leakage state", 4, 8.0),
+            reference.Cost(reference.FLOP, "capacitance", 2, 1.0),
+            reference.Cost(reference.OURS, "table point", 10, 5.0),
+            reference.Cost(reference.OURS, "leakage state", 2, 0.2)]
+
+
 def test_projection_is_runs_times_mean_over_cores():
-    measured = [reference.Cost(reference.FLOP, "table point", 10, 30.0),
-                reference.Cost(reference.FLOP, "bisection step", 20, 20.0),
-                reference.Cost(reference.FLOP, "leakage state", 4, 8.0),
-                reference.Cost(reference.OURS, "table point", 10, 5.0)]
-    counts = {"table point": 700, "bisection step": 1000, "leakage state": 24}
-    (_, flop_seconds), (_, inverter_seconds) = reference.projection(measured, counts)
+    basis = {(reference.FLOP, "table point"): 700, (reference.FLOP, "bisection step"): 1000,
+             (reference.OURS, "table point"): 98}
     corners_per_core = reference.PLAN_CORNERS / reference.PLAN_CORES
-    assert flop_seconds == pytest.approx((700 * 3.0 + 1000 * 1.0 + 24 * 2.0) * corners_per_core)
-    assert inverter_seconds == pytest.approx((700 * 0.5 + 1000 * 1.0 + 24 * 2.0) * corners_per_core)
+    assert reference.projection(MEASURED, basis) == pytest.approx((700 * 3.0 + 1000 * 1.0 + 98 * 0.5)
+                                                                  * corners_per_core)
+
+
+def test_projection_needs_every_mean():
+    with pytest.raises(BuildError, match="no measured run time for sg13g2_dfrbp_1 capacitance"):
+        reference.projection(MEASURED[:3], {(reference.FLOP, "capacitance"): 28})
+
+
+def test_our_counts_take_half_the_flop_table_points():
+    counts = {f"{reference.FLOP} at tt": {"table point": 588, "bisection step": 600, "leakage state": 12,
+                                          "capacitance": 14},
+              f"{reference.INVERTER} at tt": {"table point": 98, "leakage state": 2}}
+    plan_flop, plan_inverter, ours = reference.bases(counts)
+    assert plan_flop[1][(reference.FLOP, "table point")] == reference.PLAN_TABLE_POINTS
+    assert plan_inverter[1][(reference.OURS, "table point")] == reference.PLAN_TABLE_POINTS
+    assert plan_flop[1][(reference.FLOP, "leakage state")] == 24
+    assert ours[1][(reference.FLOP, "table point")] == 294
+    assert ours[1][(reference.OURS, "table point")] == 98
+    assert reference.cost_report(MEASURED, counts)[-1].endswith("min")
+
+
+def test_plan_alone_without_our_counts():
+    assert [label for label, _ in reference.bases({})] == [
+        f"plan, 700 table points at {reference.FLOP}'s mean", f"plan, 700 table points at {reference.OURS}'s mean"]

@@ -292,7 +292,8 @@ def measure_cost(root: Path) -> list[Cost]:
     """Mean run time by kind at tt on one worker: all of ek_inv_2 and a sample of sg13g2_dfrbp_1.
 
     The sample holds both clock edges of Q, the clear of Q with the clock
-    and data high, the setup of a rising D and every leakage state.
+    and data high, the setup of a rising D, every leakage state and the
+    capacitance of the clock.
     """
     corner, library = CORNERS["tt"]
     kit = kit_tables(kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / library, (INVERTER, FLOP))
@@ -305,7 +306,7 @@ def measure_cost(root: Path) -> list[Cost]:
     slews, loads = grid(kit, FLOP)
     flop = flop_work(FLOP, kit_netlist(FLOP, root), corner, slews, loads, run_dir / FLOP)
     sample = {"CLK_rise_Q_rise_D1RESET_B1", "CLK_rise_Q_fall_D0RESET_B1", "RESET_B_fall_Q_fall_CLK1D1",
-              "setup_rising_D_rise", "leakage"}
+              "setup_rising_D_rise", "leakage", "capacitance_CLK"}
     flop_jobs = [job for job in flop.jobs if job.label in sample]
     if len(flop_jobs) != len(sample):
         raise BuildError(f"cost sample: no job {', '.join(sorted(sample - {job.label for job in flop_jobs}))}")
@@ -316,17 +317,45 @@ def measure_cost(root: Path) -> list[Cost]:
     return costs(OURS, inverter.jobs) + costs(FLOP, flop_jobs)
 
 
-def projection(measured: list[Cost], counts: dict[str, int]) -> list[tuple[str, float]]:
-    """Wall time of the first release on the plan's cores, from run counts per corner and mean run times."""
+Basis = dict[tuple[str, str], int]   # runs per corner by cell and kind whose mean time they take
+
+
+def projection(measured: list[Cost], basis: Basis) -> float:
+    """Wall time of the first release on the plan's cores from runs per corner and mean run times."""
     means = {(cost.cell, cost.kind): cost.mean for cost in measured}
-    rows = []
-    for label, table_cell in (("table points at sg13g2_dfrbp_1's mean", FLOP),
-                              ("table points at ek_inv_2's mean", OURS)):
-        seconds = (counts["table point"] * means[(table_cell, "table point")]
-                   + counts["bisection step"] * means[(FLOP, "bisection step")]
-                   + counts["leakage state"] * means[(FLOP, "leakage state")])
-        rows.append((label, seconds * PLAN_CORNERS / PLAN_CORES))
-    return rows
+    missing = sorted(key for key in basis if key not in means)
+    if missing:
+        raise BuildError(f"no measured run time for {', '.join(f'{cell} {kind}' for cell, kind in missing)}")
+    return sum(runs * means[key] for key, runs in basis.items()) * PLAN_CORNERS / PLAN_CORES
+
+
+def bases(counts: dict[str, dict[str, int]]) -> list[tuple[str, Basis]]:
+    """The plan's counts at the flip-flop's means, then at the inverter's for table points, then ours.
+
+    Leakage and capacitance are counted as twice the flip-flop's, for the
+    two storage cells. Our own counts take ek_dice_dfrq_1 as
+    sg13g2_dfrbp_1 without Q_N, so with half its table points, and
+    ek_inv_2 as measured; the latch and the domino cells have no
+    characteriser yet and are left out.
+    """
+    flop = counts.get(f"{FLOP} at tt", {})
+    storage = {(FLOP, "leakage state"): 2 * flop.get("leakage state", 12),
+               (FLOP, "capacitance"): 2 * flop.get("capacitance", 14)}
+    plan = {(FLOP, "bisection step"): PLAN_BISECTION_STEPS, **storage}
+    result = [(f"plan, {PLAN_TABLE_POINTS} table points at {FLOP}'s mean",
+               {(FLOP, "table point"): PLAN_TABLE_POINTS, **plan}),
+              (f"plan, {PLAN_TABLE_POINTS} table points at {OURS}'s mean",
+               {(OURS, "table point"): PLAN_TABLE_POINTS, **plan})]
+    inverter = counts.get(f"{INVERTER} at tt")
+    if flop and inverter:
+        result.append(("our counts, flip-flop and inverter only", {
+            (FLOP, "table point"): flop["table point"] // 2,
+            (FLOP, "bisection step"): flop["bisection step"],
+            (FLOP, "leakage state"): flop["leakage state"],
+            (FLOP, "capacitance"): flop["capacitance"],
+            (OURS, "table point"): inverter["table point"],
+            (OURS, "leakage state"): inverter["leakage state"]}))
+    return result
 
 
 # REPORT
@@ -367,16 +396,16 @@ def cost_report(measured: list[Cost], counts: dict[str, dict[str, int]]) -> list
     lines = ["cost at tt on one worker", f"{'cell':<16}{'kind':<16}{'runs':>6}{'mean':>10}"]
     for cost in measured:
         lines.append(f"{cost.cell:<16}{cost.kind:<16}{cost.runs:>6}{cost.mean:>8.2f} s")
-    if counts:
-        lines += ["", "runs of the whole reference characterisation by corner and kind"]
-        for label, by_kind in counts.items():
-            lines.append(f"  {label}: " + ", ".join(f"{kind} {runs}" for kind, runs in sorted(by_kind.items())))
-    plan = {"table point": PLAN_TABLE_POINTS, "bisection step": PLAN_BISECTION_STEPS, "leakage state": 12 * 2}
-    lines += ["", f"first release projection: {PLAN_TABLE_POINTS} table points, {PLAN_BISECTION_STEPS} bisection "
-                  f"steps and {plan['leakage state']} leakage states per corner, {PLAN_CORNERS} corners, "
-                  f"{PLAN_CORES} cores"]
-    for label, seconds in projection(measured, plan):
-        lines.append(f"  {label}: {seconds / 60:.0f} min")
+    lines += ["", "runs of the reference characterisation by cell, corner and kind"]
+    for label, by_kind in counts.items():
+        lines.append(f"  {label}: " + ", ".join(f"{kind} {runs}" for kind, runs in sorted(by_kind.items())))
+    lines += ["", f"first release on {PLAN_CORES} cores, {PLAN_CORNERS} corners, runs per corner",
+              f"{'basis':<48}{'table':>7}{'bisection':>11}{'other':>7}{'time':>9}"]
+    for label, basis in bases(counts):
+        runs = {kind: sum(count for (_, each), count in basis.items() if each == kind)
+                for kind in ("table point", "bisection step", "leakage state", "capacitance")}
+        lines.append(f"{label:<48}{runs['table point']:>7}{runs['bisection step']:>11}"
+                     f"{runs['leakage state'] + runs['capacitance']:>7}{projection(measured, basis) / 60:>6.0f} min")
     return lines
 
 

@@ -317,8 +317,9 @@ class Probe:
         rising = True if check.keeps else bench.new_value == 1
         runs_before = bench.session.runs
         point = run_point(bench.session, parameters, bench.ff.clock, bench.output, True, rising,
-                          bench.corner.vdd, 5e-12, 200e-12, parameters["t0"])
+                          bench.corner.vdd, bench.expected_slew, 200e-12, parameters["t0"])
         bench.tick(runs_before)
+        bench.expected_slew = point.slew
         if not started(point.initial, rising, bench.corner.vdd):
             raise BuildError(f"{bench.session.name}: {bench.output} is at {point.initial:.4g} V, not at its rail, "
                              f"as {bench.ff.clock} rises; the preparation is too short; "
@@ -368,6 +369,7 @@ class Bench:
         self.corner = corner
         self.progress = progress
         self.output = ff.follower
+        self.expected_slew = 5e-12   # of the next reference, from the one before
         levels = dict(check.levels)
         self.prepared = preparation(ff, check.stored, levels)
         self.old_value = ff.value(self.output, check.stored)
