@@ -98,6 +98,81 @@ def test_widening_grows_with_either_slew(neighbour):
         sequential.WIDEN_FLOOR_S + sequential.WIDEN_PER_SLEW * 0.3108e-9)
 
 
+class ScriptedBench:
+    """Stands in for a constraint bench: each run answers from a script."""
+
+    def __init__(self, label: str, script: list[dict]):
+        self.check = check(label)
+        self.ff = FLOP
+        self.corner = TT
+        self.output = "Q"
+        self.prepared = sequential.preparation(FLOP, self.check.stored, dict(self.check.levels))
+        self.old_value = FLOP.value("Q", self.check.stored)
+        self.new_value = self.old_value if self.check.keeps else 1 - self.old_value
+        self.expected_slew = 5e-12
+        self.session = ScriptedSession(script)
+
+    def tick(self, runs_before: int) -> None:
+        pass
+
+
+def scripted_probe(monkeypatch, label: str, script: list[dict]) -> sequential.Probe:
+    bench = ScriptedBench(label, script)
+    rising = bench.check.keeps or bench.new_value == 1
+    reference_point = Point(150e-12, 15e-12, 0.0, 0.0, 1e-9, 0.0 if rising else VDD)
+    monkeypatch.setattr(sequential, "run_point", lambda *args: reference_point)
+    return sequential.Probe(bench, 0.3294e-9, FASTEST_S)
+
+
+def outcome(delay: float | None, final: float, initial: float = 0.0, moved: float | None = None) -> dict:
+    return {"delay": delay, "moved": moved, "initial": initial, "final": final}
+
+
+@pytest.mark.parametrize("answer, expected", [
+    (outcome(160e-12, 0.95 * VDD), 160e-12),
+    (outcome(160e-12, 0.94 * VDD), None),
+    (outcome(None, VDD), None),
+])
+def test_probe_needs_the_output_at_its_new_rail(monkeypatch, answer, expected):
+    probe = scripted_probe(monkeypatch, "setup_rising_D_rise", [answer])
+    assert probe(100e-12) == expected
+
+
+@pytest.mark.parametrize("answer, expected", [
+    (outcome(None, 0.0), 0.0),
+    (outcome(None, 0.0, moved=300e-12), None),
+    (outcome(None, 0.06 * VDD), None),
+])
+def test_removal_passes_only_where_the_output_stays_cleared(monkeypatch, answer, expected):
+    probe = scripted_probe(monkeypatch, "removal_rising_RESET_B_rise", [answer])
+    assert probe(-100e-12) == expected
+
+
+def test_probe_with_the_output_off_its_rail_fails(monkeypatch):
+    probe = scripted_probe(monkeypatch, "setup_rising_D_fall", [outcome(160e-12, 0.0, initial=0.9 * VDD)])
+    with pytest.raises(BuildError, match="preparation is too short"):
+        probe(100e-12)
+
+
+@pytest.mark.parametrize("label, default_sign", [("setup_rising_D_rise", -1), ("hold_rising_D_rise", 1),
+                                                 ("recovery_rising_RESET_B_rise", -1),
+                                                 ("removal_rising_RESET_B_rise", 1)])
+def test_default_bracket_puts_the_fail_end_on_the_failing_side(monkeypatch, label, default_sign):
+    probe = scripted_probe(monkeypatch, label, [])
+    fail_end, pass_end = probe.default
+    assert fail_end == default_sign * probe.long == -pass_end
+
+
+@pytest.mark.parametrize("offset_s", [-2e-9, -30e-12, 0.0, 45e-12, 3e-9])
+def test_probe_offset_is_between_the_half_crossings_after_the_preparation(monkeypatch, offset_s):
+    probe = scripted_probe(monkeypatch, "setup_rising_D_rise", [])
+    clock_at, constrained_at = probe.times(offset_s)
+    ready = probe.bench.prepared.ready
+    assert min(clock_at, constrained_at) == pytest.approx(ready)
+    half_crossings = (clock_at + probe.clock_ramp / 2) - (constrained_at + probe.constrained_ramp / 2)
+    assert half_crossings == pytest.approx(offset_s)
+
+
 # PREPARATION
 def test_cleared_flop_cannot_store_one():
     with pytest.raises(BuildError, match="cannot store 1"):
