@@ -1,0 +1,231 @@
+Characterisation
+================
+
+The characteriser turns an extracted netlist into Liberty tables by simulation in ngspice. It is
+built from four parts.
+
+- A session is one ngspice process in pipe mode on one deck, in its own run folder. The models load
+  once, and each run changes parameters with ``alterparam``, resets and runs again. Every line
+  ngspice prints is kept in the folder's log, and any sign of a failed run raises ``BuildError``.
+- A sweep is one table in one session: every point of a slew by load grid, or of a constraint
+  grid. Sweeps run in a pool of ``JOBS`` workers, one thread each, and the pool prints the runs
+  done out of the runs planned. A point that needs a second run adds it to the plan.
+- A fixture is the cell in its test circuit: a ramp source on every input, built from edges whose
+  times are parameters, and a capacitor on every output.
+- The step rule sets the largest time step of a run to a twentieth of the faster of the input slew
+  and the expected output slew (at least 0.1 ps). The expected slew and span (delay plus slew)
+  come from the neighbouring grid point. A run lasts three expected spans past the input ramp and
+  is doubled, up to three times, until the output ends within 5% of its rail.
+
+Delay is taken between the 50% crossings of input and output, and slew between the 20% and 80%
+crossings of the output. The input is a straight ramp whose 20-80 time is the table slew, so the
+full ramp lasts the slew over 0.6.
+
+Flip-flops
+----------
+
+``characterise/sequential.py`` handles a flip-flop on the rising clock edge with an active-low
+asynchronous clear. A cell is described by its clock, data and clear pins and its outputs, each
+marked as following the data (``Q``) or its complement (``Q_N``). The same description serves
+``sg13g2_dfrbp_1`` now and ``ek_dice_dfrq_1`` once it is drawn.
+
+Every run starts from a preparation. The clear is low at time zero, so the operating point is the
+cleared state, and it is released at 20 ps. A stored 1, or a clock that must be high, is written by
+a clock edge one preparation step later, and the clock and data then take their levels for the
+measured edge after another step. The step is 0.6 ns, and every preparation edge has the fastest
+grid slew. An output written by the preparation gets three expected spans to settle before the
+measured edge, doubled until it starts within 0.5% of its rail. After the constraints are found,
+each of them at the fastest slews must lie within two thirds of the step, so a preparation too
+short for the cell stops the build instead of slowing the measured edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Measured edge
+     - Sweeps
+   * - ``rising_edge``, ``CLK`` to ``Q`` and ``Q_N``
+     - ``CLK`` rising with ``D`` set before the preparation ends
+     - two per output, one for each value of ``D``
+   * - ``clear``, ``RESET_B`` to ``Q`` (``positive_unate``)
+     - ``RESET_B`` falling with 1 stored
+     - four, one per state of ``CLK`` and ``D``
+   * - ``preset``, ``RESET_B`` to ``Q_N`` (``negative_unate``)
+     - as for ``clear``
+     - four
+
+Each sweep loads its output with the table load and the other output with the smallest grid load.
+The arcs carry no ``when``, so each table takes the slowest sweep at every point. Internal energy is
+taken as for combinational cells, from the supply charge over the measured window.
+
+Constraints
+-----------
+
+Setup and hold of ``D`` (a ``rise_constraint`` for ``D`` rising, a ``fall_constraint`` for ``D``
+falling) and recovery and removal of ``RESET_B`` are found on a 3 by 3 grid of the constrained
+pin's slew by the clock's slew (0.0186, 0.3294 and 2.5074 ns), with the smallest grid load on the
+outputs. The offset of a probe is the time from the constrained pin's 50% crossing to the clock's.
+
+- The criterion is that ``Q`` reaches its new value, crossing 50% and ending within 5% of its rail,
+  with no more than 10% more clock-to-``Q`` delay than with a long setup. The reference delay is
+  measured at the same slews with the constrained edge ending one preparation step before the
+  clock edge starts (after it ends, for a hold).
+- Setup and recovery pass with the constrained edge early. Hold passes with it late, so its
+  bracket has the pass end at the negative offset, and the table holds the offset negated.
+- Removal passes when the clock edge leaves the cleared ``Q`` in place: it never crosses 50% and
+  ends within 5% of 0 V. Such a probe reports a delay of zero, because ``Q`` already holds its
+  value, and one that lets the clock through reports none. The reference is the recovery's.
+- Each point is found with ``search.search`` from the neighbouring point's result, the left one in
+  a row and the one above at the start of a row. The bracket reaches 10 ps plus 0.2 times the
+  change in both slews either side of it, is widened up to 4 times, and falls back to the default
+  bracket of one preparation step past both ramps either way. Bisection stops at 1 ps or after 8
+  steps.
+
+Leakage and pin capacitance
+---------------------------
+
+An operating point cannot hold a stored value, so leakage is taken from a transient run in each of
+the 12 states (clock, data and clear levels, and the stored value while the clear is high). The
+preparation writes the state and the cell rests until 10 us. Nodes between two off devices settle
+through leakage over microseconds, and the supply current at any one step carries tens of nA of
+solver noise against a leakage below 1 nA. We therefore average the current over the last two
+quarters of the run and double the run while they differ by more than 2%. Each output must be at
+its stored level at the end.
+
+The capacitance of an input is the charge its source delivers on a rising and on a falling edge
+over the swing, at the capacitance point of combinational cells (0.0966 ns, outputs at
+0.0234 pF). It is the mean over the states in which the edge leaves the stored value alone.
+
+Reference against the kit
+-------------------------
+
+We characterise the kit's ``sg13g2_inv_2`` and ``sg13g2_dfrbp_1`` with our engine and compare the
+tables with the kit's Liberty files, ``sg13g2_stdcell_typ_1p20V_25C.lib`` at tt (``mos_tt``, 1.2 V,
+25 C) and ``sg13g2_stdcell_slow_1p08V_125C.lib`` at ss (``mos_ss``, 1.08 V, 125 C). Both cells are
+extracted with ``signoff extract`` into ``build/reference/``, and each cell is swept on the kit's
+own slew and load grid, read from its delay tables. The kit's tables are a reference only, and
+nothing in the engine is set from them. The figures below come from one run on this machine (8
+cores, 2 workers), made from the project's root after ``make all``::
+
+    python -m emberkeep.characterise.reference
+
+It wrote ``build/reference/report.txt``, and the characterisation took 2652 runs in 4527 s.
+Errors are ours over the kit's, less one. The median is of the signed errors over every point, and
+the worst is the one of largest size, given with its point (slew in ns, load in pF).
+
+==============  ======================  ===================  =========  =======================  =========  ======================
+Cell            Arc                     Table                Median tt  Worst tt                 Median ss  Worst ss
+==============  ======================  ===================  =========  =======================  =========  ======================
+sg13g2_dfrbp_1  CLK to Q rising_edge    ``cell_fall``        -2.3%      -8.5% (0.0966, 0.001)    -1.9%      -7.5% (0.0966, 0.001)
+sg13g2_dfrbp_1  CLK to Q rising_edge    ``cell_rise``        -4.8%      -16.3% (0.0186, 0.001)   -4.8%      -15.3% (0.0966, 0.001)
+sg13g2_dfrbp_1  CLK to Q rising_edge    ``fall_transition``  -0.9%      -2.1% (2.5074, 0.001)    -0.4%      +0.7% (0.0966, 0.001)
+sg13g2_dfrbp_1  CLK to Q rising_edge    ``rise_transition``  -0.5%      -4.7% (0.6408, 0.001)    -0.3%      -3.4% (0.6408, 0.001)
+sg13g2_dfrbp_1  RESET_B to Q clear      ``cell_fall``        -0.4%      -4.3% (0.174, 0.001)     -0.1%      +4.2% (2.5074, 0.0234)
+sg13g2_dfrbp_1  RESET_B to Q clear      ``fall_transition``  -0.9%      -2.4% (0.6408, 0.001)    -0.5%      -1.3% (1.263, 0.001)
+sg13g2_dfrbp_1  CLK to Q_N rising_edge  ``cell_fall``        -6.3%      -16.6% (0.0186, 0.001)   -6.3%      -15.8% (0.0966, 0.001)
+sg13g2_dfrbp_1  CLK to Q_N rising_edge  ``cell_rise``        -2.4%      -7.1% (0.0966, 0.001)    -2.3%      -6.4% (0.0966, 0.001)
+sg13g2_dfrbp_1  CLK to Q_N rising_edge  ``fall_transition``  -1.6%      -8.6% (0.3294, 0.001)    -1.0%      -6.9% (0.3294, 0.001)
+sg13g2_dfrbp_1  CLK to Q_N rising_edge  ``rise_transition``  -0.9%      -4.1% (1.263, 0.001)     -0.5%      -2.3% (2.5074, 0.001)
+sg13g2_dfrbp_1  RESET_B to Q_N preset   ``cell_rise``        -0.5%      -3.2% (0.174, 0.0234)    -0.4%      +5.1% (2.5074, 0.001)
+sg13g2_dfrbp_1  RESET_B to Q_N preset   ``rise_transition``  -0.8%      -3.2% (0.6408, 0.001)    -0.5%      -2.2% (1.263, 0.001)
+sg13g2_inv_2    A to Y combinational    ``cell_fall``        -4.8%      -12.9% (0.0966, 0.0468)  -5.0%      -12.8% (0.0186, 0.001)
+sg13g2_inv_2    A to Y combinational    ``cell_rise``        -3.9%      -9.7% (0.0966, 0.0468)   -3.4%      -9.9% (0.174, 0.0468)
+sg13g2_inv_2    A to Y combinational    ``fall_transition``  -4.6%      -18.6% (1.263, 0.36)     -3.1%      -19.5% (1.263, 0.216)
+sg13g2_inv_2    A to Y combinational    ``rise_transition``  -3.3%      -13.5% (2.5074, 0.6)     -1.5%      -14.2% (2.5074, 0.36)
+==============  ======================  ===================  =========  =======================  =========  ======================
+
+Every delay and slew table agrees within 6.3% at the median, and our engine is the faster at 29 of
+the 32 worst points. Five tables are off by more than 10% somewhere, at both corners:
+
+- ``CLK`` to ``Q`` ``cell_rise`` by -16.3% at tt and -15.3% at ss, and ``CLK`` to ``Q_N``
+  ``cell_fall`` by -16.6% and -15.8%. Both are at the smallest load and fast clock slews, where
+  the clock-to-output path inside the cell is nearly the whole delay.
+- The inverter's ``cell_fall`` by -12.9% and -12.8%, its ``fall_transition`` by -18.6% and -19.5%
+  and its ``rise_transition`` by -13.5% and -14.2%. The transitions are worst at slow input slews
+  and large loads.
+
+We have not found the cause. The kit's tables come from its own netlists and input waveforms,
+which the kit does not ship, so a difference in parasitics or in the driver would show in just
+this way.
+
+Constraints are compared where the kit's 4 by 4 grid and our 3 by 3 grid share a point (0.0186
+and 2.5074 ns), as differences in ps, because constraint values pass through zero. Points are
+given as (constrained pin's slew, clock slew) in ns.
+
+==============  ==============================  ===================  =========  ==========================  =========  ==========================
+Cell            Arc                             Table                Median tt  Worst tt                    Median ss  Worst ss
+==============  ==============================  ===================  =========  ==========================  =========  ==========================
+sg13g2_dfrbp_1  D to CLK hold_rising            ``fall_constraint``  -0.8 ps    +69.1 ps (2.5074, 0.0186)   -8.6 ps    -106.7 ps (2.5074, 2.5074)
+sg13g2_dfrbp_1  D to CLK hold_rising            ``rise_constraint``  +31.8 ps   +68.1 ps (2.5074, 0.0186)   +64.4 ps   +131.0 ps (2.5074, 0.0186)
+sg13g2_dfrbp_1  D to CLK setup_rising           ``fall_constraint``  +55.7 ps   +106.8 ps (2.5074, 0.0186)  +93.1 ps   +162.2 ps (2.5074, 0.0186)
+sg13g2_dfrbp_1  D to CLK setup_rising           ``rise_constraint``  +86.4 ps   +142.9 ps (2.5074, 0.0186)  +120.7 ps  +194.9 ps (2.5074, 0.0186)
+sg13g2_dfrbp_1  RESET_B to CLK recovery_rising  ``rise_constraint``  +71.7 ps   +113.0 ps (2.5074, 0.0186)  +107.2 ps  +165.6 ps (2.5074, 0.0186)
+sg13g2_dfrbp_1  RESET_B to CLK removal_rising   ``rise_constraint``  -30.8 ps   -66.8 ps (2.5074, 2.5074)   -52.2 ps   -100.6 ps (2.5074, 2.5074)
+==============  ==============================  ===================  =========  ==========================  =========  ==========================
+
+Our constraints do not agree with the kit's. Setup and recovery are longer than the kit's by 56 to
+121 ps at the median and by up to 195 ps (setup of a rising ``D`` at ss, slow ``D`` and fast
+clock). The hold of a rising ``D`` is longer by 32 and 64 ps at the median and up to 131 ps. The
+hold of a falling ``D`` agrees within 9 ps at the median but is off by 69 ps at tt and 107 ps at ss
+at single points, and removal is shorter by 31 and 52 ps at the median and up to 101 ps. The kit
+does not say which criterion it used, and a looser one than our 10% would give shorter setups.
+``tests/test_sequential.py`` holds our setup of a rising ``D`` at the fastest point of the tt grid
+within a factor of 2 of the kit's. The kit's ``min_pulse_width`` tables of ``CLK`` and
+``RESET_B`` have no counterpart in our engine yet and are not compared.
+
+Cost
+----
+
+The same command then times runs on one worker at tt: every sweep of ``ek_inv_2``
+(``build/extracted/ek_inv_2.spice``), and of ``sg13g2_dfrbp_1`` both clock edges of ``Q``, the
+clear of ``Q`` with ``CLK`` and ``D`` high, the setup of a rising ``D``, every leakage state and
+the capacitance of ``CLK``. A bisection step includes the reference run of each point.
+
+==================  ==============  ====  ======
+Cell                Kind            Runs  Mean
+==================  ==============  ====  ======
+``ek_inv_2``        table point       98  0.12 s
+``ek_inv_2``        leakage state      2  0.14 s
+``sg13g2_dfrbp_1``  table point      147  3.60 s
+``sg13g2_dfrbp_1``  bisection step   103  2.55 s
+``sg13g2_dfrbp_1``  leakage state     12  1.74 s
+``sg13g2_dfrbp_1``  capacitance        4  0.79 s
+==================  ==============  ====  ======
+
+A flip-flop table point costs 30 times an inverter's. Its runs carry the preparation, 0.65 ns
+before the measured edge, or 1.85 ns and more where an output is written, at a step below 1 ps
+wherever the input or the output is fast. Per corner the reference run needed these runs.
+
+==================  ======  ===========  ==============  =============  ===========
+Cell                Corner  Table point  Bisection step  Leakage state  Capacitance
+==================  ======  ===========  ==============  =============  ===========
+``sg13g2_inv_2``    tt               98               0              2            0
+``sg13g2_inv_2``    ss               98               0              2            0
+``sg13g2_dfrbp_1``  tt              588             609             12           14
+``sg13g2_dfrbp_1``  ss              588             615             12           14
+==================  ======  ===========  ==============  =============  ===========
+
+A constraint point took 11.3 runs on average at tt and 11.4 at ss (reference, bracket checks,
+widenings and halving).
+From the mean run times we project the first release on two cores at two corners.
+
+=================================================  ===========  ==============  =====  ======
+Runs per corner                                    Table point  Bisection step  Other  Time
+=================================================  ===========  ==============  =====  ======
+plan, table points at ``sg13g2_dfrbp_1``'s mean            700            1000     52  86 min
+plan, table points at ``ek_inv_2``'s mean                  700            1000     52  45 min
+ours, flip-flop without ``Q_N`` and ``ek_inv_2``           392             609     28  44 min
+=================================================  ===========  ==============  =====  ======
+
+"Other" counts leakage states and capacitance runs, taken as twice the flip-flop's for the two
+storage cells. The last row leaves out the latch and the domino cells, which have no characteriser
+yet. Every basis is well over the 25 minutes that the plan allows, so the budget is not met with
+this engine as it stands.
+
+Open items
+----------
+
+- Minimum pulse widths of ``CLK`` and ``RESET_B`` are not characterised.
+- Internal power, leakage and pin capacitance are computed but not compared with the kit.
+- The ff corner was not run, and the latch and domino cells have no characteriser yet.
+- ``characterise/library.py`` does not yet take the flip-flop's cells.
