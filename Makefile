@@ -12,7 +12,7 @@ export JOBS
 # Prints the wall time of one step
 timed = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tech layout views extract lib klvs pytest signoff pending test review clean
+.PHONY: all venv tech layout views extract lib reference klvs pytest signoff pending test review clean
 
 all: venv layout extract lib
 
@@ -43,6 +43,11 @@ extract: layout
 # Liberty at every corner and Verilog, from the extracted netlists
 lib: extract
 	@$(call timed,$(PY) -m emberkeep.characterise.library --jobs $(JOBS) && $(PY) -m emberkeep.characterise.library --config template,characterisation)
+
+# The kit's sg13g2_inv_2 and sg13g2_dfrbp_1 by our engine against the kit's Liberty, and the cost of a run
+# (doc/characterisation.rst); over an hour on two workers, so not part of make test
+reference: layout
+	@$(call timed,$(PY) -m emberkeep.characterise.reference,reference)
 
 klvs: layout
 	@$(call timed,$(PY) -m emberkeep.checks.klvs,klayout-lvs)

@@ -21,6 +21,61 @@ Delay is taken between the 50% crossings of input and output, and slew between t
 crossings of the output. The input is a straight ramp whose 20-80 time is the table slew, so the
 full ramp lasts the slew over 0.6.
 
+Library
+-------
+
+``make lib`` runs ``python -m emberkeep.characterise.library`` on the netlists that
+``signoff extract signoff/ember_keep.toml`` writes to ``build/extracted/``, at every corner of the
+configuration, and writes ``build/lib/ember_keep_tt_1p20V_25C.lib``,
+``build/lib/ember_keep_ss_1p08V_125C.lib`` and ``build/verilog/CELL.v``. ``make views`` copies them
+to ``lib/`` and ``verilog/``, and signoff's rebuilt check holds the copies to a fresh build.
+
+- Combinational arcs. For each input, every state of the other inputs in which that input switches
+  the output is a sweep of its own, on both input edges. A table without ``when`` takes, at every
+  point, the delay of the slowest state and the slew of that same state. An arc with ``when``
+  admits only the states its condition allows. The timing sense follows from the function.
+- Tables are 7 by 7 on the kit's grid: input slews 0.0186 to 2.5074 ns and loads 0.001 to
+  0.3 pF.
+- Internal energy of an output edge is the charge drawn from VDD over the run times VDD, less
+  leakage over the run and, on a rising output, less the load's C x VDD^2. On a falling output
+  the input's coupling returns charge to VDD, so ``fall_power`` can be negative at fast input
+  slews. The sum of both edges is the figure signoff compares.
+- Leakage is given for every input state as the power delivered by every source, the inputs
+  included, because an input held high feeds gate leakage. ``cell_leakage_power`` is the mean.
+- Pin capacitance is the charge the input's source delivers over the swing, at 0.0966 ns and
+  0.0234 pF, for each edge, averaged over the side states.
+- Cells whose signoff configuration names a bench in place of logic (``ek_tap_1``, and the strip
+  cells of ``signoff/template.toml``) get area, zero leakage, ``dont_touch`` and ``dont_use``, and
+  no pins. ``make lib`` also writes the template's library to ``build/template/lib/``.
+- Verilog holds the function as an ``assign`` and one specify path per combinational arc, with the
+  delays of the tt tables at the middle of the grid (0.3294 ns, 0.0648 pF).
+
+In CI on two cores (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a fresh clone) the step
+took 13 s for 200 runs, two sweeps of 49 points and two leakage states per corner for
+``ek_inv_2``. signoff then simulated the tables again. Its arcs check gave these points, among
+others, from ``signoff run signoff/ember_keep.toml --only arcs -v``.
+
+======  ==========================================  ========  =======
+Corner  Item                                        Liberty   ngspice
+======  ==========================================  ========  =======
+tt      ``A`` to ``Y`` fall delay, 96.6 ps, 180 fF  249.5 ps  249.6 ps
+tt      ``A`` to ``Y`` fall slew, 96.6 ps, 180 fF   272.2 ps  273.4 ps
+tt      ``A`` to ``Y`` rise delay, 174 ps, 108 fF   233.9 ps  234.2 ps
+tt      energy of ``Y``, rise plus fall             5.90 fJ   5.885 fJ
+tt      capacitance of ``A``                        7.141 fF  7.139 fF
+tt      leakage with ``A`` high                     157 pW    157 pW
+ss      ``A`` to ``Y`` rise slew, 174 ps, 300 fF    937.1 ps  943.9 ps
+ss      energy of ``Y``, rise plus fall             5.081 fJ  5.067 fJ
+======  ==========================================  ========  =======
+
+Two checks stand beside signoff's. ``tests/test_characterise.py`` runs an ideal buffer with a
+10 kohm and 2 fF filter and holds its delay and 20-80% slew within 1% of the closed form for a
+ramp through an RC, on both edges. ``tests/test_library.py`` compares the committed tt table of
+``ek_inv_2`` at 0.0186 ns and 0.3 pF with C x VDD/2 over the mean device current, C from the
+load and the extracted capacitors on ``Y``. The tables give 345.6 ps fall and 431.1 ps rise, the
+hand figures 333.2 ps and 420.6 ps, so both lie within 4%. The two edges differ by 25%, so the
+test's 12% band also catches swapped tables.
+
 Flip-flops
 ----------
 

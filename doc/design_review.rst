@@ -94,9 +94,17 @@ Plan review
      - high
      - 3 by 3 constraint tables, bisections from the neighbour's bracket,
        stops at 1 ps or 8 steps, time steps from the expected slew, one thread
-       a run. The characteriser is not built yet.
-     - ``run_deck`` already refuses a deck without one thread
-       (``tests/test_spice.py``). The budget is issue 3.
+       a run, all built in ``emberkeep.characterise``. Not met yet: the cost
+       table of doc/characterisation.rst (``python -m
+       emberkeep.characterise.reference``) measured 3.60 s a table point and
+       2.55 s a bisection step on ``sg13g2_dfrbp_1``, because every run
+       carries 0.65 to 1.85 ns of preparation at sub-ps steps, and projects
+       44 to 86 minutes for the first release on two cores against 25.
+       ``ek_inv_2`` costs 0.12 s a point. Row ``unbuilt:review:R7``.
+     - ``tests/test_spice.py`` and the sessions refuse a deck without one
+       thread. ``tests/test_search.py`` holds the 1 ps and 8-step stops.
+       ``tests/test_characterise.py`` refines a step whose guide was wrong.
+       The cost table of doc/characterisation.rst
    * - R8
      - Flip-flop hits cover one clock phase
      - Hits after the rising edge only reach a slave held by the master, and

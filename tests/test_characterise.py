@@ -17,7 +17,7 @@ AOI21 = Logic("Y", ("A", "B", "C"), lambda values: not (values["A"] or (values["
 
 
 def point(delay_ps: float, slew_ps: float = 10.0) -> Point:
-    return Point(delay_ps * 1e-12, slew_ps * 1e-12, 0.0, 0.0, 1e-9)
+    return Point(delay_ps * 1e-12, slew_ps * 1e-12, 0.0, 0.0, 1e-9, 0.0)
 
 
 def rc_crossing(fraction: float, ramp: float, tau: float, rising: bool = True) -> float:
