@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from emberkeep import BuildError
-from emberkeep.characterise import reference, search, sequential
+from emberkeep.characterise import pool, reference, search, sequential
 from emberkeep.characterise.model import Corner
 from emberkeep.characterise.sweep import RETRIES, Point, Progress
 from emberkeep.flow.extract import extract
@@ -382,9 +382,9 @@ def test_every_rest_state_is_listed_once():
 
 def test_jobs_count_every_run_in_the_shared_progress():
     progress = Progress(0)
-    jobs = [sequential.Job("one", "table point", 2, lambda counter: [counter.tick() for _ in range(2)]),
-            sequential.Job("two", "leakage state", 1, lambda counter: counter.tick())]
-    sequential.run_jobs(jobs, 2, progress)
+    jobs = [pool.Job("one", "table point", 2, lambda counter: [counter.tick() for _ in range(2)]),
+            pool.Job("two", "leakage state", 1, lambda counter: counter.tick())]
+    pool.run_jobs(jobs, 2, progress)
     assert (progress.done, progress.planned) == (3, 3)
     assert [job.runs for job in jobs] == [2, 1]
 

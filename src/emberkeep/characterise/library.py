@@ -3,7 +3,6 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from . import combinational, liberty, verilog
 from .combinational import Candidate, Logic
 from .function import Function
 from .model import LOADS_PF, SLEWS_NS, Cell, Corner, Library, Pin
+from .pool import Job, run_jobs
 from .sweep import Progress
 
 NETLISTS = "build/extracted"
@@ -45,11 +45,6 @@ class Plan:
     netlist: Path
     run_dir: Path
     candidates: dict[str, list[Candidate]] = field(default_factory=dict)   # by input pin
-
-    @property
-    def runs(self) -> int:
-        sweeps = sum(len(group) for group in self.candidates.values())
-        return sweeps * len(SLEWS_NS) * len(LOADS_PF) + 2 ** len(self.logic.inputs)
 
 
 # INPUTS
@@ -145,29 +140,29 @@ def no_logic_cell(cell: str, root: Path, lef: str) -> Cell:
 
 
 # RUN
-def characterise(cells: list[str], no_logic: set[str], corner_list: list[Corner], target: Target, jobs: int,
+def characterise(cells: list[str], no_logic: set[str], corner_list: list[Corner], target: Target, jobs_count: int,
                  root: Path, netlists: str = NETLISTS) -> list[Library]:
     plans = plan(cells, no_logic, corner_list, root, netlists)
-    progress = Progress(sum(item.runs for item in plans), every=25)
+    progress = Progress(0, every=25)
     start = time.monotonic()
 
     def sweep(item: Plan, candidate: Candidate):
-        return combinational.sweep_candidate(item.cell, item.netlist, item.corner, item.logic, candidate,
-                                             SLEWS_NS, LOADS_PF, item.run_dir, progress)
+        return lambda counter: combinational.sweep_candidate(item.cell, item.netlist, item.corner, item.logic,
+                                                             candidate, SLEWS_NS, LOADS_PF, item.run_dir, counter)
 
     def leak(item: Plan):
-        return combinational.leakage(item.cell, item.netlist, item.corner, item.logic, item.run_dir, progress)
+        return lambda counter: combinational.leakage(item.cell, item.netlist, item.corner, item.logic,
+                                                     item.run_dir, counter)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = []
-        for item in plans:
-            futures.append((item, None, pool.submit(leak, item)))
-            for group in item.candidates.values():
-                for candidate in group:
-                    futures.append((item, candidate.label, pool.submit(sweep, item, candidate)))
-        outcome: dict[int, dict] = {}
-        for item, label, future in futures:
-            outcome.setdefault(id(item), {})[label] = future.result()
+    points = len(SLEWS_NS) * len(LOADS_PF)
+    jobs: dict[int, list[Job]] = {}
+    for item in plans:
+        jobs[id(item)] = [Job("leakage", "leakage state", 2 ** len(item.logic.inputs), leak(item))]
+        for group in item.candidates.values():
+            jobs[id(item)] += [Job(candidate.label, "table point", points, sweep(item, candidate))
+                               for candidate in group]
+    run_jobs([job for group in jobs.values() for job in group], jobs_count, progress)
+    outcome = {key: {job.label: job.result for job in group} for key, group in jobs.items()}
 
     libraries = []
     for corner in corner_list:
@@ -178,11 +173,11 @@ def characterise(cells: list[str], no_logic: set[str], corner_list: list[Corner]
                 library.cells.append(no_logic_cell(cell, root, target.lef))
                 continue
             results = outcome[id(item)]
-            library.cells.append(build_cell(item, results, results.pop(None), target.lef))
+            library.cells.append(build_cell(item, results, results.pop("leakage"), target.lef))
         libraries.append(library)
     seconds = time.monotonic() - start
     print(f"characterise: {progress.done} runs of {len(cells)} cells at {len(corner_list)} corners "
-          f"in {seconds:.1f} s on {jobs} workers", flush=True)
+          f"in {seconds:.1f} s on {jobs_count} workers", flush=True)
     return libraries
 
 

@@ -15,7 +15,8 @@ from ..kit import kit_root
 from . import combinational, sequential
 from .combinational import Logic
 from .model import Cell, Corner, Pin, Table
-from .sequential import FlipFlop, Job, run_jobs
+from .pool import Job, run_jobs
+from .sequential import FlipFlop
 from .sweep import Progress
 
 FOLDER = "build/reference"

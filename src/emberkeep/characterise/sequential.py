@@ -14,6 +14,7 @@ from .fixture import Edge, Fixture
 from .model import (CONSTRAINT_SLEWS_NS, LOADS_PF, SLEWS_NS, Cell, Corner, Leakage, Pin, PowerArc, Sequential,
                     Table, TimingArc)
 from .session import Session
+from .pool import Counter, Job, run_jobs
 from .sweep import (EDGE_AT_S, RETRIES, STEP_FLOOR_S, STEPS_PER_SLEW, Point, Progress, counted, edge_word,
                     format_point, guide, run_point, settled, thresholds)
 
@@ -578,39 +579,6 @@ def capacitance(pin: Pin, charges: list[tuple[float, float]], vdd: float) -> Non
     pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
 
 
-# JOBS
-class Counter:
-    """A job's own run count, passed on to the progress that every worker shares."""
-
-    def __init__(self, shared: Progress | None):
-        self.shared = shared
-        self.runs = 0
-        self.lock = threading.Lock()
-
-    def add(self, planned: int) -> None:
-        if self.shared:
-            self.shared.add(planned)
-
-    def tick(self, runs: int = 1) -> None:
-        with self.lock:
-            self.runs += runs
-        if self.shared:
-            self.shared.tick(runs)
-
-
-@dataclass
-class Job:
-    """One sweep in its own session and folder, for the pool."""
-
-    label: str
-    kind: str                                  # table point, leakage state, capacitance, bisection step
-    planned: int
-    work: Callable[[Counter], object]
-    runs: int = 0
-    seconds: float = 0.0
-    result: object = None
-
-
 @dataclass
 class Plan:
     """Every job of one flip-flop at one corner."""
@@ -648,23 +616,6 @@ def plan(cell: str, area: float, netlist: Path, corner: Corner, ff: FlipFlop, ru
                                lambda counter, pin=pin: pin_charges(cell, netlist, corner, ff, pin, run_dir,
                                                                     counter)))
     return result
-
-
-def run_jobs(jobs: list[Job], workers: int, progress: Progress | None = None) -> None:
-    """Run every job in a pool; each job keeps its result, runs and seconds."""
-    if progress:
-        progress.add(sum(job.planned for job in jobs))
-
-    def run(job: Job) -> None:
-        counter = Counter(progress)
-        start = time.monotonic()
-        job.result = job.work(counter)
-        job.seconds = time.monotonic() - start
-        job.runs = counter.runs
-
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for future in [pool.submit(run, job) for job in jobs]:
-            future.result()
 
 
 def check_preparation(item: Plan, results: dict[str, object]) -> None:
