@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import BuildError
 from .fixture import Edge, Fixture
-from .model import Corner, Leakage, Pin, PowerArc, Table, TimingArc
+from .model import Cell, Corner, Leakage, Pin, PowerArc, Table, TimingArc
 from .session import Session
 from .sweep import EDGE_AT_S, Point, Progress, sweep_table
 
@@ -159,6 +159,25 @@ def input_capacitance(pin: Pin, candidates: list[Candidate], results: dict[str, 
         else:
             pin.fall_capacitance = value
     pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
+
+
+# CELL
+def cell(name: str, area: float, logic: Logic, function: str, candidates: dict[str, list[Candidate]],
+         results: dict, slews_ns, loads_pf, vdd: float) -> Cell:
+    """The Liberty cell from every sweep's result and the leakage states under results["leakage"]."""
+    leakage_states = results["leakage"]
+    built = Cell(name, area, leakage=leakage_states,
+                 cell_leakage_power=sum(state.value for state in leakage_states) / len(leakage_states))
+    output = Pin(logic.output, "output", function=function, max_capacitance=max(loads_pf))
+    for pin, group in candidates.items():
+        timing, power = arcs(pin, group, results, slews_ns, loads_pf, vdd, built.cell_leakage_power / PW)
+        output.timing.append(timing)
+        output.power.append(power)
+        input_pin = Pin(pin, "input", max_transition=max(slews_ns))
+        input_capacitance(input_pin, group, results, vdd)
+        built.pins.append(input_pin)
+    built.pins.append(output)
+    return built
 
 
 # LEAKAGE

@@ -11,7 +11,7 @@ from ..catalogue import configuration, entry
 from . import combinational, liberty, verilog
 from .combinational import Candidate, Logic
 from .function import Function
-from .model import LOADS_PF, SLEWS_NS, Cell, Corner, Library, Pin
+from .model import LOADS_PF, SLEWS_NS, Cell, Corner, Library
 from .pool import Job, run_jobs
 from .sweep import Progress
 
@@ -117,24 +117,6 @@ def plan(cells: list[str], no_logic: set[str], corner_list: list[Corner], root: 
     return plans
 
 
-def build_cell(item: Plan, results: dict, leakage, lef: str) -> Cell:
-    cell = Cell(item.cell, area(item.cell, project_root(), lef))
-    cell.leakage = leakage
-    cell.cell_leakage_power = sum(state.value for state in leakage) / len(leakage)
-    leakage_w = cell.cell_leakage_power * 1e-12
-    function = Function.parse(entry(item.cell)["function"])
-    output = Pin(item.logic.output, "output", function=function.liberty(), max_capacitance=max(LOADS_PF))
-    for pin, candidates in item.candidates.items():
-        timing, power = combinational.arcs(pin, candidates, results, SLEWS_NS, LOADS_PF, item.corner.vdd, leakage_w)
-        output.timing.append(timing)
-        output.power.append(power)
-        input_pin = Pin(pin, "input", max_transition=max(SLEWS_NS))
-        combinational.input_capacitance(input_pin, candidates, results, item.corner.vdd)
-        cell.pins.append(input_pin)
-    cell.pins.append(output)
-    return cell
-
-
 def no_logic_cell(cell: str, root: Path, lef: str) -> Cell:
     return Cell(cell, area(cell, root, lef), flags={"dont_touch": True, "dont_use": True})
 
@@ -172,8 +154,10 @@ def characterise(cells: list[str], no_logic: set[str], corner_list: list[Corner]
             if item is None:
                 library.cells.append(no_logic_cell(cell, root, target.lef))
                 continue
-            results = outcome[id(item)]
-            library.cells.append(build_cell(item, results, results.pop("leakage"), target.lef))
+            function = Function.parse(entry(cell, root)["function"]).liberty()
+            library.cells.append(combinational.cell(cell, area(cell, root, target.lef), item.logic, function,
+                                                    item.candidates, outcome[id(item)], SLEWS_NS, LOADS_PF,
+                                                    corner.vdd))
         libraries.append(library)
     seconds = time.monotonic() - start
     print(f"characterise: {progress.done} runs of {len(cells)} cells at {len(corner_list)} corners "

@@ -12,9 +12,9 @@ from liberty.parser import LibertyParser
 from .. import BuildError, project_root
 from ..flow.extract import extract
 from ..kit import kit_root
-from . import combinational, sequential
+from . import combinational, library, sequential
 from .combinational import Logic
-from .model import Cell, Corner, Pin, Table
+from .model import Cell, Corner, Table
 from .pool import Job, run_jobs
 from .sequential import FlipFlop
 from .sweep import Progress
@@ -23,7 +23,6 @@ FOLDER = "build/reference"
 INVERTER = "sg13g2_inv_2"
 FLOP = "sg13g2_dfrbp_1"
 OURS = "ek_inv_2"
-OUR_NETLISTS = "build/extracted"
 
 INVERTER_LOGIC = Logic("Y", ("A",), lambda values: not values["A"])
 FLOP_PINS = FlipFlop("CLK", "D", "RESET_B", (("Q", True), ("Q_N", False)))
@@ -56,13 +55,13 @@ def kit_tables(path: Path, cells: tuple[str, ...]) -> dict[Key, Table]:
     parser = LibertyParser()
     parser.set_cell_name_filter(lambda name: str(name).strip('"') in cells)
     try:
-        library = parser.parse_liberty(text)
+        parsed = parser.parse_liberty(text)
     except Exception as error:
         raise BuildError(f"{path.name} is not a Liberty file the parser can read: {error}") from None
 
     tables: dict[Key, Table] = {}
     for cell in cells:
-        groups = [group for group in library.get_groups("cell") if unquoted(group.args[0]) == cell]
+        groups = [group for group in parsed.get_groups("cell") if unquoted(group.args[0]) == cell]
         if not groups:
             raise BuildError(f"{path.name} holds no cell {cell}")
         for pin in groups[0].get_groups("pin"):
@@ -213,16 +212,8 @@ def inverter_work(cell: str, netlist: Path, corner: Corner, slews, loads, run_di
                     lambda counter: combinational.leakage(cell, netlist, corner, INVERTER_LOGIC, run_dir, counter)))
 
     def build(results: dict) -> Cell:
-        built = Cell(cell, 0.0)
-        built.leakage = results["leakage"]
-        built.cell_leakage_power = sum(state.value for state in built.leakage) / len(built.leakage)
-        timing, power = combinational.arcs("A", candidates, results, slews, loads, corner.vdd,
-                                           built.cell_leakage_power * 1e-12)
-        input_pin = Pin("A", "input", max_transition=max(slews))
-        combinational.input_capacitance(input_pin, candidates, results, corner.vdd)
-        built.pins = [input_pin, Pin("Y", "output", function="!A", max_capacitance=max(loads),
-                                     timing=[timing], power=[power])]
-        return built
+        return combinational.cell(cell, 0.0, INVERTER_LOGIC, "!A", {"A": candidates}, results, slews, loads,
+                                  corner.vdd)
 
     return Work(cell, corner, jobs, build)
 
@@ -243,8 +234,8 @@ def characterise(corners: list[str], jobs: int, root: Path) -> tuple[list[Agreem
                                                                      list[Work]]:
     works, kits = [], {}
     for name in corners:
-        corner, library = CORNERS[name]
-        kit = kit_tables(kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / library, (INVERTER, FLOP))
+        corner, kit_file = CORNERS[name]
+        kit = kit_tables(kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / kit_file, (INVERTER, FLOP))
         kits[name] = kit
         run_dir = root / FOLDER / "runs" / name
         for cell, make in ((INVERTER, inverter_work), (FLOP, flop_work)):
@@ -296,12 +287,10 @@ def measure_cost(root: Path) -> list[Cost]:
     and data high, the setup of a rising D, every leakage state and the
     capacitance of the clock.
     """
-    corner, library = CORNERS["tt"]
-    kit = kit_tables(kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / library, (INVERTER, FLOP))
+    corner, kit_file = CORNERS["tt"]
+    kit = kit_tables(kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / kit_file, (INVERTER, FLOP))
     run_dir = root / FOLDER / "cost"
-    ours = root / OUR_NETLISTS / f"{OURS}.spice"
-    if not ours.is_file():
-        raise BuildError(f"{OURS}: no extracted netlist {ours.relative_to(root)}; run make extract")
+    ours = library.netlist(OURS, root)
     slews, loads = grid(kit, INVERTER)
     inverter = inverter_work(OURS, ours, corner, slews, loads, run_dir / OURS)
     slews, loads = grid(kit, FLOP)
