@@ -12,9 +12,9 @@ export JOBS
 # Prints the wall time of one step
 timed = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tech layout views extract lib reference klvs pytest signoff pending test review clean
+.PHONY: all venv tech layout views extract lib block reference klvs pytest signoff pending test review clean
 
-all: venv layout extract lib
+all: venv layout extract lib block
 
 venv: $(VENV)/.installed
 
@@ -30,10 +30,10 @@ layout: venv
 
 # Copies the built views that are committed
 views: layout lib
-	rm -f layout/*.tcl lef/*.lef lib/*.lib verilog/*.v
+	rm -f layout/*.tcl lef/*.lef lef/*.tcl lib/*.lib verilog/*.v
 	mkdir -p lib verilog
 	cp build/tcl/*.tcl layout/
-	cp build/lef/*.lef lef/
+	cp build/lef/*.lef build/lef/*.tcl lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
@@ -43,6 +43,13 @@ extract: layout
 # Liberty at every corner and Verilog, from the extracted netlists
 lib: extract
 	@$(call timed,$(PY) -m emberkeep.characterise.library --jobs $(JOBS) && $(PY) -m emberkeep.characterise.library --config template,characterisation)
+
+# The hit-OR block placed and routed by OpenROAD (block/pnr.tcl) with its merged GDS,
+# and the strip cells of the template placed by hand in flipped rows (doc/block.rst)
+block: lib
+	@$(call timed,$(PY) -m emberkeep.flow.block && $(PY) -m emberkeep.flow.block --config template \
+		--top strips --netlist tests/cases/template/strips.v --sdc tests/cases/template/strips.sdc \
+		--place tests/cases/template/strips_place.tcl --out build/block_template,block)
 
 # The kit's sg13g2_inv_2 and sg13g2_dfrbp_1 by our engine against the kit's Liberty, and the cost of a run
 # (doc/characterisation.rst); over an hour on two workers, so not part of make test

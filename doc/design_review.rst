@@ -208,7 +208,8 @@ The reviewer also confirmed the case behind S2: the kit's latch-up rules grow
 check flagged all three of its middle ptap contacts. The reviewer noted that the
 kit's technology LEF makes Metal1 a horizontal routing layer, so the block
 script must route signals from Metal2 up, because the straps cut Metal1 in
-every cell.
+every cell. ``block/pnr.tcl`` routes signals on Metal2 to Metal5, and the routed
+hit-OR block holds no Metal1 wire (doc/block.rst).
 
 Second review
 -------------

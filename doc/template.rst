@@ -182,9 +182,44 @@ Sign-off of the template
 Strip-only cells of 1, 2 and 16 sites (``ek_strip_1``, ``ek_strip_2``,
 ``ek_strip_16``) are drawn by the same row code as the library and signed off
 in ``signoff/template.toml``: the kit's DRC on each cell, abutted in every pair
-and flip and in flipped rows, and LEF. The 16-site cell (7.68 um) is wider than the 7.2 um at which
+and flip and in flipped rows, and LEF. A block of strip cells placed by hand in
+flipped rows with one-site gaps passes its ``routed`` check (doc/block.rst). The 16-site cell (7.68 um) is wider than the 7.2 um at which
 uncontacted middle strips begin to fail ``LU.d`` (finding R4 of
 doc/design_review.rst).
+
+Placing and routing
+-------------------
+
+OpenROAD placed and routed the hit-OR block and the two cases of doc/block.rst
+from the views as they are, and the template cells did not change for it. What
+the flow relies on:
+
+- Site. ``ek_site`` (``CLASS CORE``, ``SYMMETRY Y``) is what
+  ``initialize_floorplan -site ek_site`` takes, and the rows alternate N and FS.
+  The cells' ``SYMMETRY X Y`` lets the placer use N and FN in an N row and FS
+  and S in an FS row.
+- Rails. The ``VDD`` and ``VSS`` pins carry the full-width rails with
+  ``SHAPE ABUTMENT``, and the ``-followpins`` Metal1 stripes of ``pdngen``, 0.44
+  um wide on the row edges, lie on them. ``add_global_connection`` joins the
+  pins by name.
+- Tracks. A LEF cannot carry tracks, and the kit's technology LEF puts the
+  vertical ones at offset 0, between the pins. ``lef/ek_tracks.tcl`` is generated
+  from the ``[tracks]`` table of ``tech/template.toml`` by
+  ``src/emberkeep/flow/lef.py`` and sets every vertical layer to a pitch of 0.48
+  um at offset 0.24 um and every horizontal one to 0.42 um at offset 0. A flow
+  sources it after its floorplan, with the die's corner on a whole number of
+  sites in x and of Metal1 pitches in y.
+- Pin access. Each signal pin is a vertical Metal1 bar that covers a Metal2 track
+  at a site centre. The router enters every pin with a ``Via1`` on that track and
+  drew no Metal1 wire in the hit-OR block.
+- Routing layers. ``set_routing_layers -signal Metal2-Metal5``, because the
+  straps of the reserved columns cut Metal1 in every cell.
+- Taps. ``ek_tap_1`` (``CLASS CORE WELLTAP``) serves as the row-end cell of
+  ``place_endcaps`` and as the filler of ``filler_placement``.
+
+OpenROAD warns that ``NOWIREEXTENSIONATPIN``, which Magic writes into every LEF,
+is obsolete in LEF 5.6 and later, and ignores it. The cells need no ``OBS``,
+because all their metal belongs to a pin.
 
 Cells with no logic
 -------------------

@@ -41,6 +41,7 @@ def build_layout(names: list[str], jobs: int) -> None:
     for folder in ("build/lef", TEMPLATE_LEF):
         (root / folder).mkdir(parents=True, exist_ok=True)
         (root / folder / "ek_site.lef").write_text(lef.site_lef())
+    (root / "build/lef/ek_tracks.tcl").write_text(lef.tracks_tcl())
     print(f"layout: {len(names)} cells in {time.monotonic() - start:.1f} s", flush=True)
 
 

@@ -1,0 +1,143 @@
+Routed block
+============
+
+The row cells are proven in a real block, ``hit_or16``, that OpenROAD places and
+routes at every ``make``. Its netlist, ``block/hit_or16.v``, is written by hand
+and follows the hit-OR tree of the pixel chip: sixteen hit inputs are captured by
+latches, four OR4 gates combine them, one OR4 combines those, and a flip-flop
+registers the result. Until the latch, flip-flop and domino cells are drawn,
+``ek_inv_2`` stands in for each of them. Every hit runs through two inverters (the
+latch and its OR4 input) to its own output pin, and the clock runs through one
+inverter (``dclk``, as in the plan) to five more that stand for the clock pins of
+the five domino gates. Each stand-in is marked in the netlist with the cell and
+pins that will replace it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Stands for
+   * - ``hit[15:0]``
+     - input
+     - the pixels' hit flags
+   * - ``clk``
+     - input
+     - the domino and register clock, routed as a signal net until
+       ``ek_clkbuf_4`` exists
+   * - ``hit_q[15:0]``
+     - output
+     - the latch outputs, until the OR4 gates combine them into ``hit_or``
+   * - ``clk_q[4:0]``
+     - output
+     - the domino gates' clock loads
+
+Flow
+----
+
+``make block`` runs ``python -m emberkeep.flow.block``, which starts OpenROAD on
+``block/pnr.tcl`` and then merges the GDS. The views come from the signoff
+configuration: the cell LEFs in ``lef/``, the tt Liberty in ``lib/`` and the GDS
+in ``build/gds/``.
+
+- The technology LEF is the kit's (``libs.ref/sg13g2_stdcell/lef``), then
+  ``lef/ek_site.lef`` and the cell LEFs.
+- The core is square at 35% utilisation of the logic cells, a whole number of
+  sites wide and of rows high. Its corner lies 21 sites and 2 rows from the die's
+  origin, so ``lef/ek_tracks.tcl`` puts the vertical tracks on the site centres.
+- ``ek_tap_1`` ends every row on both sides (``place_endcaps``) and fills every
+  gap after detailed placement (``filler_placement``).
+- Supply: Metal1 rails along the rows (``-followpins``, 0.44 um), Metal4 straps
+  1.2 um wide every 14.4 um and Metal5 straps 1.2 um wide every 11.76 um. The
+  Metal5 straps are the block's ``VDD`` and ``VSS`` pins.
+- Signals route on Metal2 to Metal5. Metal1 is left out, because the supply straps
+  of every cell's reserved columns cut it.
+- Global placement, detailed placement, global routing with 50 congestion
+  iterations, and detailed routing with 20 iterations and seed 42. The detailed
+  router's count of violations must be zero or the step fails.
+- KLayout merges the cell GDS into the routed DEF with the flow's
+  ``$FLOW_HOME/util/def2stream.py``, called where it lies, with the kit's layer
+  map and a copy of the kit's KLayout technology that lists our LEF files
+  (``build/block/klayout.lyt``). A merge that reports an error fails.
+
+Everything lands in ``build/block``: ``6_final.odb``, ``6_final.def``,
+``6_final.v``, ``6_final.gds``, the logs and ``report.txt``. ``signoff run
+signoff/ember_keep.toml`` judges the block in its ``routed`` check: every row
+cell is used as now drawn, and the GDS passes the kit's DRC and LVS.
+
+Results
+-------
+
+From ``build/block/report.txt`` of the ``make test`` run of 2026-12-20 on the
+working machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 60.48 by 64.68 um (3,912 um2)
+   * - Core
+     - 40.32 by 41.16 um (1,660 um2), 7 rows
+   * - Cells
+     - 38 ``ek_inv_2`` and 398 ``ek_tap_1``
+   * - Utilisation
+     - 32.3% (536 um2 of ``ek_inv_2``); the taps fill the other 67.7%
+   * - Signal nets
+     - 55, with 1,614 um of detailed route on Metal2 and Metal3
+   * - Route violations
+     - 0
+   * - Run time
+     - OpenROAD 5.6 s, GDS merge 2.6 s, ``make block`` 12 s with the strip
+       block below
+   * - signoff ``routed``
+     - passed: both cells used as drawn, 76 devices match in LVS, no DRC
+       violation in the kit's KLayout deck
+
+The run repeats: two runs give the same DEF apart from its date
+(``tests/test_block.py``). signoff notes that the block's timing, antennas and
+density are not judged in this check, and we do not judge them yet either.
+
+Flipped rows and one-site gaps
+------------------------------
+
+Placement leaves gaps of every size, but a particular case is not promised, so two
+placements by hand cover the cases that matter for abutment. Each is sourced by
+``block/pnr.tcl`` in place of the placers and then filled and routed as usual.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Cells
+     - Judged by
+   * - ``tests/cases/block/gap.v`` and ``gap_place.tcl``
+     - six ``ek_inv_2`` in a chain. Row 0 (N) holds an N and an FN cell with one
+       site between them, row 1 (FS) an FS and an S cell with one site between,
+       row 2 two cells abutted. ``ek_tap_1`` fills the gaps.
+     - ``tests/test_block.py`` places and routes it into
+       ``build/test_block/gap`` and runs ``signoff run signoff/ember_keep.toml
+       --only routed -D block=test_block/gap``. DRC and LVS must pass.
+   * - ``tests/cases/template/strips.v`` and ``strips_place.tcl``
+     - the strip cells of 16 and 2 sites in the same pattern, filled with
+       ``ek_strip_1``
+     - ``make block`` builds it into ``build/block_template``, the ``routed``
+       check of ``signoff/template.toml`` signs it off
+       (``SIGNOFF PASS template`` in the same run)
+
+The test also reads each DEF and requires a one-site tap between two cells in an
+N row and in an FS row, so that the cases stay what they claim.
+
+The first version of the gap case turned one cell by 180 degrees (S) in an N row.
+OpenROAD placed it without a warning, and signoff failed it with NWell and pSD
+errors (``NW.c``, ``NW.d``, ``NW.f``, ``pSD.b``) and VDD shorted to VSS, because
+the cell's rails then lie on the wrong side. Placements by hand must keep N or FN
+in an N row and FS or S in an FS row.
+
+Cost
+----
+
+The block tests add about 26 s to pytest on this machine: the hit-OR block is
+placed and routed twice for the repeat check, and the gap case is routed and
+signed off once.

@@ -1,0 +1,1 @@
+# Test case of the row template: no ports, so nothing to constrain.

@@ -2,23 +2,23 @@
 
 ember-keep is a radiation-hardened cell library for IHP SG13G2 at 1.2 V, built on the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos`. It serves the digital periphery of a pixel read-out chip. Storage cells are DICE latches and flip-flops, which keep their state after a hit on any single node. The hit-OR tree is built from wide domino OR gates whose delay must not depend on which pixel fired.
 
-Every cell sits in one row of 14 Metal1 tracks (5.88 um) on its own site, `ek_site`, with a closed tie ring around each NMOS and PMOS group. The row is described in doc/template.rst. Layouts are generated: Python writes Magic Tcl, Magic draws and writes GDS and LEF in batch, and nothing is drawn by hand. Our own ngspice characteriser turns the extracted netlists into Liberty (`lib/`) and Verilog (`verilog/`) at tt and ss, as doc/characterisation.rst describes.
+Every cell sits in one row of 14 Metal1 tracks (5.88 um) on its own site, `ek_site`, with a closed tie ring around each NMOS and PMOS group. The row is described in doc/template.rst. Layouts are generated: Python writes Magic Tcl, Magic draws and writes GDS and LEF in batch, and nothing is drawn by hand. Our own ngspice characteriser turns the extracted netlists into Liberty (`lib/`) and Verilog (`verilog/`) at tt and ss, as doc/characterisation.rst describes. OpenROAD places and routes a small hit-OR block from the row cells at every `make`, and signoff checks its GDS (doc/block.rst).
 
 ## Commands
 
 ```
-make          # virtual environment, every cell drawn, extracted and characterised
+make          # virtual environment, every cell drawn, extracted and characterised, the block routed
 make test     # make, then pytest, the kit's KLayout LVS, signoff and the pending list
 ```
 
-`make test` needs the installed command `signoff`, the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` a run ends in `SIGNOFF OPEN`, which lists them. It also needs Magic, ngspice, KLayout, netgen, OpenSTA, Yosys, Icarus Verilog, Python 3.11 and the IHP kit under `$PDK_ROOT`, and `$PYTHON_EXE` for the kit's KLayout LVS. `make lib` characterises again on `JOBS` workers (default: every core).
+`make test` needs the installed command `signoff`, the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` a run ends in `SIGNOFF OPEN`, which lists them. It also needs Magic, ngspice, KLayout, netgen, OpenROAD, OpenSTA, Yosys, Icarus Verilog, Python 3.11 and the IHP kit under `$PDK_ROOT`, `$PYTHON_EXE` for the kit's KLayout LVS, and `$FLOW_HOME` for the flow's `util/def2stream.py`, which merges the routed block's GDS. `make lib` characterises again on `JOBS` workers (default: every core).
 
 ## Cells
 
 | Cell | Function | State |
 |---|---|---|
-| `ek_inv_2` | `Y = !A` | drawn, DRC, LVS, abutment and LEF clean; Liberty and Verilog at tt and ss pass logic, liberty and arcs |
-| `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean; area-only Liberty; row `supply_tap` met with 0 pA at tt and ss in `signoff run signoff/ember_keep.toml` |
+| `ek_inv_2` | `Y = !A` | drawn, DRC, LVS, abutment and LEF clean; Liberty and Verilog at tt and ss pass logic, liberty and arcs; routed in the hit-OR block |
+| `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean; area-only Liberty; row `supply_tap` met with 0 pA at tt and ss in `signoff run signoff/ember_keep.toml`; ends the rows and fills the gaps of the hit-OR block |
 | `ek_dice_dlhq_1` | latch, transparent while `GATE` is high | not built |
 | `ek_dice_dfrq_1` | flip-flop on the rising `CLK` edge, reset by `RESET_B` low | not built |
 | `ek_dor4_foot_1` | `X = CLK & (A \| B \| C \| D)`, footed domino | not built |
