@@ -89,6 +89,21 @@ set_routing_layers -signal Metal2-Metal5 -clock Metal2-Metal5
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
 # PLACEMENT
+# A placement by hand calls place_at with the row counted from the bottom and the
+# site from the row's left end.
+proc place_at {name row site orientation} {
+    set rows [lsort -command {apply {{a b} {
+        expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}
+    }}} [[ord::get_db_block] getRows]]
+    if {$row >= [llength $rows]} {
+        error "pnr.tcl: $name: no row $row, the floorplan has [llength $rows]"
+    }
+    set row_origin [[lindex $rows $row] getOrigin]
+    set x [expr {[ord::dbu_to_microns [lindex $row_origin 0]] + $site * $::site_w}]
+    set y [ord::dbu_to_microns [lindex $row_origin 1]]
+    place_inst -name $name -location [list $x $y] -orientation $orientation -status FIRM
+}
+
 if {[info exists ::env(EK_PLACE)] && $::env(EK_PLACE) ne ""} {
     step "placement from $::env(EK_PLACE)"
     source $::env(EK_PLACE)

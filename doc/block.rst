@@ -104,7 +104,9 @@ Flipped rows and one-site gaps
 
 Placement leaves gaps of every size, but a particular case is not promised, so two
 placements by hand cover the cases that matter for abutment. Each is sourced by
-``block/pnr.tcl`` in place of the placers and then filled and routed as usual.
+``block/pnr.tcl`` in place of the placers (``--place`` of
+``emberkeep.flow.block``) and lists one ``place_at NAME ROW SITE ORIENTATION``
+per cell. The rows are then filled and routed as usual.
 
 .. list-table::
    :header-rows: 1

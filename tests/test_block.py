@@ -229,3 +229,15 @@ def test_missing_netlist_stops_before_openroad(tmp_path):
     with pytest.raises(BuildError, match="no_such.v: not found"):
         block.place_and_route(ROOT, tmp_path, "x", "tests/cases/block/no_such.v", "tests/cases/block/gap.sdc",
                               None, block.views("ember_keep", ROOT))
+
+
+# TOOL RUNS
+def test_hung_tool_is_stopped_and_fails(tmp_path):
+    with pytest.raises(BuildError, match="did not finish in 1 s"):
+        block.run(["sleep", "30"], tmp_path / "sleep.log", 1, "sleep", tmp_path)
+
+
+def test_failing_tool_fails_with_its_log(tmp_path):
+    with pytest.raises(BuildError, match="exit status 3"):
+        block.run(["sh", "-c", "echo pnr: start; exit 3"], tmp_path / "tool.log", 10, "tool", tmp_path, echo="pnr:")
+    assert "pnr: start" in (tmp_path / "tool.log").read_text()

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -204,21 +205,20 @@ def run(command: list[str], log: Path, timeout_s: int, what: str, root: Path, ec
     with log.open("w") as handle:
         process = subprocess.Popen(command, cwd=root, env=environment() | (extra or {}), stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
-        deadline = start + timeout_s
-        assert process.stdout is not None
-        for line in process.stdout:
-            handle.write(line)
-            if echo and line.startswith(echo):
-                print(f"block: {line.strip()[len(echo):].strip()} ({time.monotonic() - start:.0f} s)", flush=True)
-            if time.monotonic() > deadline:
-                process.kill()
-                process.wait()
-                raise BuildError(f"{what} did not finish in {timeout_s} s ({log})")
+        # A tool that hangs without output would block the reader, so a timer kills it.
+        timer = threading.Timer(timeout_s, process.kill)
+        timer.start()
         try:
-            status = process.wait(timeout=max(1.0, deadline - time.monotonic()))
-        except subprocess.TimeoutExpired:
-            process.kill()
-            raise BuildError(f"{what} did not finish in {timeout_s} s ({log})") from None
+            assert process.stdout is not None
+            for line in process.stdout:
+                handle.write(line)
+                if echo and line.startswith(echo):
+                    print(f"block: {line[len(echo):].strip()} ({time.monotonic() - start:.0f} s)", flush=True)
+            status = process.wait()
+        finally:
+            timer.cancel()
+    if time.monotonic() - start >= timeout_s:
+        raise BuildError(f"{what} did not finish in {timeout_s} s ({log})")
     if status != 0:
         tail = "\n".join(log.read_text().splitlines()[-15:])
         raise BuildError(f"{what} failed with exit status {status} ({log}):\n{tail}")

@@ -2,29 +2,14 @@
 # FS. A cell in an N row is N (R0) or FN (MY) and in an FS row FS (MX) or S (R180),
 # so that its rails meet the row's. Site 0 holds the row-end tap, and ek_tap_1 fills
 # every gap.
-set block [ord::get_db_block]
-set rows [lsort -command {apply {{a b} {
-    expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}
-}}} [$block getRows]]
-if {[llength $rows] < 3} {
-    error "gap_place.tcl: the floorplan has [llength $rows] rows, not 3"
-}
-set site_w 0.48
 set inv_sites 5
 
-proc put {name row site orientation} {
-    set origin [[lindex $::rows $row] getOrigin]
-    set x [expr {[ord::dbu_to_microns [lindex $origin 0]] + $site * $::site_w}]
-    set y [ord::dbu_to_microns [lindex $origin 1]]
-    place_inst -name $name -location [list $x $y] -orientation $orientation -status FIRM
-}
-
 # ONE-SITE GAPS, THE SECOND IN A FLIPPED ROW
-put u0 0 2 R0
-put u1 0 [expr {2 + $inv_sites + 1}] MY
-put u2 1 2 MX
-put u3 1 [expr {2 + $inv_sites + 1}] R180
+place_at u0 0 2 R0
+place_at u1 0 [expr {2 + $inv_sites + 1}] MY
+place_at u2 1 2 MX
+place_at u3 1 [expr {2 + $inv_sites + 1}] R180
 
 # ABUTTED
-put u4 2 2 R0
-put u5 2 [expr {2 + $inv_sites}] MY
+place_at u4 2 2 R0
+place_at u5 2 [expr {2 + $inv_sites}] MY
