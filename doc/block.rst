@@ -90,7 +90,8 @@ working machine:
      - 0
    * - Run time
      - OpenROAD 5.6 s, GDS merge 2.6 s, ``make block`` 12 s with the strip
-       block below
+       block below. In CI on two cores (``taskset -c 0,1 bash .ci/run`` on a
+       fresh clone of commit 4dc6b9d) the block step took 14 s.
    * - signoff ``routed``
      - passed: both cells used as drawn, 76 devices match in LVS, no DRC
        violation in the kit's KLayout deck
@@ -140,6 +141,8 @@ in an N row and FS or S in an FS row.
 Cost
 ----
 
-The block tests add about 26 s to pytest on this machine: the hit-OR block is
-placed and routed twice for the repeat check, and the gap case is routed and
-signed off once.
+``tests/test_block.py`` takes 42 s on two cores. The signoff run of the gap case
+takes 20 s, the repeat check (the hit-OR block placed and routed twice) 15 s, and
+routing and merging the gap case 6 s. In the CI run named above, pytest took
+153 s, over the 2 minutes the plan's budget gives it, and the whole run 388 s of
+its 60 minutes.
