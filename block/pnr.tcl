@@ -44,8 +44,14 @@ read_sdc $sdc
 # the pins.
 step "floorplan"
 set utilisation 0.35
-set site_w 0.48
-set row_h 5.88
+foreach lib [[ord::get_db] getLibs] {
+    set found [$lib findSite ek_site]
+    if {$found ne "NULL"} {
+        set site $found
+    }
+}
+set site_w [ord::dbu_to_microns [$site getWidth]]
+set row_h [ord::dbu_to_microns [$site getHeight]]
 set cell_area 0.0
 foreach inst [[ord::get_db_block] getInsts] {
     set master [$inst getMaster]
@@ -83,7 +89,7 @@ add_pdn_connect -grid core -layers {Metal4 Metal5}
 pdngen
 
 # PINS
-# Signals route from Metal2 up: every cell's supply straps cut Metal1.
+# Signals route from Metal2 up, because the supply straps of every cell cut Metal1.
 step "pins"
 set_routing_layers -signal Metal2-Metal5 -clock Metal2-Metal5
 place_pins -hor_layers Metal3 -ver_layers Metal2

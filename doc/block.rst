@@ -1,11 +1,11 @@
 Routed block
 ============
 
-The row cells are proven in a real block, ``hit_or16``, that OpenROAD places and
-routes at every ``make``. Its netlist, ``block/hit_or16.v``, is written by hand
-and follows the hit-OR tree of the pixel chip: sixteen hit inputs are captured by
-latches, four OR4 gates combine them, one OR4 combines those, and a flip-flop
-registers the result. Until the latch, flip-flop and domino cells are drawn,
+OpenROAD places and routes the row cells in a small block, ``hit_or16``, at every
+``make``, and signoff checks its GDS in the kit's DRC and LVS. The netlist,
+``block/hit_or16.v``, is written by hand and follows the hit-OR tree of the pixel
+chip. Sixteen hit inputs are captured by latches, four OR4 gates combine them, one
+OR4 combines those, and a flip-flop registers the result. Until the latch, flip-flop and domino cells are drawn,
 ``ek_inv_2`` stands in for each of them. Every hit runs through two inverters (the
 latch and its OR4 input) to its own output pin, and the clock runs through one
 inverter (``dclk``, as in the plan) to five more that stand for the clock pins of
