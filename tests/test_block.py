@@ -192,6 +192,7 @@ def test_figures_are_read(tmp_path):
     (FIGURES.replace("rows 7", "rows seven"), WIRES, "is not a number"),
     (FIGURES + "utilisation 0.3\n", WIRES, "cannot read"),
     (FIGURES.replace("signal_nets 2", "signal_nets 3"), WIRES, "2 signal nets, but the block has 3"),
+    (FIGURES.replace("route_violations 0", "route_violations 1"), WIRES, "left 1 violations"),
     (FIGURES, WIRES.replace("total_wl", "length"), "no header"),
     (FIGURES, WIRES + "drt: c\n", "cannot read"),
 ])

@@ -6,7 +6,7 @@ import subprocess
 import sys
 import threading
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import BuildError, project_root
@@ -66,7 +66,7 @@ class Figures:
     cells: dict[str, tuple[int, float, float]]  # master: count, width, height
     signal_nets: int
     route_violations: int
-    wire_um: dict[str, float] = field(default_factory=dict)  # signal net: detailed route length
+    wire_um: dict[str, float]  # signal net: detailed route length
 
     def area(self, names=None) -> float:
         return sum(count * width * height for name, (count, width, height) in self.cells.items()
@@ -159,8 +159,10 @@ def read_figures(out: Path) -> Figures:
         cells=cells,
         signal_nets=int(_number(values["signal_nets"][0], path)),
         route_violations=int(_number(values["route_violations"][0], path)),
+        wire_um=read_wire_length(out / "wire_length.txt"),
     )
-    figures.wire_um = read_wire_length(out / "wire_length.txt")
+    if figures.route_violations:
+        raise BuildError(f"detailed routing left {figures.route_violations} violations ({out / 'route_drc.rpt'})")
     if len(figures.wire_um) != figures.signal_nets:
         raise BuildError(f"{out / 'wire_length.txt'}: {len(figures.wire_um)} signal nets, "
                          f"but the block has {figures.signal_nets}")
@@ -299,8 +301,6 @@ def build(root: Path, out: Path, top: str, netlist: str, sdc: str, place: str | 
     flow_home()
     pnr_s = place_and_route(root, out, top, netlist, sdc, place, cells)
     figures = read_figures(out)
-    if figures.route_violations:
-        raise BuildError(f"detailed routing left {figures.route_violations} violations ({out / 'route_drc.rpt'})")
     merge_s = merge_gds(root, out, top, sorted(figures.cells), cells)
     text = report(top, figures, pnr_s, merge_s, (cells.tap,))
     (out / "report.txt").write_text(text)
