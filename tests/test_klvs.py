@@ -116,6 +116,17 @@ def test_ports_without_layout_nets_do_not_match():
     assert verdict.detail == "ports without a counterpart: VDD, VSS"
 
 
+def test_label_on_an_inner_node_matches():
+    assert klvs.parse_verdict("ek_dor4_foot_1", CASES / "match_log.txt", CASES / "inner_label.lvsdb").matched
+
+
+@pytest.mark.parametrize("case", ["misplaced_label", "port_unpaired"])
+def test_label_on_another_net_or_a_port_does_not_match(case):
+    verdict = klvs.parse_verdict("ek_dor4_foot_1", CASES / "match_log.txt", CASES / f"{case}.lvsdb")
+    assert not verdict.matched
+    assert verdict.detail == "ports without a counterpart: DYN"
+
+
 def fake_project(tmp_path, monkeypatch, pending_text: str, matched: dict[str, bool]):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "ember_keep.toml").write_text('[library]\ncells = ["ek_inv_2", "ek_tap_1"]\n')

@@ -1,11 +1,18 @@
 from .inv import inverter
 from .tap import tap
 from .strip import strip
+from .domino import Sizes, domino_or4
+
+# Domino sizes in um, chosen by the keeper sweep (doc/domino.rst)
+FOOTED = Sizes(leg=0.50, foot=0.80, precharge=0.60, keeper=0.15, out_n=0.40, out_p=0.80)
+FDSTDL = Sizes(leg=0.50, foot=0.80, precharge=0.60, keeper=0.15, out_n=0.40, out_p=0.80, n2=0.30, n3=0.30)
 
 # Row cells of the library, by name, and the strip-only cells of the template test
 GENERATORS = {
     "ek_inv_2": lambda: inverter("ek_inv_2", fingers=2, nmos_width=0.74, pmos_width=1.12),
     "ek_tap_1": lambda: tap("ek_tap_1"),
+    "ek_dor4_foot_1": lambda: domino_or4("ek_dor4_foot_1", FOOTED),
+    "ek_dor4_fdst_1": lambda: domino_or4("ek_dor4_fdst_1", FDSTDL, stack="foot"),
 }
 
 TEMPLATE_CELLS = {

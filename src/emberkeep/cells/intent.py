@@ -60,3 +60,13 @@ def check_metal1(cell: CellLayout) -> None:
             raise BuildError(
                 f"{cell.name}: Metal1 wider than {wide} nm at {broad.bbox()} nm comes within {wide_space} nm "
                 f"of the cell side (M1.e)")
+
+
+def check_metal2(cell: CellLayout) -> None:
+    """Metal2 in a cell runs vertically, centred on a Metal2 track."""
+    t = template()
+    tracks = set(t.m2_tracks(cell.sites))
+    for rect in cell.shapes("metal2"):
+        centre = (rect.x1 + rect.x2) // 2
+        if rect.height < rect.width or (rect.x1 + rect.x2) % 2 or centre not in tracks:
+            raise BuildError(f"{cell.name}: Metal2 at {rect.um()} um is not a vertical wire on a Metal2 track")

@@ -164,12 +164,32 @@ def parse_verdict(cell: str, log: Path, report: Path) -> Verdict:
     if pair.status() not in PASSING:
         raise BuildError(f"{cell}: {log} reports a match, but {report} marks {cell} {pair.status()}")
     unpaired = [(pin.first() or pin.second()).expanded_name() for pin in xref.each_pin_pair(pair)
-                if not (pin.first() and pin.second())]
+                if not (pin.first() and pin.second()) and not labelled_node(xref, pair, pin.first())]
     if unpaired:
         return Verdict(False, f"ports without a counterpart: {', '.join(unpaired)}")
     if pair.status() == kdb.NetlistCrossReference.MatchWithWarning:
         return Verdict(True, "with warnings, see the report")
     return Verdict(True)
+
+
+def labelled_node(xref: kdb.NetlistCrossReference, pair, pin: kdb.Pin | None) -> bool:
+    """A layout pin that only labels an inner node: its net matches the schematic's inner net of that name.
+
+    The deck makes every top-level label a pin, and the plan labels DYN, FOOT
+    and the storage nodes, which the schematic keeps inside the cell.
+    """
+    if pin is None or pair.first() is None or pair.second() is None:
+        return False
+    net = pair.first().net_for_pin(pin.id())
+    if net is None:
+        return False
+    for net_pair in xref.each_net_pair(pair):
+        if net_pair.first() is None or net_pair.first().cluster_id != net.cluster_id:
+            continue
+        other = net_pair.second()
+        return (net_pair.status() == kdb.NetlistCrossReference.Match and other is not None
+                and other.name.casefold() == pin.name().casefold() and other.pin_count() == 0)
+    return False
 
 
 def describe(device: kdb.Device | None) -> str:

@@ -43,6 +43,34 @@ def _number(text: str) -> int:
     return round(float(text) * 1000)
 
 
+def pin_metal2_to_obs(name: str, raw: str) -> str:
+    """Move the Metal2 and Via1 rectangles of every pin into the OBS block."""
+    moved: dict[str, list[str]] = {}
+    layer_group = re.compile(r"^(\s*)LAYER (Metal2|Via1) ;\n((?:\s*RECT [^\n]*\n)+)", re.M)
+
+    def take(pin: re.Match) -> str:
+        def keep(group: re.Match) -> str:
+            moved.setdefault(group.group(2), []).extend(group.group(3).splitlines())
+            return ""
+        return layer_group.sub(keep, pin.group(0))
+
+    text = re.sub(r"^\s*PIN (\S+)\s*$.*?^\s*END \1\s*$", take, raw, flags=re.M | re.S)
+    if not moved:
+        return raw
+    lines = []
+    for layer, rects in moved.items():
+        lines.append(f"      LAYER {layer} ;")
+        lines += rects
+    block = "\n".join(lines) + "\n"
+    obs = re.search(r"^\s*OBS\s*$", text, re.M)
+    if obs:
+        return text[:obs.end() + 1] + block + text[obs.end() + 1:]
+    end = re.search(rf"^END {re.escape(name)}\s*$", text, re.M)
+    if not end:
+        raise BuildError(f"{name}: raw LEF has no END {name}")
+    return text[:end.start()] + "  OBS\n" + block + "  END\n" + text[end.start():]
+
+
 def finish(name: str, raw: str, sites: int, lef_class: str = "CORE") -> str:
     """Turn Magic's raw LEF into the library's: class, site, symmetry, rail pins.
 
@@ -63,8 +91,10 @@ def finish(name: str, raw: str, sites: int, lef_class: str = "CORE") -> str:
     if (_number(origin.group(1)), _number(origin.group(2))) != (0, 0):
         raise BuildError(f"{name}: LEF ORIGIN {origin.group(1)} {origin.group(2)} differs from the template 0 0")
 
-    # Pins are reached on Metal1 only, so Magic's poly pin geometry is dropped.
+    # Pins are reached on Metal1 only, so Magic's poly pin geometry is dropped
+    # and a pin net's Metal2 links inside the cell become obstructions.
     raw = re.sub(r"^\s*LAYER GatPoly ;\n(?:\s*RECT [^\n]*\n)+", "", raw, flags=re.M)
+    raw = pin_metal2_to_obs(name, raw)
     text = re.sub(r"^(\s*)CLASS BLOCK ;", rf"\1CLASS {lef_class} ;", raw, count=1, flags=re.M)
     text = re.sub(r"^(\s*)FOREIGN\s+(\S+)\s*;", r"\1FOREIGN \2 0 0 ;", text, count=1, flags=re.M)
     text = re.sub(

@@ -1,0 +1,89 @@
+import subprocess
+from dataclasses import replace
+
+import pytest
+
+from emberkeep import BuildError
+from emberkeep.cells import FDSTDL, FOOTED
+from emberkeep.cells.domino import DYN_RUN_N, FOOT_RUN, domino_or4
+from emberkeep.cells.intent import check_metal2
+from emberkeep.geometry import CellLayout, Rect
+from emberkeep.tech import template
+
+
+# PARAMETERS
+@pytest.mark.parametrize("field, value, message", [
+    ("leg", 0.145, r"parameter leg 0\.145 um is below Act\.a"),
+    ("out_n", 1.085, r"parameter out_n 1\.085 um does not fit"),
+    ("keeper", 0.145, r"parameter keeper 0\.145 um is below Act\.a"),
+    ("out_p", 1.885, r"parameter out_p 1\.885 um does not fit"),
+    ("keeper_length", 0.125, r"parameter keeper_length 0\.125 um is below 0\.130"),
+    ("foot", 0.502, "grid"),
+])
+def test_bad_size_stops_the_generator(field, value, message):
+    with pytest.raises(BuildError, match=message):
+        domino_or4("ek_case", replace(FOOTED, **{field: value}))
+
+
+def test_unknown_stack_reading():
+    with pytest.raises(BuildError, match="parameter stack 'dyn' is not supported"):
+        domino_or4("ek_case", FDSTDL, stack="dyn")
+
+
+# STRUCTURE
+@pytest.mark.parametrize("sizes, stack", [(FOOTED, None), (FDSTDL, "foot")])
+def test_ports_labels_and_metal2(sizes, stack):
+    cell = domino_or4("ek_case", sizes, stack)
+    assert [port.name for port in cell.ports] == ["A", "B", "C", "D", "CLK", "X", "VDD", "VSS"]
+    labels = {name: rect for name, layer, rect in cell.labels if layer == "metal1"}
+    assert labels["DYN"].y1 == DYN_RUN_N[0] and labels["FOOT"].y1 == FOOT_RUN[0]
+    tracks = template().m2_tracks(cell.sites)
+    for port in cell.ports[:5]:
+        assert (port.rect.x1 + port.rect.x2) // 2 in tracks
+    check_metal2(cell)
+
+
+def test_fdstdl_is_wider_than_the_footed_gate():
+    assert domino_or4("ek_a", FDSTDL, "foot").sites > domino_or4("ek_b", FOOTED).sites
+
+
+def metal2_cell(rect: Rect) -> CellLayout:
+    cell = CellLayout("ek_metal2_case", 5, 2400, 5880)
+    cell.add("metal2", rect)
+    return cell
+
+
+def test_metal2_on_a_track_passes():
+    check_metal2(metal2_cell(Rect(620, 1000, 820, 3000)))
+
+
+@pytest.mark.parametrize("rect", [Rect(625, 1000, 825, 3000), Rect(620, 1000, 1620, 1200)])
+def test_metal2_off_a_track_or_horizontal_fails(rect):
+    with pytest.raises(BuildError, match="ek_metal2_case: Metal2 at .* is not a vertical wire on a Metal2 track"):
+        check_metal2(metal2_cell(rect))
+
+
+# MAGIC DRC ACROSS THE SIZE RANGE
+def magic_drc(cell: CellLayout, folder) -> str:
+    from emberkeep.flow import magic
+
+    magic.write_tcl(cell, folder)
+    magic.run_tcl(cell.name, folder)
+    script = folder / "drc.tcl"
+    script.write_text("\n".join([
+        f"load {cell.name}", "select top cell", "drc style drc(full)", "drc check", "drc catchup",
+        'puts "DRCCOUNT [llength [drc listall why]] [drc listall why]"', "quit -noprompt", ""]))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.magicrc()), str(script)],
+                            cwd=folder / "build" / "mag", capture_output=True, text=True)
+    return next(line for line in result.stdout.splitlines() if line.startswith("DRCCOUNT "))
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("sizes, stack", [
+    (replace(FOOTED, leg=0.30, foot=0.30, precharge=0.30, out_n=0.30, out_p=0.30), None),
+    (replace(FOOTED, leg=1.08, foot=1.08, precharge=1.88, keeper=1.88, out_n=1.08, out_p=1.88), None),
+    (replace(FDSTDL, keeper=0.40, keeper_length=0.40, n2=0.15, n3=0.60), "foot"),
+])
+def test_clean_in_magic_drc_across_its_range(tmp_path, sizes, stack):
+    line = magic_drc(domino_or4("ek_dor4_case", sizes, stack), tmp_path)
+    assert line.split()[1] == "0", line
