@@ -6,7 +6,7 @@ import pytest
 from emberkeep import BuildError
 from emberkeep.cells import FDSTDL, FOOTED
 from emberkeep.cells.domino import DYN_RUN_N, FOOT_RUN, domino_or4
-from emberkeep.cells.intent import check_metal2
+from emberkeep.cells.intent import check_metal1, check_metal2
 from emberkeep.geometry import CellLayout, Rect
 from emberkeep.tech import template
 
@@ -26,12 +26,17 @@ def test_bad_size_stops_the_generator(field, value, message):
 
 
 def test_unknown_stack_reading():
-    with pytest.raises(BuildError, match="parameter stack 'dyn' is not supported"):
-        domino_or4("ek_case", FDSTDL, stack="dyn")
+    with pytest.raises(BuildError, match="parameter stack 'foot' is not supported"):
+        domino_or4("ek_case", FDSTDL, stack="foot")
+
+
+def test_footer_that_does_not_split_on_the_grid():
+    with pytest.raises(BuildError, match="parameter foot 2.005 um does not split"):
+        domino_or4("ek_case", replace(FOOTED, foot=2.005))
 
 
 # STRUCTURE
-@pytest.mark.parametrize("sizes, stack", [(FOOTED, None), (FDSTDL, "foot")])
+@pytest.mark.parametrize("sizes, stack", [(FOOTED, None), (FDSTDL, "dyn")])
 def test_ports_labels_and_metal2(sizes, stack):
     cell = domino_or4("ek_case", sizes, stack)
     assert [port.name for port in cell.ports] == ["A", "B", "C", "D", "CLK", "X", "VDD", "VSS"]
@@ -44,7 +49,21 @@ def test_ports_labels_and_metal2(sizes, stack):
 
 
 def test_fdstdl_is_wider_than_the_footed_gate():
-    assert domino_or4("ek_a", FDSTDL, "foot").sites > domino_or4("ek_b", FOOTED).sites
+    assert domino_or4("ek_a", FDSTDL, "dyn").sites > domino_or4("ek_b", FOOTED).sites
+
+
+def test_metal1_across_an_inner_reserved_column_fails():
+    cell = CellLayout("ek_wide_case", 14, 6720, 5880)
+    cell.rails = {"VSS": Rect(0, -220, 6720, 220), "VDD": Rect(0, 5660, 6720, 6100)}
+    for rect in (*cell.rails.values(), Rect(5850, -220, 6150, 2300), Rect(5000, 2480, 6600, 2640)):
+        cell.add("metal1", rect)
+    with pytest.raises(BuildError, match="ek_wide_case: Metal1 at .* lies in reserved column 12"):
+        check_metal1(cell)
+
+
+def test_cell_that_needs_an_inner_reserved_column_stops():
+    with pytest.raises(BuildError, match="lies in reserved column 12"):
+        domino_or4("ek_case", replace(FDSTDL, keeper=0.40, keeper_length=0.40, n3=0.60), "dyn")
 
 
 def metal2_cell(rect: Rect) -> CellLayout:
@@ -80,9 +99,9 @@ def magic_drc(cell: CellLayout, folder) -> str:
 
 @pytest.mark.tools
 @pytest.mark.parametrize("sizes, stack", [
-    (replace(FOOTED, leg=0.30, foot=0.30, precharge=0.30, out_n=0.30, out_p=0.30), None),
-    (replace(FOOTED, leg=1.08, foot=1.08, precharge=1.88, keeper=1.88, out_n=1.08, out_p=1.88), None),
-    (replace(FDSTDL, keeper=0.40, keeper_length=0.40, n2=0.15, n3=0.60), "foot"),
+    (replace(FOOTED, leg=0.30, foot=0.60, precharge=0.30, out_n=0.30, out_p=0.30), None),
+    (replace(FOOTED, leg=1.08, foot=2.16, precharge=0.80, keeper=0.30, out_n=1.08, out_p=1.88), None),
+    (replace(FDSTDL, n2=0.30, n3=0.30), "dyn"),
 ])
 def test_clean_in_magic_drc_across_its_range(tmp_path, sizes, stack):
     line = magic_drc(domino_or4("ek_dor4_case", sizes, stack), tmp_path)

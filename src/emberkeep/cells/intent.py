@@ -47,6 +47,17 @@ def check_metal1(cell: CellLayout) -> None:
     for rect in cell.rails.values():
         rails.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
     inside = db.Region(db.Box(side, -t.rail_width, cell.width - side, t.height + t.rail_width))
+    # Signal Metal1 cannot cross an inner reserved column, whose straps leave
+    # less than a wire's width between them (finding T1).
+    for column in t.contact_columns(cell.sites)[1:]:
+        strip = db.Region(db.Box(column * t.site_width, -t.rail_width, (column + 1) * t.site_width,
+                                 t.height + t.rail_width))
+        straps = db.Region(db.Box(column * t.site_width + t.site_width // 2 - t.strap_width // 2, -t.rail_width,
+                                  column * t.site_width + t.site_width // 2 + t.strap_width // 2,
+                                  t.height + t.rail_width))
+        crossing = (metal - rails - straps) & strip
+        if not crossing.is_empty():
+            raise BuildError(f"{cell.name}: Metal1 at {crossing.bbox()} nm lies in reserved column {column}")
     for polygon in (metal - rails).each():
         piece = db.Region(polygon)
         if not (piece - inside).is_empty():
