@@ -79,3 +79,7 @@ clean:
 # Schematic study of the second review's cases (doc/review/second_review.rst)
 review: venv
 	@$(call timed,$(PY) doc/review/second_review.py,review)
+
+# Domino OR4 study from the schematics: both readings of the FDSTDL stack and the keeper sweep (doc/domino.rst)
+sizing: venv
+	@$(call timed,$(PY) -m emberkeep.benches.fdstdl_readings && $(PY) -m emberkeep.benches.keeper_sweep,sizing)
