@@ -123,8 +123,14 @@ Plan review
      - The FDSTDL stack as first read never conducts
      - ``FOOT`` stayed at 0.085 to 0.13 V in evaluation, so ``N2`` stayed off.
      - medium
-     - Both readings are simulated before the cell is drawn. Not built yet.
-     - ``unbuilt:cell:ek_dor4_fdst_1``
+     - Both readings were simulated from the schematic at tt and ss (doc/domino.rst).
+       In both, ``FOOT`` peaks at 53 to 55 mV in evaluation and ``N2`` carries
+       only displacement charge (-0.17 fC in reading A). Both have ``N2`` on and
+       ``N3`` off in precharge with an input high and less standby power, so
+       reading A, the stack from ``DYN`` to VSS, is drawn as the closest to the
+       text. The cell is not built yet.
+     - ``python -m emberkeep.benches.fdstdl_readings``,
+       ``tests/test_domino_bench.py``, ``unbuilt:cell:ek_dor4_fdst_1``
    * - R11
      - One-site cells break Activ and pSD spacing
      - Two edge strips 0.18 um apart in one site (``Act.b`` 0.21, ``pSD.b``
@@ -146,9 +152,12 @@ Plan review
      - A footed OR4 reached 0.94 V at tt, and at ss did not reach unity gain
        at full swing.
      - medium
-     - Full swing is checked first, and a DC noise row sets the keeper. Not
-       built yet.
-     - ``unbuilt:spec:dcn_dor4_foot`` and the other noise rows
+     - Full swing is checked first, and a DC noise row sets the keeper. In the
+       schematic keeper sweep (doc/domino.rst) full swing does not cross at ss
+       from a 0.6 um keeper upward, and those points report VDD. The benches
+       of the extracted cells are not written yet.
+     - ``tests/test_domino_bench.py``, ``unbuilt:spec:dcn_dor4_foot`` and the
+       other noise rows
 
 Review of the strap change
 --------------------------

@@ -1,0 +1,483 @@
+Domino OR4 cells
+================
+
+The hit-OR tree is built from two domino OR4 gates, both with the function
+``X = CLK & (A | B | C | D)``. ``ek_dor4_foot_1`` is a footed domino gate and
+``ek_dor4_fdst_1`` is the same gate with the stacked pair ``N2``/``N3`` of Low
+power domino logic circuits in deep-submicron technology using CMOS (section 3,
+FDSTDL). The schematics are written by hand in ``schematics/`` and every figure
+in this note comes from those schematics at tt (1.20 V, 25 C) and ss (1.08 V,
+125 C). The figures of the extracted cells follow once the layout is drawn.
+
+Circuits
+--------
+
+While ``CLK`` is low, the precharge PMOS pulls ``DYN`` to VDD and the output
+inverter holds ``X`` low, which turns the keeper on. When ``CLK`` rises the
+footer connects ``FOOT`` to VSS, and any input that is high discharges ``DYN``
+through its leg, so ``X`` rises and turns the keeper off. With every input low
+the keeper holds ``DYN`` against leakage and input noise until ``CLK`` falls.
+An input must not fall while ``CLK`` is high once the gate has evaluated,
+because ``DYN`` stays discharged until the next precharge.
+
+In ``ek_dor4_fdst_1``, ``N2`` (gate on ``FOOT``) and ``N3`` (gate on ``X``) are
+placed in series from ``DYN`` through ``MID`` to VSS. The section below gives
+the runs that chose this connection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``A``, ``B``, ``C``, ``D``
+     - input
+     - data, one leg each
+   * - ``CLK``
+     - input
+     - precharge while low, evaluation while high
+   * - ``X``
+     - output
+     - ``CLK & (A | B | C | D)``
+   * - ``VDD``, ``VSS``
+     - supply
+     -
+
+Both cells share every device but the stack. All lengths are 0.13 um except the
+keeper's, and every device has one finger except the footer, whose two equal
+fingers sit at the two ends of the leg chain (``w`` is the total of both, as in
+the kit's CDL).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Drain, gate, source
+     - W (um)
+     - L (um)
+     - Fingers
+   * - ``MPRE``
+     - ``sg13_lv_pmos``
+     - ``DYN``, ``CLK``, ``VDD``
+     - 0.5
+     - 0.13
+     - 1
+   * - ``MKEEP``
+     - ``sg13_lv_pmos``
+     - ``DYN``, ``X``, ``VDD``
+     - 0.15
+     - 0.5
+     - 1
+   * - ``MNA`` to ``MND``
+     - ``sg13_lv_nmos``
+     - ``DYN``, input, ``FOOT``
+     - 0.65
+     - 0.13
+     - 1
+   * - ``MFOOT``
+     - ``sg13_lv_nmos``
+     - ``FOOT``, ``CLK``, ``VSS``
+     - 2.0
+     - 0.13
+     - 2
+   * - ``MPOUT``
+     - ``sg13_lv_pmos``
+     - ``X``, ``DYN``, ``VDD``
+     - 1.88
+     - 0.13
+     - 1
+   * - ``MNOUT``
+     - ``sg13_lv_nmos``
+     - ``X``, ``DYN``, ``VSS``
+     - 0.4
+     - 0.13
+     - 1
+   * - ``MN2`` (FDSTDL only)
+     - ``sg13_lv_nmos``
+     - ``DYN``, ``FOOT``, ``MID``
+     - 0.15
+     - 0.13
+     - 1
+   * - ``MN3`` (FDSTDL only)
+     - ``sg13_lv_nmos``
+     - ``MID``, ``X``, ``VSS``
+     - 0.15
+     - 0.13
+     - 1
+
+The keeper ratio K = Wkeep/Weval, with Weval the width of one leg, is
+0.15/0.65 = 0.231 in both cells, with the keeper at L = 0.5 um.
+
+FDSTDL stack
+------------
+
+Section 3 of the paper puts ``N2`` and ``N3`` in the output section but its
+Fig. 10 is not in the text we hold, so the stack's drain end is open (finding
+R10). We simulated two readings beside the footed gate, with the sizes above:
+
+- In reading A, ``N2`` runs from ``DYN`` to ``MID``, so the stack runs from
+  ``DYN`` to VSS.
+- In reading B, ``N2`` runs from ``FOOT`` to ``MID``, so the stack sits beside
+  the footer and ``N2`` is a diode on ``FOOT``.
+
+Each reading was also run with a wide stack (``N2`` 1.08 um, the largest NMOS
+finger, and ``N3`` 0.65 um, the leg width), near the paper's 3 to 1 ratio.
+
+Every run drives 23.4 fF with 96.6 ps (20-80%) ramps. ``CLK`` rises at 1 ns and
+``A`` rises 1 ns later. ``CLK`` falls at 6 ns with ``A`` still high, and the
+precharge figures are read at 8.5 ns. The charge through ``N2`` is the integral
+of its drain current (a 0 V source in series) while ``CLK`` is high, and the
+peak current is taken from ``CLK`` falling to mid precharge. Standby power is the
+mean power from VDD over 20 cycles at 100 MHz with every input low. Leakage is
+the same power with ``CLK`` held low and then held high. All figures come from
+``python -m emberkeep.benches.fdstdl_readings`` (30 runs in 14 s on 3 workers),
+which writes ``build/study/fdstdl_readings.txt``.
+
+.. list-table:: Evaluation with ``A`` rising, and precharge with ``A`` held high
+   :header-rows: 1
+
+   * - Circuit
+     - Corner
+     - tpHH (ps)
+     - ``FOOT`` peak (mV)
+     - ``FOOT`` mid (uV)
+     - Q(``N2``) (fC)
+     - ``FOOT`` in precharge (V)
+     - ``X`` in precharge (mV)
+     - ``N2`` peak (uA)
+     - CLK to ``X`` fall (ps)
+   * - footed
+     - tt
+     - 131.7
+     - 52.7
+     - 0.04
+     -
+     - 0.786
+     - 0.000
+     -
+     - 278.9
+   * - A
+     - tt
+     - 132.9
+     - 52.9
+     - 0.04
+     - -0.171
+     - 0.787
+     - 0.005
+     - 6.64
+     - 287.9
+   * - B
+     - tt
+     - 132.0
+     - 52.7
+     - 0.04
+     - -0.013
+     - 0.780
+     - 0.005
+     - 3.92
+     - 283.3
+   * - footed
+     - ss
+     - 187.7
+     - 55.2
+     - 0.12
+     -
+     - 0.688
+     - 0.003
+     -
+     - 429.8
+   * - A
+     - ss
+     - 189.5
+     - 54.8
+     - 0.12
+     - -0.163
+     - 0.688
+     - 0.012
+     - 2.07
+     - 439.5
+   * - B
+     - ss
+     - 188.2
+     - 55.1
+     - 0.12
+     - -0.016
+     - 0.679
+     - 0.012
+     - 1.32
+     - 435.2
+   * - A, wide stack
+     - tt
+     - 138.4
+     - 53.3
+     - 0.04
+     - -1.115
+     - 0.793
+     - 0.018
+     - 23.00
+     - 321.9
+   * - B, wide stack
+     - tt
+     - 133.2
+     - 52.8
+     - 0.04
+     - -0.065
+     - 0.767
+     - 0.022
+     - 9.11
+     - 297.3
+
+.. list-table:: Power with every input low
+   :header-rows: 1
+
+   * - Circuit
+     - Corner
+     - Standby (nW)
+     - Least ``FOOT`` (mV)
+     - Leakage, ``CLK`` low (pW)
+     - Leakage, ``CLK`` high (pW)
+   * - footed
+     - tt
+     - 3.517
+     - -148.7
+     - 122.7
+     - 165.6
+   * - A
+     - tt
+     - 3.240
+     - -144.3
+     - 124.2
+     - 166.3
+   * - B
+     - tt
+     - 3.172
+     - -144.4
+     - 123.5
+     - 165.6
+   * - footed
+     - ss
+     - 7.495
+     - -136.0
+     - 880.2
+     - 1206.9
+   * - A
+     - ss
+     - 7.083
+     - -132.2
+     - 890.9
+     - 1211.9
+   * - B
+     - ss
+     - 6.999
+     - -131.9
+     - 885.7
+     - 1206.9
+   * - A, wide stack
+     - tt
+     - 2.512
+     - -124.3
+     - 127.3
+     - 168.7
+   * - B, wide stack
+     - tt
+     - 2.085
+     - -126.7
+     - 125.0
+     - 165.6
+
+What the stack does, in both readings:
+
+- In evaluation ``FOOT`` peaks at 53 to 55 mV as ``DYN`` discharges and is back
+  near 0 V by mid evaluation, so ``N2`` never turns on. The charge through
+  ``N2`` is the displacement current of its drain as ``DYN`` falls (negative
+  means out of the drain), not conduction. The stack adds nothing to the
+  evaluation, and reading A costs 1.2 ps (tt) and 1.8 ps (ss) of tpHH.
+- In precharge with ``A`` high, ``FOOT`` follows ``DYN`` through the leg to
+  0.79 V (tt) and 0.69 V (ss) while ``X`` is low, so ``N2`` is on and ``N3`` is
+  off, as section 3 says.
+- Just after ``CLK`` falls ``X`` is still high, so ``N3`` is still on and the
+  stack conducts against the precharge until ``X`` falls. This peaks at 6.6 uA
+  in reading A and 3.9 uA in reading B at tt, and delays ``X`` falling by 9.0 ps
+  and 4.4 ps.
+- Standby power with the clock running is lower than the footed gate's, by 7.9%
+  (tt) and 5.5% (ss) in reading A and by 9.8% and 6.6% in reading B. Leakage
+  with the clock held is higher, by 1.2% with ``CLK`` low and 0.4% with
+  ``CLK`` high in reading A. The saving is therefore not the stacking effect
+  that section 3 describes.
+- Our explanation of the saving, read from the table and not tested apart, is
+  this. When ``CLK`` falls, the footer's gate to drain capacitance pulls
+  ``FOOT`` below VSS (to -149 mV at tt in the footed gate), the legs conduct
+  from ``DYN`` until ``FOOT`` recovers, and the precharge draws that charge
+  from VDD. The gate of ``N2`` adds capacitance to ``FOOT`` and makes the dip
+  smaller (-144 mV). The footed gate has the deepest dip and the most standby
+  power, and the wide stacks the shallowest dips and the least (-124 mV and
+  29% less in reading A), at 5.5 ps more tpHH than the narrow stack and 3.5
+  times its contention current.
+
+Both readings have ``N2`` on and ``N3`` off in precharge with an input high and
+draw less standby power than the footed gate at both corners, so both behave as
+section 3 describes by those two measures. We draw reading A, the stack from
+``DYN`` to VSS, because it is the reading closest to the text. Section 3 puts
+the pair in the output section with the keeper and the inverter, and the CEDL
+gate of section 2, from which the pair comes, stacks it between the dynamic node
+and ground. The script makes the same choice from the table. Note that the
+drawn cell is, in effect, a footed gate with more capacitance on ``FOOT`` and a
+stack that fights the precharge for a few hundred picoseconds. The stack stays
+at the least width (0.15 um), because it carries no charge in evaluation and a
+wider stack only adds contention, delay and area.
+
+Sizing
+------
+
+The legs, footer, precharge device and output inverter were set from trial runs
+of tpHH at tt and ss. Those trials were not kept as a script, so only the chosen
+sizes are given here with figures. The choices are:
+
+- The legs are 0.65 um wide, about 40% of the gate width behind one input of
+  ``sg13g2_or4_1`` (0.55 um NMOS and 1.0 um PMOS), so each input loads less
+  than the kit's.
+- The footer has two 1.0 um fingers, just inside the 1.08 um band.
+- The output PMOS is 1.88 um, the largest PMOS finger, because the rising ``X``
+  sets tpHH. The output NMOS (0.4 um) only precharges ``X``.
+- The precharge PMOS is 0.5 um, so that ``X`` falls within 0.3 ns (tt) and
+  0.45 ns (ss) of ``CLK`` falling with an input held high.
+
+Keeper sweep
+~~~~~~~~~~~~
+
+``python -m emberkeep.benches.keeper_sweep`` runs both cells with the keeper
+at widths of 0.15 to 0.9 um at L = 0.13 um, and at 0.15 um with lengths of 0.2
+to 2.0 um, at tt and ss. For each point it finds the DC noise (8 halvings after
+checking 0 V and VDD), the unity noise gain (12 halvings after checking full
+swing), keeper hold, tpHH and average power over 20 cycles at 100 MHz with ``A``
+changing in every precharge. It writes ``build/study/keeper_sweep.txt`` and the
+plot below (1384 runs in 286 s on 3 workers). The x axis is the keeper's width
+scaled to L = 0.13 um, W x 0.13/L, which orders the keepers by drive.
+
+.. image:: domino_keeper_sweep.png
+   :alt: DC noise, unity noise gain, tpHH and average power against keeper drive
+
+As in the paper's Fig. 2, a stronger keeper costs delay and power. Every keeper
+in the sweep meets the three rows at both corners. The DC noise row is the one
+that a weaker keeper approaches, while keeper hold stays above 99.9%. A
+full-swing pulse no longer crosses unity gain at ss from a 0.6 um keeper upward,
+so those points report VDD (finding R13). Lengthening the minimum keeper weakens
+it, and tpHH and power fall until L = 0.4 to 0.5 um. Beyond that the keeper's
+gate on ``X`` adds load, so tpHH and power rise again while the DC noise still
+falls. The 2.0 um keeper still meets the DC row at ss with 0.308 V.
+
+The keeper is the weakest that meets every row at both corners among keepers of
+at most 0.5 um length: W = 0.15 um, L = 0.5 um (K = 0.231) for both cells. The
+longer keepers are weaker still and also meet the rows, but they are slower,
+draw more power and take more of the row, so they are not taken.
+
+.. list-table:: Keeper sweep, ``ek_dor4_foot_1``
+   :header-rows: 1
+
+   * - Keeper W/L (um)
+     - DC noise tt, ss (V)
+     - Unity noise gain tt, ss (V)
+     - tpHH tt, ss (ps)
+     - Average power tt, ss (uW)
+   * - 0.15/0.13
+     - 0.492, 0.451
+     - 0.843, 0.871
+     - 141.6, 198.7
+     - 3.068, 2.457
+   * - 0.6/0.13
+     - 0.572, 0.536
+     - 0.997, at least 1.08
+     - 184.0, 275.6
+     - 3.631, 2.955
+   * - 0.15/0.5
+     - 0.408, 0.371
+     - 0.768, 0.802
+     - 131.7, 187.7
+     - 2.980, 2.406
+   * - 0.15/2.0
+     - 0.352, 0.308
+     - 0.770, 0.813
+     - 137.5, 197.2
+     - 3.138, 2.524
+
+Figures of the chosen sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DC noise, unity noise gain, keeper hold, tpHH and average power are the sweep's
+points at W = 0.15 um, L = 0.5 um. Standby power is from
+``fdstdl_readings`` (rows footed and A). The kit's tpHH is the ``A`` to ``X``
+``cell_rise`` of ``sg13g2_or4_1`` at 0.0966 ns and 0.0234 pF in
+``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ``ek_dor4_foot_1`` tt
+     - ``ek_dor4_foot_1`` ss
+     - ``ek_dor4_fdst_1`` tt
+     - ``ek_dor4_fdst_1`` ss
+   * - DC noise (V)
+     - at least 0.30
+     - 0.408
+     - 0.371
+     - 0.408
+     - 0.371
+   * - Unity noise gain (V)
+     - at least 0.6
+     - 0.768
+     - 0.802
+     - 0.771
+     - 0.806
+   * - Keeper hold (% of VDD)
+     - at least 90
+     - 99.996
+     - 99.998
+     - 99.998
+     - 99.998
+   * - tpHH (ps)
+     -
+     - 131.7
+     - 187.7
+     - 132.9
+     - 189.5
+   * - ``sg13g2_or4_1`` tpHH (ps)
+     -
+     - 180.1
+     - 261.1
+     - 180.1
+     - 261.1
+   * - Average power (uW)
+     -
+     - 2.980
+     - 2.406
+     - 3.079
+     - 2.466
+   * - Standby power (nW)
+     -
+     - 3.517
+     - 7.495
+     - 3.240
+     - 7.083
+
+Both cells evaluate 26% to 28% faster than ``sg13g2_or4_1`` at both corners.
+``make sizing`` runs both scripts, in 304 s on this machine.
+
+Checks
+------
+
+``tests/test_domino_bench.py`` holds the searches and pickers to cases with
+the simulator replaced: the halving count, a DC bracket without a passing or a
+failing end, a gate that never crosses at full swing (reported as VDD), an
+output that stops a hair below the rail (still a crossing), the least ``DYN``
+in either sample order, a garbled or missing waveform or measurement, a value
+just past each spec limit, the keeper pick in either order and the reading
+decision. One test runs ngspice twice: tpHH of ``ek_dor4_foot_1`` at tt by the
+bench (131.70 ps) against the same point in a plain deck, read from its
+waveform (131.68 ps), within 10%.
+
+Not done yet: the figures of the extracted cells, tpLL with the inputs falling
+with ``CLK``, the input spread row, the mismatch runs and the check of the
+domino input constraint.
