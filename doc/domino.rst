@@ -131,7 +131,7 @@ of its drain current (a 0 V source in series) while ``CLK`` is high, and the
 peak current is taken from ``CLK`` falling to mid precharge. Standby power is the
 mean power from VDD over 20 cycles at 100 MHz with every input low. Leakage is
 the same power with ``CLK`` held low and then held high. All figures come from
-``python -m emberkeep.benches.fdstdl_readings`` (30 runs in 14 s on 3 workers),
+``python -m emberkeep.benches.fdstdl_readings`` (30 runs in 16 s on 3 workers),
 which writes ``build/study/fdstdl_readings.txt``.
 
 .. list-table:: Evaluation with ``A`` rising, and precharge with ``A`` held high
@@ -352,7 +352,7 @@ to 2.0 um, at tt and ss. For each point it finds the DC noise (8 halvings after
 checking 0 V and VDD), the unity noise gain (12 halvings after checking full
 swing), keeper hold, tpHH and average power over 20 cycles at 100 MHz with ``A``
 changing in every precharge. It writes ``build/study/keeper_sweep.txt`` and the
-plot below (1384 runs in 286 s on 3 workers). The x axis is the keeper's width
+plot below (1384 runs in 308 s on 3 workers). The x axis is the keeper's width
 scaled to L = 0.13 um, W x 0.13/L, which orders the keepers by drive.
 
 .. image:: domino_keeper_sweep.png
@@ -463,7 +463,7 @@ points at W = 0.15 um, L = 0.5 um. Standby power is from
      - 7.083
 
 Both cells evaluate 26% to 28% faster than ``sg13g2_or4_1`` at both corners.
-``make sizing`` runs both scripts, in 304 s on this machine.
+``make sizing`` runs both scripts, in 327 s on this machine.
 
 Checks
 ------
