@@ -75,7 +75,7 @@ def test_hand_netlist_leaves_only_the_tap_to_the_flow():
 
 
 def test_netlist_without_a_listed_row_cell_is_caught():
-    # the test case has only ek_inv_2
+    # the test case holds every row cell but the tap
     assert block.missing_cells("ember_keep", ROOT, CASES / "gap.v") == ["ek_tap_1"]
 
 
@@ -114,6 +114,7 @@ def test_gap_case_has_flipped_rows_and_one_site_gaps(gap_block):
     rows, cells = rows_and_cells(gap_block / "6_final.def")
     gaps = one_site_gaps(cells, widths(ROOT / "lef"), "ek_tap_1")
     assert ("u0", "u1") in gaps and ("u2", "u3") in gaps
+    assert ("u1", "d0") in gaps and ("u3", "d1") in gaps
     assert flipped_rows_used(rows, cells, "ek_tap_1")
     orientations = {name: orient for name, _, _, _, orient in cells}
     assert [orientations[name] for name in ("u0", "u1", "u2", "u3", "u4", "u5")] == ["N", "FN", "FS", "S", "N", "FN"]

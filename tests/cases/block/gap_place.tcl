@@ -10,6 +10,10 @@ place_at u1 0 [expr {2 + $inv_sites + 1}] MY
 place_at u2 1 2 MX
 place_at u3 1 [expr {2 + $inv_sites + 1}] R180
 
+# DOMINO GATES, A ONE-SITE GAP AFTER AN INVERTER IN EACH KIND OF ROW
+place_at d0 0 [expr {2 + 2 * $inv_sites + 2}] MY
+place_at d1 1 [expr {2 + 2 * $inv_sites + 2}] MX
+
 # ABUTTED
 place_at u4 2 2 R0
 place_at u5 2 [expr {2 + $inv_sites}] MY
