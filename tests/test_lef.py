@@ -60,3 +60,45 @@ def test_garbled_raw_lef_refused():
 def test_missing_raw_lef_refused(tmp_path):
     with pytest.raises(BuildError, match="missing"):
         lef.finish_file("ek_inv_2", 5, root=tmp_path)
+
+
+# METAL2 OF A PIN NET
+RAW_PIN_METAL2 = """MACRO ek_case
+  PIN CLK
+    PORT
+      LAYER Metal1 ;
+        RECT 1.000 1.575 1.290 1.910 ;
+      LAYER Metal2 ;
+        RECT 1.045 2.050 1.245 3.070 ;
+      LAYER Via1 ;
+        RECT 1.050 2.100 1.240 2.290 ;
+    END
+  END CLK
+  PIN X
+    PORT
+      LAYER Metal1 ;
+        RECT 3.000 0.600 3.260 4.170 ;
+    END
+  END X
+{obs}END ek_case
+"""
+
+
+@pytest.mark.parametrize("obs", ["  OBS\n      LAYER Metal1 ;\n        RECT 2.000 1.185 2.500 1.395 ;\n  END\n", ""])
+def test_pin_metal2_moves_to_the_obstructions(obs):
+    text = lef.pin_metal2_to_obs("ek_case", RAW_PIN_METAL2.format(obs=obs))
+    pin, rest = text.split("END CLK")
+    assert "Metal2" not in pin and "Via1" not in pin and "RECT 1.000 1.575 1.290 1.910" in pin
+    block = rest[rest.index("  OBS"):]
+    assert "LAYER Metal2 ;\n        RECT 1.045 2.050 1.245 3.070 ;" in block
+    assert "LAYER Via1 ;\n        RECT 1.050 2.100 1.240 2.290 ;" in block
+    assert "RECT 3.000 0.600 3.260 4.170" in rest[:rest.index("  OBS")]
+
+
+def test_built_domino_pins_hold_metal1_only(built_layout):
+    text = (built_layout / "lef" / "ek_dor4_fdst_1.lef").read_text()
+    pins = re.findall(r"^  PIN (\S+)\n(.*?)^  END \1", text, re.M | re.S)
+    assert {name for name, _ in pins} == {"A", "B", "C", "D", "CLK", "X", "VDD", "VSS"}
+    for name, body in pins:
+        assert set(re.findall(r"LAYER (\S+) ;", body)) == {"Metal1"}, name
+    assert "LAYER Metal2 ;" in text.split("  OBS")[1]
