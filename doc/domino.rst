@@ -45,8 +45,8 @@ the runs that chose this connection.
 
 Both cells share every device but the stack. All lengths are 0.13 um except the
 keeper's, and every device has one finger except the footer, whose two equal
-fingers sit at the two ends of the leg chain (``w`` is the total of both, as in
-the kit's CDL).
+fingers share one ``FOOT`` column (``w`` is the total of both, as in the kit's
+CDL).
 
 .. list-table::
    :header-rows: 1
@@ -464,6 +464,81 @@ points at W = 0.15 um, L = 0.5 um. Standby power is from
 
 Both cells evaluate 26% to 28% faster than ``sg13g2_or4_1`` at both corners.
 ``make sizing`` runs both scripts, in 327 s on this machine.
+
+Layout
+------
+
+``src/emberkeep/cells/domino.py`` draws both cells on the row template from the
+sizes in ``src/emberkeep/cells/__init__.py``, which are the schematic's. All NMOS
+devices share one diffusion chain and all PMOS devices another, so the cells
+need no contact of their own between devices. From left to right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Chain (diffusion nets in brackets)
+   * - NMOS
+     - [``DYN``] ``A`` [``FOOT``] ``B`` [``DYN``] ``C`` [``FOOT``] ``D`` [``DYN``],
+       then ``N2`` [``MID``] ``N3`` in the FDSTDL cell or a diffusion gap in the
+       footed one, then [``VSS``] ``CLK`` [``FOOT``] ``CLK`` [``VSS``] inverter
+       [``X``]
+   * - PMOS
+     - [``VDD``] precharge [``DYN``] keeper [``VDD``] inverter [``X``], with
+       precharge and keeper exchanged in the FDSTDL cell
+
+Ending the legs on ``DYN`` lets the FDSTDL stack run from the last leg's ``DYN``
+column to the footer's first ``VSS`` column with no contact of its own, and
+``MID`` is left without a contact. The two footer fingers share one ``FOOT``
+column and one poly pad, and the inverter shares the footer's second ``VSS``
+column. Where neighbouring gates differ in width, the taller diffusion keeps
+``Gat.d`` from the shorter gate's poly.
+
+Metal1 runs along the cell at fixed heights. ``DYN`` runs under the NMOS band
+(0.44 to 0.65 um), ``FOOT`` over it (1.185 to 1.395 um), and ``DYN`` again over
+the PMOS pads (3.56 to 3.77 um). ``CLK`` (2.09 to 2.30 um) and ``X`` (2.48 to
+2.64 um) cross the middle strips. Because ``DYN`` runs under the legs, the
+``VSS`` columns stay outside its span, and ``N2``'s gate drops straight onto
+``FOOT`` from its pad. The two ``DYN`` runs are joined by Metal2 links on their
+own site-centre tracks, one left of ``A`` and one on the inverter's pad. In the
+FDSTDL cell ``X`` runs left to ``N3``, so ``CLK`` hops over it in Metal2 beside the
+precharge pad. Metal2 lies only on Metal2 tracks and belongs to ``OBS`` in the
+LEF, which moves Magic's Metal2 of a pin net into ``OBS``, so the pins stay on
+Metal1 as the template requires.
+
+The pads of ``A`` to ``D`` and ``CLK`` lie on consecutive Metal2 tracks, each
+0.29 um wide and long enough below the gate contact for a ``Via1`` on the track at
+y = 1.68 um. ``X`` is a vertical Metal1 wire on its own track. ``DYN`` and ``FOOT``
+are labelled on their runs in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area (um2)
+     - ``sg13g2_or4_1`` (um2)
+     - Ratio
+   * - ``ek_dor4_foot_1``
+     - 12
+     - 33.869
+     - 14.515
+     - 2.33
+   * - ``ek_dor4_fdst_1``
+     - 13
+     - 36.691
+     - 14.515
+     - 2.53
+
+The areas are the figures ``CELL.area_um2`` of ``signoff run
+signoff/ember_keep.toml``, and the kit's area is the one in its Liberty. The
+FDSTDL cell is 13 sites wide, so its outline holds reserved column 12, whose
+straps leave no room for a Metal1 wire to cross (finding T1). Its devices and
+Metal1 end left of that column, and its last site holds only the column's
+straps and the edge strips. Every generator refuses Metal1 in an inner reserved
+column. Both cells are clean in the kit's DRC, abutment, netgen LVS and LEF
+checks of signoff, and the kit's KLayout LVS matches them
+(``python -m emberkeep.checks.klvs``).
 
 Checks
 ------
