@@ -147,7 +147,23 @@ def arc_from_output(cell):
     cell.pins[1].timing.append(TimingArc("Y", "combinational", tables=cell.pins[1].timing[0].tables))
 
 
+def test_rise_only_arc_gives_one_delay():
+    cell = inverter()
+    arc = cell.pins[1].timing[0]
+    arc.timing_type = "combinational_rise"
+    del arc.tables["cell_fall"]
+    rise = verilog.middle(arc.tables["cell_rise"])
+    assert f"    (A => Y) = ({rise:.4f});" in verilog.write(cell, INVERTER, LIBERTY).splitlines()
+
+
+def rise_only_without_rise(cell):
+    arc = cell.pins[1].timing[0]
+    arc.timing_type = "combinational_rise"
+    del arc.tables["cell_rise"]
+
+
 @pytest.mark.parametrize("change, function, message", [
+    (rise_only_without_rise, INVERTER, "the combinational_rise arc has no cell_rise table"),
     (without_fall, INVERTER, "no cell_fall table"),
     (negative_middle, INVERTER, "delay -0.01 is negative"),
     (one_axis, INVERTER, "needs a table with both axes"),

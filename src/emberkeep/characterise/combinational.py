@@ -7,7 +7,7 @@ from .. import BuildError
 from .fixture import Edge, Fixture
 from .model import Cell, Corner, Leakage, Pin, PowerArc, Table, TimingArc
 from .session import Session
-from .sweep import EDGE_AT_S, Point, Progress, sweep_table
+from .sweep import EDGE_AT_S, Point, Progress, settled, sweep_table
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 CAPACITANCE_POINT = (1, 1)   # slew and load index where input charge is read
@@ -20,6 +20,15 @@ class Logic:
     output: str
     inputs: tuple[str, ...]
     evaluate: Callable[[dict[str, bool]], bool]
+
+
+@dataclass(frozen=True)
+class Internal:
+    """A net inside the cell that must rest at its own rail in every leakage state."""
+
+    net: str
+    high: Callable[[dict[str, bool]], bool]   # its level in an input state
+    guess: str                                # .nodeset level, a SPICE expression
 
 
 @dataclass(frozen=True)
@@ -150,10 +159,18 @@ def input_capacitance(pin: Pin, candidates: list[Candidate], results: dict[str, 
                       vdd: float) -> None:
     """Charge over swing at the capacitance point, mean over the side states, for each input edge."""
     row, column = CAPACITANCE_POINT
+    charges = [(c.input_rising, results[c.label][row][column].input_charge) for c in candidates]
+    charge_capacitance(pin, charges, vdd)
+
+
+def charge_capacitance(pin: Pin, charges: list[tuple[bool, float]], vdd: float) -> None:
+    """Each edge's capacitance from the charges delivered on it (input rising, charge), and their mean."""
     for rising in (True, False):
-        charges = [results[c.label][row][column].input_charge for c in candidates if c.input_rising == rising]
+        edge = [charge for input_rising, charge in charges if input_rising == rising]
+        if not edge:
+            raise BuildError(f"{pin.name}: no {'rising' if rising else 'falling'} edge to take a capacitance from")
         # The source delivers charge on a rising input and takes it back on a falling one.
-        value = abs(sum(charges) / len(charges)) / vdd * PF
+        value = abs(sum(edge) / len(edge)) / vdd * PF
         if rising:
             pin.rise_capacitance = value
         else:
@@ -182,29 +199,41 @@ def cell(name: str, area: float, logic: Logic, function: str, candidates: dict[s
 
 # LEAKAGE
 def leakage(cell: str, netlist: Path, corner: Corner, logic: Logic, run_dir: Path,
-            progress: Progress | None = None) -> list[Leakage]:
+            progress: Progress | None = None, internals: tuple[Internal, ...] = ()) -> list[Leakage]:
     """Power delivered by every source with the inputs held, for every input state.
 
     An input held high feeds gate leakage, so its source counts as well as VDD.
+    An operating point may find a dynamic node between its rails, so each
+    internal net starts from its guess and must end at the rail its state gives.
     """
     states = list(itertools.product((0, 1), repeat=len(logic.inputs)))
     parameters = {f"level_{name.lower()}": 0.0 for name in logic.inputs}
     initial = {name: 0 for name in logic.inputs}
     deck = Fixture(cell, netlist, corner, initial, loads={logic.output: "load"},
-                   parameters={**parameters, "load": 1e-15}, static=True).deck(f"{cell} leakage at {corner.name}")
+                   parameters={**parameters, "load": 1e-15}, static=True,
+                   nodesets={internal.net: internal.guess for internal in internals}
+                   ).deck(f"{cell} leakage at {corner.name}")
     sources = {"VDD": "VVDD", **{name: f"V{name}" for name in logic.inputs}}
+    probes = {f"level_{internal.net.lower()}": internal for internal in internals}
     result = []
     with Session(deck, run_dir / "leakage", "leakage") as session:
         for levels in states:
             held = {"VDD": corner.vdd, **{name: level * corner.vdd for name, level in zip(logic.inputs, levels)}}
-            values = session.run({f"level_{name.lower()}": held[name] for name in logic.inputs}, "op",
-                                 [f"let drawn_{name.lower()} = -i({source})" for name, source in sources.items()],
-                                 [f"drawn_{name.lower()}" for name in sources])
+            measures = [f"let drawn_{name.lower()} = -i({source})" for name, source in sources.items()]
+            measures += [f"let {probe} = v(XDUT.{internal.net})" for probe, internal in probes.items()]
+            values = session.run({f"level_{name.lower()}": held[name] for name in logic.inputs}, "op", measures,
+                                 [f"drawn_{name.lower()}" for name in sources] + list(probes))
             missing = [name for name, value in values.items() if value is None]
             if missing:
                 raise BuildError(f"{cell}: no {', '.join(missing)} in state {levels}; log in {session.log.name}")
-            power = sum(held[name] * values[f"drawn_{name.lower()}"] for name in sources)
             state = tuple(zip(logic.inputs, levels))
+            for probe, internal in probes.items():
+                high = internal.high({name: bool(level) for name, level in state})
+                if not settled(values[probe], high, corner.vdd):
+                    raise BuildError(f"{cell}: {internal.net} rests at {values[probe]:.3g} V in state "
+                                     f"{when_text(state)}, not {'high' if high else 'low'}; "
+                                     f"log in {session.log.name}")
+            power = sum(held[name] * values[f"drawn_{name.lower()}"] for name in sources)
             result.append(Leakage(when_text(state), power * PW))
             if progress:
                 progress.tick()

@@ -34,6 +34,7 @@ class Fixture:
     loads: dict[str, str] = field(default_factory=dict)
     parameters: dict[str, float] = field(default_factory=dict)
     static: bool = False   # inputs as DC levels {level_PIN}, for leakage
+    nodesets: dict[str, str] = field(default_factory=dict)   # net inside the cell to its starting level
 
     def deck(self, title: str) -> str:
         ports = subckt_ports(self.netlist, self.cell)
@@ -69,8 +70,11 @@ class Fixture:
         lines += ["", "* LOADS"]
         for pin, load in self.loads.items():
             lines.append(f"CLOAD{pin} {pin} 0 {{{load}}}")
-        lines += ["", f"XDUT {' '.join(port.upper() for port in ports)} {self.cell}",
-                  "", ".control", "set num_threads=1", ".endc", ".end", ""]
+        lines += ["", f"XDUT {' '.join(port.upper() for port in ports)} {self.cell}"]
+        if self.nodesets:
+            lines += ["", "* OPERATING POINT GUESS"]
+            lines += [f".nodeset v(XDUT.{net})={{{level}}}" for net, level in self.nodesets.items()]
+        lines += ["", ".control", "set num_threads=1", ".endc", ".end", ""]
         return "\n".join(lines)
 
 

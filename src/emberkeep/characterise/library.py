@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import BuildError, project_root
 from ..catalogue import configuration, entry
-from . import combinational, liberty, verilog
+from . import combinational, domino, liberty, verilog
 from .combinational import Candidate, Logic
 from .function import Function
 from .model import LOADS_PF, SLEWS_NS, Cell, Corner, Library
@@ -103,18 +103,47 @@ def logic_of(cell: str, root: Path) -> Logic:
 
 # PLAN
 def plan(cells: list[str], no_logic: set[str], corner_list: list[Corner], root: Path,
-         netlists: str = NETLISTS) -> list[Plan]:
+         netlists: str = NETLISTS) -> list[Plan | domino.Plan]:
     plans = []
     for corner in corner_list:
         for cell in cells:
             if cell in no_logic:
                 continue
             logic = logic_of(cell, root)
-            item = Plan(cell, corner, logic, netlist(cell, root, netlists), root / RUNS / corner.name / cell)
+            path, run_dir = netlist(cell, root, netlists), root / RUNS / corner.name / cell
+            if entry(cell, root).get("family") in domino.FAMILIES:
+                plans.append(domino.plan(cell, path, corner, domino.domino_of(logic), run_dir))
+                continue
+            item = Plan(cell, corner, logic, path, run_dir)
             for pin in logic.inputs:
                 item.candidates[pin] = combinational.side_states(logic, pin)
             plans.append(item)
     return plans
+
+
+def combinational_jobs(item: Plan) -> list[Job]:
+    def sweep(candidate: Candidate):
+        return lambda counter: combinational.sweep_candidate(item.cell, item.netlist, item.corner, item.logic,
+                                                             candidate, SLEWS_NS, LOADS_PF, item.run_dir, counter)
+
+    def leak(counter):
+        return combinational.leakage(item.cell, item.netlist, item.corner, item.logic, item.run_dir, counter)
+
+    points = len(SLEWS_NS) * len(LOADS_PF)
+    jobs = [Job("leakage", "leakage state", 2 ** len(item.logic.inputs), leak)]
+    for group in item.candidates.values():
+        jobs += [Job(candidate.label, "table point", points, sweep(candidate)) for candidate in group]
+    return jobs
+
+
+def cost(item: Plan | domino.Plan, jobs: list[Job]) -> str:
+    """Runs by kind and worker time of one cell at one corner."""
+    kinds: dict[str, int] = {}
+    for job in jobs:
+        kinds[job.kind] = kinds.get(job.kind, 0) + job.runs
+    split = ", ".join(f"{runs} {kind}" for kind, runs in kinds.items())
+    return (f"characterise: {item.cell} at {item.corner.name}: {sum(kinds.values())} runs ({split}) "
+            f"in {sum(job.seconds for job in jobs):.1f} s of worker time")
 
 
 def no_logic_cell(cell: str, root: Path, lef: str) -> Cell:
@@ -128,23 +157,11 @@ def characterise(cells: list[str], no_logic: set[str], corner_list: list[Corner]
     progress = Progress(0, every=25)
     start = time.monotonic()
 
-    def sweep(item: Plan, candidate: Candidate):
-        return lambda counter: combinational.sweep_candidate(item.cell, item.netlist, item.corner, item.logic,
-                                                             candidate, SLEWS_NS, LOADS_PF, item.run_dir, counter)
-
-    def leak(item: Plan):
-        return lambda counter: combinational.leakage(item.cell, item.netlist, item.corner, item.logic,
-                                                     item.run_dir, counter)
-
-    points = len(SLEWS_NS) * len(LOADS_PF)
-    jobs: dict[int, list[Job]] = {}
-    for item in plans:
-        jobs[id(item)] = [Job("leakage", "leakage state", 2 ** len(item.logic.inputs), leak(item))]
-        for group in item.candidates.values():
-            jobs[id(item)] += [Job(candidate.label, "table point", points, sweep(item, candidate))
-                               for candidate in group]
+    jobs = {id(item): item.jobs if isinstance(item, domino.Plan) else combinational_jobs(item) for item in plans}
     run_jobs([job for group in jobs.values() for job in group], jobs_count, progress)
     outcome = {key: {job.label: job.result for job in group} for key, group in jobs.items()}
+    for item in plans:
+        print(cost(item, jobs[id(item)]), flush=True)
 
     libraries = []
     for corner in corner_list:
@@ -155,6 +172,10 @@ def characterise(cells: list[str], no_logic: set[str], corner_list: list[Corner]
                 library.cells.append(no_logic_cell(cell, root, target.lef))
                 continue
             function = Function.parse(entry(cell, root)["function"]).liberty()
+            if isinstance(item, domino.Plan):
+                library.cells.append(domino.build_cell(item, area(cell, root, target.lef), function,
+                                                       outcome[id(item)]))
+                continue
             library.cells.append(combinational.cell(cell, area(cell, root, target.lef), item.logic, function,
                                                     item.candidates, outcome[id(item)], SLEWS_NS, LOADS_PF,
                                                     corner.vdd))

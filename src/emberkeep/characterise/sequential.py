@@ -16,7 +16,7 @@ from .model import (CONSTRAINT_SLEWS_NS, LOADS_PF, SLEWS_NS, Cell, Corner, Leaka
 from .session import Session
 from .pool import Counter, Job, run_jobs
 from .sweep import (EDGE_AT_S, RETRIES, STEP_FLOOR_S, STEPS_PER_SLEW, Point, Progress, counted, edge_word,
-                    format_point, guide, run_point, settled, thresholds)
+                    format_point, guide, round_trip, run_point, settled, thresholds)
 
 STARTED = 0.005         # output within 0.5% of its rail as the measured edge starts
 WIDEN_FLOOR_S = 10e-12  # neighbour bracket half-width at equal slews
@@ -558,16 +558,8 @@ def pin_charges(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, pin: str
         loads = {output: "load" for output, _ in ff.outputs}
         fixture = Fixture(cell, netlist, corner, prepared.initial, edges, loads,
                           {"slew": slew, "load": LOADS_PF[CAPACITANCE_POINT[1]] / PF})
-        measures = [f"meas tran first integ i(V{pin}) from={first - EDGE_AT_S:.6g} to={second - EDGE_AT_S:.6g}",
-                    f"meas tran second integ i(V{pin}) from={second - EDGE_AT_S:.6g} to={stop:.6g}"]
-        with Session(fixture.deck(f"{cell} {label} at {corner.name}"), run_dir / label, label) as session:
-            values = session.run({}, f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", measures, ["first", "second"])
-            if values["first"] is None or values["second"] is None:
-                raise BuildError(f"{label}: no input charge; log in {session.log.name}")
-            counted(progress, session, 0)
-        # The source delivers charge as its pin rises and takes it back as it falls.
-        delivered = (-values["first"], -values["second"])
-        charges.append(delivered if start == 0 else delivered[::-1])
+        charges.append(round_trip(fixture, pin, start, (first, second, stop), step, run_dir / label, label,
+                                  progress))
     return charges
 
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import BuildError
+from .fixture import Fixture
 from .model import DELAY_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT
 from .session import Session
 
@@ -155,8 +156,11 @@ def counted(progress: Progress | None, session: Session, runs_before: int) -> No
 
 def sweep_table(session: Session, slews_s: tuple[float, ...], loads_f: tuple[float, ...], load_parameter: str,
                 pin: str, output: str, input_rising: bool, output_rising: bool, vdd: float,
-                progress: Progress | None = None) -> list[list[Point]]:
-    """Every point of a slew by load table in one session, loads rising along each row."""
+                progress: Progress | None = None, edge_at_s: float = EDGE_AT_S) -> list[list[Point]]:
+    """Every point of a slew by load table in one session, loads rising along each row.
+
+    The measured edge starts at edge_at_s, the same at every point.
+    """
     table: list[list[Point]] = []
     for row, slew in enumerate(slews_s):
         points: list[Point] = []
@@ -164,8 +168,29 @@ def sweep_table(session: Session, slews_s: tuple[float, ...], loads_f: tuple[flo
             expected_slew, span = guide(table, points, slews_s, loads_f, row, column)
             runs_before = session.runs
             point = run_point(session, {"slew": slew, load_parameter: load}, pin, output, input_rising,
-                              output_rising, vdd, expected_slew, span)
+                              output_rising, vdd, expected_slew, span, edge_at_s)
             points.append(point)
             counted(progress, session, runs_before)
         table.append(points)
     return table
+
+
+def round_trip(fixture: Fixture, pin: str, start: int, times: tuple[float, float, float], step: float,
+               run_dir: Path, label: str, progress: Progress | None = None) -> tuple[float, float]:
+    """Charge delivered by the pin's source on its rising and on its falling edge, in one run.
+
+    The pin leaves `start` at the first of `times`, comes back at the second,
+    and the run stops at the third; each charge is taken from EDGE_AT_S
+    before its edge.
+    """
+    first, second, stop = times
+    measures = [f"meas tran first integ i(V{pin}) from={first - EDGE_AT_S:.6g} to={second - EDGE_AT_S:.6g}",
+                f"meas tran second integ i(V{pin}) from={second - EDGE_AT_S:.6g} to={stop:.6g}"]
+    with Session(fixture.deck(f"{fixture.cell} {label} at {fixture.corner.name}"), run_dir, label) as session:
+        values = session.run({}, f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", measures, ["first", "second"])
+        if values["first"] is None or values["second"] is None:
+            raise BuildError(f"{label}: no input charge; log in {session.log.name}")
+        counted(progress, session, 0)
+    # The source delivers charge as its pin rises and takes it back as it falls.
+    delivered = (-values["first"], -values["second"])
+    return delivered if start == 0 else delivered[::-1]

@@ -21,10 +21,15 @@ def middle(table: Table, where: str = "table") -> float:
     return float(value)
 
 
+# Delay tables that each timing type gives a specify path
+PATH_TABLES = {"combinational": ("cell_rise", "cell_fall"), "combinational_rise": ("cell_rise",),
+               "combinational_fall": ("cell_fall",)}
+
+
 def delay(cell: Cell, output: str, arc, name: str) -> str:
     where = f"{cell.name} {arc.related_pin} to {output} {name}"
     if name not in arc.tables:
-        raise BuildError(f"{where}: the combinational arc has no {name} table")
+        raise BuildError(f"{where}: the {arc.timing_type} arc has no {name} table")
     value = middle(arc.tables[name], where)
     if value < 0:
         raise BuildError(f"{where}: delay {value} is negative")
@@ -55,26 +60,30 @@ def check_ports(cell: Cell, function: Function | None) -> None:
 
 
 def paths(cell: Cell) -> list[str]:
+    """One path per output, related pin and condition, with one delay where its arcs give one edge."""
     inputs = {pin.name for pin in cell.pins if pin.direction == "input"}
-    lines = []
+    found: dict[tuple[str, str, str | None], dict[str, str]] = {}
     for pin in cell.pins:
         for arc in pin.timing:
-            if arc.timing_type != "combinational":
+            if arc.timing_type not in PATH_TABLES:
                 continue
             if pin.direction != "output" or arc.related_pin not in inputs:
-                raise BuildError(f"{cell.name}: combinational arc {arc.related_pin} to {pin.name} "
+                raise BuildError(f"{cell.name}: {arc.timing_type} arc {arc.related_pin} to {pin.name} "
                                  "does not run from an input to an output")
-            rise = delay(cell, pin.name, arc, "cell_rise")
-            fall = delay(cell, pin.name, arc, "cell_fall")
-            path = f"({arc.related_pin} => {pin.name}) = ({rise}, {fall});"
-            if arc.when is not None:
-                condition = expression(arc.when, f"{cell.name} {arc.related_pin} to {pin.name} when")
-                unknown = [name for name in condition.names() if name not in inputs]
-                if unknown:
-                    raise BuildError(f"{cell.name}: when {arc.when!r} reads {', '.join(unknown)}, "
-                                     "not an input of the cell")
-                path = f"if ({condition.verilog()}) {path}"
-            lines.append(path)
+            delays = found.setdefault((pin.name, arc.related_pin, arc.when), {})
+            for name in PATH_TABLES[arc.timing_type]:
+                delays[name] = delay(cell, pin.name, arc, name)
+    lines = []
+    for (output, related, when), delays in found.items():
+        values = ", ".join(delays[name] for name in ("cell_rise", "cell_fall") if name in delays)
+        path = f"({related} => {output}) = ({values});"
+        if when is not None:
+            condition = expression(when, f"{cell.name} {related} to {output} when")
+            unknown = [name for name in condition.names() if name not in inputs]
+            if unknown:
+                raise BuildError(f"{cell.name}: when {when!r} reads {', '.join(unknown)}, not an input of the cell")
+            path = f"if ({condition.verilog()}) {path}"
+        lines.append(path)
     return lines
 
 
