@@ -23,3 +23,13 @@ def build_once() -> Path:
 @pytest.fixture(scope="session")
 def built_layout() -> Path:
     return build_once()
+
+
+def node_capacitance(netlist: Path, node: str, opposite: str) -> float:
+    """Every capacitor on node in a netlist, the one to the net that swings the other way counted twice."""
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("C") and node in words[1:3]:
+            total += float(words[3]) * (2 if opposite in words[1:3] else 1)
+    return total

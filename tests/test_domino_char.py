@@ -14,7 +14,7 @@ from emberkeep.characterise.model import Corner, Leakage, Library
 from emberkeep.characterise.pool import run_jobs
 from emberkeep.characterise.sweep import Point
 
-from conftest import ROOT
+from conftest import ROOT, node_capacitance
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 NETLIST = CASES / "dor4_foot.spice"
@@ -126,7 +126,7 @@ def test_verilog_paths_lie_in_their_tables(characterised, tmp_path):
 @pytest.mark.parametrize("delays", [(10, 20, 40, 30), (40, 30, 20, 10)], ids=["C_slowest", "A_slowest"])
 def test_clock_rise_takes_the_slowest_single_input(delays):
     item = domino.plan(CELL, NETLIST, TT, GATE, Path("unused"), (0.0966,), (0.0234,))
-    results: dict[str, object] = {scene.label: [[point(100)]] for scene in item.scenes}
+    results: dict[str, object] = {scene.label: [[point(100)]] for scene in domino.scenes(GATE)}
     for scene, delay in zip(domino.evaluate_scenes(GATE), delays):
         results[scene.label] = [[point(delay)]]
     results["leakage"] = [Leakage("CLK", 1.0)]
@@ -330,16 +330,6 @@ echo "pull_a = $&pull_a"
 """
 
 
-def output_capacitance(netlist: Path) -> float:
-    """Every capacitor on X, the one to DYN counted twice for its opposite swing."""
-    total = 0.0
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("C") and "X" in words[1:3]:
-            total += float(words[3]) * (2 if "DYN" in words[1:3] else 1)
-    return total
-
-
 @pytest.mark.tools
 def test_precharge_delay_agrees_with_hand_estimate(tmp_path):
     """t = C x VDD / 2 / I at the fastest clock edge and the largest load.
@@ -352,5 +342,5 @@ def test_precharge_delay_agrees_with_hand_estimate(tmp_path):
                                   tmp_path / "sweep")[0][0].delay
     current = spice.run_deck(DRIVE.format(models=spice.model_lib(), netlist=NETLIST.resolve()), tmp_path / "drive",
                              "drive")["pull_a"]
-    hand = (0.3e-12 + output_capacitance(NETLIST)) * VDD / 2 / current
+    hand = (0.3e-12 + node_capacitance(NETLIST, "X", "DYN")) * VDD / 2 / current
     assert 0.8 < measured / hand < 1.2, f"sweep {measured * 1e12:.1f} ps, hand {hand * 1e12:.1f} ps"

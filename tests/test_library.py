@@ -10,7 +10,7 @@ from emberkeep.characterise import library
 from emberkeep.characterise.model import Corner
 from emberkeep.flow.extract import extract
 
-from conftest import ROOT
+from conftest import ROOT, node_capacitance
 
 TT_LIB = ROOT / "lib" / "ember_keep_tt_1p20V_25C.lib"
 SS_LIB = ROOT / "lib" / "ember_keep_ss_1p08V_125C.lib"
@@ -62,16 +62,6 @@ def inverter_netlist(built_layout) -> Path:
     return extract(["ek_inv_2"], "ember_keep", "build/test_library") / "ek_inv_2.spice"
 
 
-def output_capacitance(netlist: Path) -> float:
-    """Every extracted capacitor on Y, the A to Y one counted twice for its Miller swing."""
-    total = 0.0
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("C") and "Y" in words[1:3]:
-            total += float(words[3]) * (2 if "A" in words[1:3] else 1)
-    return total
-
-
 def drive_currents(netlist: Path, run_dir: Path) -> dict[str, float]:
     """Mean device current over the first half of each output swing: Y held at its start and at VDD/2."""
     deck = f"""* ek_inv_2 drive currents at tt
@@ -111,7 +101,8 @@ def test_delay_agrees_with_hand_calculation(inverter_netlist, tmp_path, edge):
     The two edges differ by 25% at this point, so a band of 12% also catches swapped tables.
     """
     index_1, index_2, values = table(cell_group(TT_LIB, "ek_inv_2"), "Y", f"cell_{edge}")
-    capacitance = index_2[-1] * 1e-12 + output_capacitance(inverter_netlist)
+    # The A to Y capacitor counts twice for its Miller swing.
+    capacitance = index_2[-1] * 1e-12 + node_capacitance(inverter_netlist, "Y", "A")
     hand = capacitance * VDD / 2 / drive_currents(inverter_netlist, tmp_path)[edge]
     table_delay = values[0][-1] * 1e-9
     assert index_1[0] == pytest.approx(0.0186)

@@ -223,26 +223,23 @@ class Plan:
     cell: str
     corner: Corner
     domino: Domino
-    netlist: Path
-    run_dir: Path
     slews_ns: tuple[float, ...]
     loads_pf: tuple[float, ...]
-    scenes: list[Scene] = field(default_factory=list)
     jobs: list[Job] = field(default_factory=list)
 
 
 def plan(cell: str, netlist: Path, corner: Corner, domino: Domino, run_dir: Path,
          slews_ns: tuple[float, ...] = SLEWS_NS, loads_pf: tuple[float, ...] = LOADS_PF) -> Plan:
-    result = Plan(cell, corner, domino, netlist, run_dir, tuple(slews_ns), tuple(loads_pf), scenes(domino))
+    result = Plan(cell, corner, domino, tuple(slews_ns), tuple(loads_pf))
     points = len(slews_ns) * len(loads_pf)
-    for scene in result.scenes:
+    for scene in scenes(domino):
         result.jobs.append(Job(scene.label, "table point", points,
                                lambda counter, scene=scene: sweep_scene(cell, netlist, corner, domino, scene,
                                                                         slews_ns, loads_pf, run_dir, counter)))
     result.jobs.append(Job("leakage", "leakage state", 2 ** len(domino.logic.inputs),
                            lambda counter: leakage(cell, netlist, corner, domino, run_dir, counter)))
     for pin in (*domino.inputs, domino.clock):
-        planned = sum(scene.pin == pin for scene in result.scenes) + (pin != domino.clock)
+        planned = sum(scene.pin == pin for scene in scenes(domino)) + (pin != domino.clock)
         result.jobs.append(Job(f"capacitance_{pin}", "capacitance", planned,
                                lambda counter, pin=pin: pin_charges(cell, netlist, corner, domino, pin, run_dir,
                                                                     counter)))
