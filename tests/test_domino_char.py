@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from emberkeep import BuildError, spice
-from emberkeep.characterise import combinational, domino, library, liberty, verilog
+from emberkeep.characterise import combinational, domino, library, liberty, sweep, verilog
 from emberkeep.characterise.combinational import Internal, Logic
 from emberkeep.characterise.function import Function
 from emberkeep.characterise.model import Corner, Leakage, Library
@@ -84,9 +84,17 @@ def test_every_arc_type_reaches_liberty(characterised):
 
     parsed = parse_liberty(text).get_groups("cell")[0]
     assert len(parsed.get_groups("leakage_power")) == 32
+    # Charge over swing in pF, from the charges that the plain decks below check.
     for pin in parsed.get_groups("pin"):
-        if pin.args[0] != "X":
-            assert 0.2e-3 < float(pin["capacitance"]) < 10e-3, pin.args[0]
+        name = pin.args[0]
+        if name == "X":
+            continue
+        charges = results[f"capacitance_{name}"]
+        rise = sum(charge for rising, charge in charges if rising) / sum(rising for rising, _ in charges)
+        fall = sum(charge for rising, charge in charges if not rising) / sum(not rising for rising, _ in charges)
+        assert float(pin["rise_capacitance"]) == pytest.approx(rise / VDD * 1e12, rel=1e-5)
+        assert float(pin["fall_capacitance"]) == pytest.approx(-fall / VDD * 1e12, rel=1e-5)
+        assert float(pin["capacitance"]) == pytest.approx((rise - fall) / 2 / VDD * 1e12, rel=1e-5)
     assert [power.group_name for power in parsed.get_groups("pin")[-1].get_groups("internal_power")[0].groups] == \
         ["rise_power"]
 
@@ -120,6 +128,15 @@ def test_verilog_paths_lie_in_their_tables(characterised, tmp_path):
         result = subprocess.run(["iverilog", "-Wall", "-gspecify", "-o", "/dev/null", str(tmp_path / f"{CELL}.v")],
                                 capture_output=True, text=True, timeout=30)
         assert result.returncode == 0 and not result.stderr, result.stderr
+
+
+def test_input_edge_starts_once_the_clock_has_settled():
+    fixture, at = domino.scene_fixture(CELL, NETLIST, TT, GATE, domino.input_scene(GATE, "B"))
+    [clock] = fixture.edges["CLK"]
+    assert fixture.initial["CLK"] == 0 and clock.level == 1
+    assert float(clock.at) + float(clock.ramp) + domino.SETTLE_S == pytest.approx(at, rel=1e-6)
+    assert [edge.at for edge in fixture.edges["B"]] == ["t0"] and fixture.parameters["t0"] == at
+    assert {name: fixture.initial[name] for name in GATE.inputs} == {"A": 0, "B": 0, "C": 0, "D": 0}
 
 
 # SLOWEST SIDE STATE
@@ -207,8 +224,9 @@ def test_garbled_netlist_fails(tmp_path):
 
 
 @pytest.mark.tools
-def test_edge_with_no_crossing_fails(tmp_path):
-    # With every data input low, the clock's rise leaves X low.
+def test_edge_with_no_crossing_fails(tmp_path, monkeypatch):
+    # With every data input low, the clock's rise leaves X low. One run is enough to show it.
+    monkeypatch.setattr(sweep, "RETRIES", 0)
     idle = domino.Scene("evaluate", "CLK", tuple((name, 0) for name in GATE.inputs), True, True)
     with pytest.raises(BuildError, match=r"X did not rise after CLK rise .*\(no delay"):
         domino.sweep_scene(CELL, NETLIST, TT, GATE, idle, SLEWS, (0.0234,), tmp_path)
@@ -301,11 +319,12 @@ def test_one_delay_of_each_arc_type_matches_a_plain_deck(characterised, tmp_path
                         sources=sources(levels), pin=pin, edge=edge, start=start)
     plain = spice.run_deck(deck, tmp_path, label)
     table = results[label][0][0].delay
-    assert table == pytest.approx(plain["delay"], rel=0.01), \
+    assert table == pytest.approx(plain["delay"], rel=0.01, abs=0), \
         f"table {table * 1e12:.1f} ps, plain deck {plain['delay'] * 1e12:.1f} ps"
     rising, charge = results[f"capacitance_{pin.upper()}"][place]
     assert rising == (edge == "rise")
-    assert charge == pytest.approx(-plain["drawn"], rel=0.02)
+    # approx's own floor of 1e-12 would pass any charge of a few fC.
+    assert charge == pytest.approx(-plain["drawn"], rel=0.02, abs=0)
 
 
 # HAND ESTIMATE
