@@ -44,6 +44,8 @@ to ``lib/`` and ``verilog/``, and signoff's rebuilt check holds the copies to a 
   included, because an input held high feeds gate leakage. ``cell_leakage_power`` is the mean.
 - Pin capacitance is the charge the input's source delivers over the swing, at 0.0966 ns and
   0.0234 pF, for each edge, averaged over the side states.
+- Domino cells (families ``domino_footed`` and ``domino_fdstdl`` in ``cells.toml``) take their own
+  arcs, leakage states and pin capacitance, as doc/domino.rst describes.
 - Cells whose signoff configuration names a bench in place of logic (``ek_tap_1``, and the strip
   cells of ``signoff/template.toml``) get area, zero leakage, ``dont_touch`` and ``dont_use``, and
   no pins. ``make lib`` also writes the template's library to ``build/template/lib/``.
@@ -282,5 +284,5 @@ Open items
 
 - Minimum pulse widths of ``CLK`` and ``RESET_B`` are not characterised.
 - Internal power, leakage and pin capacitance are computed but not compared with the kit.
-- The ff corner was not run, and the latch and domino cells have no characteriser yet.
+- The ff corner was not run, and the latch has no characteriser yet.
 - ``characterise/library.py`` does not yet take the flip-flop's cells.

@@ -117,8 +117,12 @@ Plan review
      - A footed OR4 at ss precharged in 93.8 ps with inputs falling, 111.7 ps
        with one input high and 122.2 ps with all four high.
      - medium
-     - The precharge arc holds every data input high. Not built yet.
-     - ``unbuilt:cell:ek_dor4_foot_1``
+     - The precharge arc holds every data input high under
+       ``when : "A&B&C&D"``, and ``python -m emberkeep.characterise.domino
+       --r9 CELL`` checks once that it is the slowest (doc/domino.rst). The
+       hand-written test netlist gives 262.0, 250.8 and 236.5 ps at tt. The
+       cells are not drawn yet.
+     - ``tests/test_domino_char.py``, ``unbuilt:cell:ek_dor4_foot_1``
    * - R10
      - The FDSTDL stack as first read never conducts
      - ``FOOT`` stayed at 0.085 to 0.13 V in evaluation, so ``N2`` stayed off.

@@ -21,8 +21,8 @@ make test     # make, then pytest, the kit's KLayout LVS, signoff and the pendin
 | `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean; area-only Liberty; row `supply_tap` met with 0 pA at tt and ss in `signoff run signoff/ember_keep.toml`; ends the rows and fills the gaps of the hit-OR block |
 | `ek_dice_dlhq_1` | latch, transparent while `GATE` is high | not built |
 | `ek_dice_dfrq_1` | flip-flop on the rising `CLK` edge, reset by `RESET_B` low | not built |
-| `ek_dor4_foot_1` | `X = CLK & (A \| B \| C \| D)`, footed domino | not built |
-| `ek_dor4_fdst_1` | `X = CLK & (A \| B \| C \| D)`, FDSTDL domino | not built |
+| `ek_dor4_foot_1` | `X = CLK & (A \| B \| C \| D)`, footed domino | not drawn; its characterisation passes logic, liberty and arcs on a hand-written test netlist (doc/domino.rst) |
+| `ek_dor4_fdst_1` | `X = CLK & (A \| B \| C \| D)`, FDSTDL domino | not drawn; characterised as `ek_dor4_foot_1` once extracted |
 
 cells.toml holds the whole catalogue, and `signoff/pending` lists what is not built yet.
 
