@@ -149,7 +149,8 @@ out of the 25 that the plan allows for the whole library.
 Tests
 -----
 
-``tests/test_domino_char.py`` runs on the hand-written netlist at tt in about 45 s on two cores.
+``tests/test_domino_char.py`` runs on the hand-written netlist at tt. It took 28 s on two cores
+(``taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_domino_char.py``).
 
 - A 1 by 2 grid (0.0966 ns, 0.0234 and 0.108 pF) of every arc, with leakage and capacitance, goes
   through to Liberty, which is parsed back, and to Verilog, which Icarus compiles.
