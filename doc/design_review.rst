@@ -5,7 +5,7 @@ The plan was read by three reviewers before any cell was drawn (findings R1 to
 R13). The change that ties the middle strips to their rails was read by one
 more reviewer (T1 to T3), and a second reading of the plan raised five cases
 (S1 to S5). A review of the first landing found five faults in what had been
-built (L1 to L5). Each row gives the failing case, its severity, the fix or the
+built (L1 to L5), and the domino cells five more (D1 to D5). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -119,10 +119,13 @@ Plan review
      - medium
      - The precharge arc holds every data input high under
        ``when : "A&B&C&D"``, and ``python -m emberkeep.characterise.domino
-       --r9 CELL`` checks once that it is the slowest (doc/domino.rst). The
-       hand-written test netlist gives 262.0, 250.8 and 236.5 ps at tt. The
-       cells are not drawn yet.
-     - ``tests/test_domino_char.py``, ``unbuilt:cell:ek_dor4_foot_1``
+       --r9 CELL`` checks once that it is the slowest (doc/domino.rst). On the
+       extracted ``ek_dor4_foot_1`` at tt it gives 299.3 ps held, 289.4 ps
+       with ``A`` alone and 273.4 ps with the inputs falling, and 325.0, 309.0
+       and 282.7 ps for ``ek_dor4_fdst_1``. signoff's 5% tolerance would not
+       see a table taken with one input high, so this check stands in.
+     - ``tests/test_domino_char.py``, the R9 command on both extracted cells at
+       tt and ss
    * - R10
      - The FDSTDL stack as first read never conducts
      - ``FOOT`` stayed at 0.085 to 0.13 V in evaluation, so ``N2`` stayed off.
@@ -132,9 +135,11 @@ Plan review
        only displacement charge (-0.17 fC in reading A). Both have ``N2`` on and
        ``N3`` off in precharge with an input high and less standby power, so
        reading A, the stack from ``DYN`` to VSS, is drawn as the closest to the
-       text. The cell is not built yet.
+       text. ``ek_dor4_fdst_1`` is drawn in reading A. The bench figure of the
+       charge through ``N2`` on the extracted cell comes with the domino benches.
      - ``python -m emberkeep.benches.fdstdl_readings``,
-       ``tests/test_domino_bench.py``, ``unbuilt:cell:ek_dor4_fdst_1``
+       ``tests/test_domino_bench.py``, signoff lvs of ``ek_dor4_fdst_1``
+       against its schematic
    * - R11
      - One-site cells break Activ and pSD spacing
      - Two edge strips 0.18 um apart in one site (``Act.b`` 0.21, ``pSD.b``
@@ -390,3 +395,80 @@ built ``ek_inv_2.gds``, an edge strip cut out of it, and made-up rows in
        mismatch while ``klvs:ek_tap_1`` stands, a match once it is gone. The
        wheel is removed.
      - ``tests/test_klvs.py``
+
+Domino cells
+------------
+
+Drawing and characterising the two OR4 cells turned up these faults in our own
+tools and rules. Each was found by a run on the cells, and each row names the
+test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit's KLayout LVS makes a label on an inner node a pin
+     - With ``DYN`` and ``FOOT`` labelled, the deck's log said the cells
+       match, but ``emberkeep.checks.klvs`` reported "ports without a
+       counterpart: DYN, FOOT", so every cell with labelled nodes, the DICE
+       cells included, would fail.
+     - medium
+     - A layout pin with no schematic pin passes only when its net matches
+       the schematic's inner net of the same name, which is no port there. A
+       label on another net, or a schematic port left unpaired, still fails.
+     - ``tests/test_klvs.py`` (``inner_label``, ``misplaced_label`` and
+       ``port_unpaired`` reports); both OR4 cells match in
+       ``python -m emberkeep.checks.klvs``
+   * - D2
+     - Magic's LEF gives a pin its Metal2
+     - The Metal2 hop of ``CLK`` in ``ek_dor4_fdst_1`` came out as Metal2 pin
+       geometry, though the template puts pins on Metal1 only and Metal2 of a
+       cell under ``OBS``.
+     - low
+     - ``emberkeep.flow.lef`` moves every pin's Metal2 and Via1 rectangles
+       into the ``OBS`` block.
+     - ``tests/test_lef.py`` (a raw LEF with and without an ``OBS`` block,
+       and the built FDSTDL LEF)
+   * - D3
+     - A cell over 12 sites holds an inner reserved column
+     - The first FDSTDL layout was 15 sites wide, and its ``X`` run crossed
+       the straps of column 12 (``M1.b`` in Magic's DRC), which is T1. The
+       chosen sizes need at least 13 sites for that cell.
+     - high
+     - The NMOS devices share one chain, and the FDSTDL cell keeps its
+       devices and Metal1 left of column 12, so its outline is 13 sites and
+       its last site holds only the column's straps. Every generator refuses
+       Metal1 in an inner reserved column. T1 itself stays open for the DICE
+       cells.
+     - ``tests/test_domino_layout.py`` (Metal1 across column 12, and sizes
+       that would need the column); ``tests/test_generators.py``
+   * - D4
+     - The keeper is not the weakest that meets the rows
+     - A 0.15 um keeper of 2.0 um length also meets every row (0.308 V DC
+       noise at ss), and is weaker than the drawn 0.15/0.5 um keeper.
+     - low
+     - Not changed. Past L = 0.4 to 0.5 um the keeper's gate loads ``X``, so
+       tpHH and power rise again, and a longer keeper needs row width that the
+       13-site FDSTDL cell does not have. The keeper is the weakest that meets
+       the rows among keepers of at most 0.5 um length, and doc/domino.rst says
+       so.
+     - ``python -m emberkeep.benches.keeper_sweep`` (doc/domino.rst, keeper
+       sweep)
+   * - D5
+     - ``make lib`` took the domino cells for combinational ones
+     - With the OR4 cells in the library and no domino path, the
+       characteriser planned 7,776 runs of every side state and stopped after
+       638 s, when ``A`` falling with ``CLK`` high left ``X`` high.
+     - medium
+     - Cells of the domino families take ``characterise/domino.py``, whose
+       arcs follow the plan's domino row, and a domino cell whose function is
+       not a clocked OR stops the build.
+     - ``tests/test_domino_char.py``; ``make lib`` on both cells (2,146 runs
+       in 97 s on 8 workers)
