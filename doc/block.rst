@@ -4,13 +4,13 @@ Routed block
 OpenROAD places and routes the row cells in a small block, ``hit_or16``, at every
 ``make``, and signoff checks its GDS in the kit's DRC and LVS. The netlist,
 ``block/hit_or16.v``, is written by hand and follows the hit-OR tree of the pixel
-chip. Sixteen hit inputs are captured by latches, four OR4 gates combine them, one
-OR4 combines those, and a flip-flop registers the result. Until the latch, flip-flop and domino cells are drawn,
-``ek_inv_2`` stands in for each of them. Every hit runs through two inverters (the
-latch and its OR4 input) to its own output pin, and the clock runs through one
-inverter (``dclk``, as in the plan) to five more that stand for the clock pins of
-the five domino gates. Each stand-in is marked in the netlist with the cell and
-pins that will replace it.
+chip. Sixteen hit inputs are captured by latches, four ``ek_dor4_fdst_1`` gates
+combine them in groups of four, one ``ek_dor4_foot_1`` combines those, and a
+flip-flop registers the result, which ``ek_inv_2`` drives to the output pin. One
+``ek_inv_2`` makes the domino clock ``dclk`` from ``clk``, as in the plan. Until
+the latch and the flip-flop are drawn, ``ek_inv_2`` stands in for each of them,
+and each stand-in is marked in the netlist with the cell and pins that will
+replace it.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +25,9 @@ pins that will replace it.
      - input
      - the domino and register clock, routed as a signal net until
        ``ek_clkbuf_4`` exists
-   * - ``hit_q[15:0]``
+   * - ``hit_or``
      - output
-     - the latch outputs, until the OR4 gates combine them into ``hit_or``
-   * - ``clk_q[4:0]``
-     - output
-     - the domino gates' clock loads
+     - the registered OR of the sixteen hits
 
 Flow
 ----
@@ -68,8 +65,8 @@ cell is used as now drawn, and the GDS passes the kit's DRC and LVS.
 Results
 -------
 
-From ``build/block/report.txt`` of the ``make test`` run of 2026-12-20 on the
-working machine:
+From ``build/block/report.txt`` of ``python -m emberkeep.flow.block`` on the
+working machine, with the OR4 cells in the netlist:
 
 .. list-table::
    :header-rows: 1
@@ -77,24 +74,23 @@ working machine:
    * - Figure
      - Value
    * - Die
-     - 60.48 by 64.68 um (3,912 um2)
+     - 57.12 by 64.68 um (3,695 um2)
    * - Core
-     - 40.32 by 41.16 um (1,660 um2), 7 rows
+     - 36.96 by 41.16 um (1,521 um2), 7 rows
    * - Cells
-     - 38 ``ek_inv_2`` and 398 ``ek_tap_1``
+     - 4 ``ek_dor4_fdst_1``, 1 ``ek_dor4_foot_1``, 19 ``ek_inv_2`` and 380
+       ``ek_tap_1``
    * - Utilisation
-     - 32.3% (536 um2 of ``ek_inv_2``); the taps fill the other 67.7%
+     - 29.5% (449 um2 of logic cells); the taps fill the other 70.5%
    * - Signal nets
-     - 55, with 1,614 um of detailed route on Metal2 and Metal3
+     - 41, with 825 um of detailed route
    * - Route violations
      - 0
    * - Run time
-     - OpenROAD 5.6 s, GDS merge 2.6 s, ``make block`` 12 s with the strip
-       block below. In CI on two cores (``taskset -c 0,1 bash .ci/run`` on a
-       fresh clone of commit 4dc6b9d) the block step took 14 s.
+     - OpenROAD 6.2 s, GDS merge 2.9 s
    * - signoff ``routed``
-     - passed: both cells used as drawn, 76 devices match in LVS, no DRC
-       violation in the kit's KLayout deck
+     - passed (``signoff run signoff/ember_keep.toml --only routed``): every
+       row cell used as drawn, and no DRC violation or LVS mismatch
 
 The run repeats: two runs give the same DEF apart from its date
 (``tests/test_block.py``). signoff notes that the block's timing, antennas and
@@ -116,9 +112,11 @@ per cell. The rows are then filled and routed as usual.
      - Cells
      - Judged by
    * - ``tests/cases/block/gap.v`` and ``gap_place.tcl``
-     - six ``ek_inv_2`` in a chain. Row 0 (N) holds an N and an FN cell with one
-       site between them, row 1 (FS) an FS and an S cell with one site between,
-       row 2 two cells abutted. ``ek_tap_1`` fills the gaps.
+     - six ``ek_inv_2`` in a chain and one of each OR4 cell. Row 0 (N) holds an
+       N and an FN inverter with one site between them and the footed OR4 (FN)
+       one site after, row 1 (FS) an FS and an S inverter with one site between
+       and the FDSTDL OR4 (FS) one site after, row 2 two inverters abutted.
+       ``ek_tap_1`` fills the gaps.
      - ``tests/test_block.py`` places and routes it into
        ``build/test_block/gap`` and runs ``signoff run signoff/ember_keep.toml
        --only routed -D block=test_block/gap``. DRC and LVS must pass.

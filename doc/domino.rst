@@ -5,9 +5,10 @@ The hit-OR tree is built from two domino OR4 gates, both with the function
 ``X = CLK & (A | B | C | D)``. ``ek_dor4_foot_1`` is a footed domino gate and
 ``ek_dor4_fdst_1`` is the same gate with the stacked pair ``N2``/``N3`` of Low
 power domino logic circuits in deep-submicron technology using CMOS (section 3,
-FDSTDL). The schematics are written by hand in ``schematics/`` and every figure
-in this note comes from those schematics at tt (1.20 V, 25 C) and ss (1.08 V,
-125 C). The figures of the extracted cells follow once the layout is drawn.
+FDSTDL). The schematics are written by hand in ``schematics/``. The circuit,
+stack and sizing figures of this note come from those schematics at tt (1.20 V,
+25 C) and ss (1.08 V, 125 C), and the layout and characterisation figures from
+the drawn and extracted cells.
 
 Circuits
 --------
@@ -603,24 +604,45 @@ Precharge side states (R9)
 Holding every data input high is taken to be the slowest precharge. The command below checks it once,
 at 0.0966 ns and 0.0234 pF, against ``A`` alone held high and against every data input falling with
 ``CLK`` at the same slew. It prints the three delays and fails if the held state is not the slowest.
-These figures are for the hand-written netlist ``tests/cases/characterise/dor4_foot.spice``::
+It reads the extracted netlist ``build/extracted/CELL.spice``::
 
-    python -m emberkeep.characterise.domino --r9 ek_dor4_foot_1 \
-        --netlist tests/cases/characterise/dor4_foot.spice --corner tt    (and --corner ss)
+    python -m emberkeep.characterise.domino --r9 CELL --corner tt    (and --corner ss)
 
-======  =================  ========  =====================
-Corner  Every input held   A alone   Inputs fall with CLK
-======  =================  ========  =====================
-tt      262.0 ps           250.8 ps  236.5 ps
-ss      402.5 ps           386.9 ps  364.9 ps
-======  =================  ========  =====================
+.. list-table:: ``CLK`` falling to ``X`` falling at 0.0966 ns and 0.0234 pF, extracted cells
+   :header-rows: 1
 
-Without the option ``--netlist`` the command reads ``build/extracted/CELL.spice``, and it is run
-again on each drawn cell. The held state is 4.5% slower than one input at tt and 4.0% at ss at this
-point, and up to 10.3% elsewhere on the tt grid in a sweep of both states over the whole grid made
-for the trial below. signoff's tolerance is 5% or 2 ps, so its arcs check
-alone would not notice a precharge table built with one input high, and this check stands in for it.
-The domino study's tpLL lets the inputs fall with ``CLK`` and is never compared with the Liberty arc.
+   * - Cell
+     - Corner
+     - Every input held high (ps)
+     - ``A`` alone high (ps)
+     - Inputs fall with ``CLK`` (ps)
+   * - ``ek_dor4_foot_1``
+     - tt
+     - 299.3
+     - 289.4
+     - 273.4
+   * - ``ek_dor4_foot_1``
+     - ss
+     - 463.5
+     - 449.6
+     - 425.8
+   * - ``ek_dor4_fdst_1``
+     - tt
+     - 325.0
+     - 309.0
+     - 282.7
+   * - ``ek_dor4_fdst_1``
+     - ss
+     - 497.8
+     - 476.7
+     - 441.4
+
+The held state is 3.1% to 5.2% slower than one input high at this point, and on a hand-written test
+netlist it was up to 10.3% slower elsewhere on the tt grid. signoff's tolerance is 5% or 2 ps, so its
+arcs check alone would not notice a precharge table built with one input high, and this check stands
+in for it. The domino study's tpLL lets the inputs fall with ``CLK`` and is never compared with the
+Liberty arc. The FDSTDL cell precharges 7% to 9% slower than the footed one, because its stack holds
+``DYN`` down until ``X`` falls.
 
 Leakage and pin capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -637,6 +659,25 @@ Pin capacitance is the charge over swing at 0.0966 ns and 0.0234 pF, as for comb
 one run of each measured edge of the pin's arcs at that point. A data input has no falling arc, so it
 falls once more while ``CLK`` is low, where ``X`` does not move. The rise and fall values are the mean
 over their edges, and ``capacitance`` is the mean of the two.
+
+signoff on the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/ember_keep.toml`` re-simulates the Liberty of both extracted cells at tt and ss,
+with ``precharge = "!CLK"`` for each in the configuration. Logic, liberty and arcs pass for both
+(106 arcs items in the library). Some of its arcs items for ``ek_dor4_foot_1`` at tt:
+
+==============================================  ==========  ================
+Item                                            Liberty     ngspice
+==============================================  ==========  ================
+``A`` to ``X``, 174 ps, 1 fF                    125.6 ps    124.9 ps
+``C`` to ``X``, 96.6 ps, 64.8 fF                210.1 ps    209.6 ps
+``CLK`` to ``X`` rise, 96.6 ps, 180 fF          396.5 ps    396.8 ps
+``CLK`` to ``X`` fall, 18.6 ps, 39 fF           334.5 ps    334.6 ps
+energy of ``X`` from ``CLK``, 18.6 ps, 1 fF     25.08 fJ    25.1 fJ
+capacitance of ``A``                            1.201 fF    0.9121 to 1.467 fF
+leakage with ``CLK`` high, inputs low           232.1 pW    232.1 pW
+==============================================  ==========  ================
 
 signoff trial
 ~~~~~~~~~~~~~
@@ -679,14 +720,15 @@ Cost
 ~~~~
 
 The plan of one domino cell at one corner is 441 table points (nine sweeps of 49), 32 leakage states
-and 13 capacitance runs. On the hand-written netlist, run through ``library.characterise`` on three
-workers with a stand-in LEF for the area, the figures printed were::
+and 13 or 14 capacitance runs. ``make lib`` on the extracted cells printed, on 8 workers::
 
-    characterise: ek_dor4_foot_1 at tt: 486 runs (441 table point, 32 leakage state, 13 capacitance) in 173.1 s of worker time
-    characterise: ek_dor4_foot_1 at ss: 486 runs (441 table point, 32 leakage state, 13 capacitance) in 186.0 s of worker time
+    characterise: ek_dor4_foot_1 at tt: 486 runs (441 table point, 32 leakage state, 13 capacitance) in 128.3 s of worker time
+    characterise: ek_dor4_fdst_1 at tt: 486 runs (441 table point, 32 leakage state, 13 capacitance) in 145.8 s of worker time
+    characterise: ek_dor4_foot_1 at ss: 487 runs (441 table point, 32 leakage state, 14 capacitance) in 169.8 s of worker time
+    characterise: ek_dor4_fdst_1 at ss: 487 runs (441 table point, 32 leakage state, 14 capacitance) in 202.8 s of worker time
 
-Both domino cells at both corners thus need about 12 minutes of worker time, 6 minutes on two cores,
-out of the 25 that the plan allows for the whole library.
+Both domino cells at both corners thus take 647 s of worker time, about 5.4 minutes on two cores, out
+of the 25 that the plan allows for the whole library.
 
 Tests
 ~~~~~
@@ -711,8 +753,8 @@ Open items
 - The non-sequential setup constraint from a falling input to rising ``CLK`` (S3) and the Verilog
   that holds ``X`` until ``CLK`` falls come with a later change.
 - The capacitance point stays at grid index (1, 1), which a later change repairs for every family.
-- Both cells are characterised on their extracted netlists once they are drawn, and the R9 check is
-  run again on each.
+- The domino benches (input spread, noise gain, DC noise, keeper hold and the charge through ``N2``)
+  on the extracted cells come with a later change, and their spec rows stand in ``signoff/pending``.
 
 Checks
 ------
@@ -727,6 +769,6 @@ decision. One test runs ngspice twice: tpHH of ``ek_dor4_foot_1`` at tt by the
 bench (131.70 ps) against the same point in a plain deck, read from its
 waveform (131.68 ps), within 10%.
 
-Not done yet: the figures of the extracted cells, tpLL with the inputs falling
-with ``CLK``, the input spread row, the mismatch runs and the check of the
+Not done yet: the noise, hold and spread benches on the extracted cells, tpLL
+with the inputs falling with ``CLK``, the mismatch runs and the check of the
 domino input constraint.

@@ -21,8 +21,8 @@ make test     # make, then pytest, the kit's KLayout LVS, signoff and the pendin
 | `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean; area-only Liberty; row `supply_tap` met with 0 pA at tt and ss in `signoff run signoff/ember_keep.toml`; ends the rows and fills the gaps of the hit-OR block |
 | `ek_dice_dlhq_1` | latch, transparent while `GATE` is high | not built |
 | `ek_dice_dfrq_1` | flip-flop on the rising `CLK` edge, reset by `RESET_B` low | not built |
-| `ek_dor4_foot_1` | `X = CLK & (A \| B \| C \| D)`, footed domino | not drawn; its characterisation passes logic, liberty and arcs on a hand-written test netlist (doc/domino.rst) |
-| `ek_dor4_fdst_1` | `X = CLK & (A \| B \| C \| D)`, FDSTDL domino | not drawn; characterised as `ek_dor4_foot_1` once extracted |
+| `ek_dor4_foot_1` | `X = CLK & (A \| B \| C \| D)`, footed domino | drawn, DRC, LVS, KLayout LVS, abutment and LEF clean; Liberty and Verilog at tt and ss pass logic, liberty and arcs; routed in the hit-OR block; its noise, hold and spread rows wait for the domino benches |
+| `ek_dor4_fdst_1` | `X = CLK & (A \| B \| C \| D)`, FDSTDL domino, stack from `DYN` to `VSS` | as `ek_dor4_foot_1` |
 
 cells.toml holds the whole catalogue, and `signoff/pending` lists what is not built yet.
 
@@ -32,8 +32,10 @@ cells.toml holds the whole catalogue, and `signoff/pending` lists what is not bu
 |---|---|---|---|---|---|
 | `ek_inv_2` | 5 | 14.112 | `sg13g2_inv_2` | 7.26 | 1.94 |
 | `ek_tap_1` | 1 | 2.822 | | | |
+| `ek_dor4_foot_1` | 12 | 33.869 | `sg13g2_or4_1` | 14.515 | 2.33 |
+| `ek_dor4_fdst_1` | 13 | 36.691 | `sg13g2_or4_1` | 14.515 | 2.53 |
 
-The areas are the figures `ek_inv_2.area_um2` and `ek_tap_1.area_um2` of `signoff run signoff/ember_keep.toml`. The taller row and the tie rings cost the difference.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/ember_keep.toml`. The taller row and the tie rings cost the difference. The last site of `ek_dor4_fdst_1` holds only the straps of reserved column 12 (doc/domino.rst).
 
 ## Timing
 
@@ -42,7 +44,14 @@ The areas are the figures `ek_inv_2.area_um2` and `ek_tap_1.area_um2` of `signof
 | `ek_inv_2` | tt, 1.20 V, 25 C | 238.7 | 223.2 | 172.7 | 142.2 | 7.14 | 116 |
 | `ek_inv_2` | ss, 1.08 V, 125 C | 305.0 | 286.6 | 226.3 | 186.6 | 6.90 | 607 |
 
-Delays and 20-80% slews are read from `lib/ember_keep_tt_1p20V_25C.lib` and `lib/ember_keep_ss_1p08V_125C.lib` at the middle of the grid (0.3294 ns input slew, 64.8 fF load), as `make lib` wrote them. Leakage is the mean over both input states.
+| Cell | Corner | `A` to `X` rise (ps) | `CLK` to `X` rise (ps) | Precharge, `CLK` to `X` fall (ps) | `X` rise slew (ps) | `X` fall slew (ps) | `A`, `CLK` capacitance (fF) | Leakage (pW) |
+|---|---|---|---|---|---|---|---|---|
+| `ek_dor4_foot_1` | tt, 1.20 V, 25 C | 288.1 | 239.8 | 578.9 | 170.3 | 401.9 | 1.20, 4.78 | 169 |
+| `ek_dor4_foot_1` | ss, 1.08 V, 125 C | 411.4 | 367.2 | 869.9 | 263.3 | 676.1 | 1.17, 4.59 | 738 |
+| `ek_dor4_fdst_1` | tt, 1.20 V, 25 C | 292.7 | 246.2 | 621.7 | 174.0 | 430.7 | 1.20, 5.01 | 171 |
+| `ek_dor4_fdst_1` | ss, 1.08 V, 125 C | 418.2 | 376.6 | 922.1 | 269.1 | 712.9 | 1.18, 4.82 | 748 |
+
+Delays and 20-80% slews are read from `lib/ember_keep_tt_1p20V_25C.lib` and `lib/ember_keep_ss_1p08V_125C.lib` at the middle of the grid (0.3294 ns input slew, 64.8 fF load), as `make lib` wrote them. Leakage is the mean over every input state. A domino gate's `X` rises through an input while `CLK` is high, or through `CLK` with one input high, and falls only in precharge, with every input held high (doc/domino.rst).
 
 ## Targets
 
