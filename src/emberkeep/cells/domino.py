@@ -49,7 +49,7 @@ class Gate:
     net: str
     width: int
     length: int
-    pad: str          # pin, inverter, stack_x, stack_foot, pmos
+    pad: str          # pin, footer, inverter, stack_x, stack_foot, pmos
     x: int = 0        # left edge of the poly
     pad_x: int = 0    # centre of the poly contact
 
@@ -61,7 +61,7 @@ class Gate:
 @dataclass
 class Column:
     net: str
-    contacts: str     # low, high, any, none
+    contacts: str     # low, high, any, phigh (over DYN_RUN_P), none
     height: int = 0   # diffusion height above the band edge
     x: int = 0        # left edge of the contact (or of the gap, when uncontacted)
     width: int = 0
@@ -69,10 +69,6 @@ class Column:
     @property
     def centre(self) -> int:
         return self.x + self.width // 2
-
-
-def snap(value: int) -> int:
-    return value - value % GRID_NM
 
 
 # CHAIN PLACEMENT
@@ -171,7 +167,7 @@ def diffusion(cell: CellLayout, kind: str, columns: list[Column], gates: list[Ga
             continue
         tallest = max(gate.width for gate in gates[max(0, index - 1):index + 1])
         if column.height > tallest:
-            # A tab that lifts the contact of a narrow pair of gates over FOOT_RUN.
+            # A tab that lifts the contact of a narrow pair of gates over a Metal1 run.
             neighbours = gates[max(0, index - 1):index + 1]
             x1 = (neighbours[0].x + neighbours[0].length + rule_nm("Gat_d")) if index else column.x - enclosure
             x2 = (gates[index].x - rule_nm("Gat_d")) if index < len(gates) else column.x + column.width + enclosure
