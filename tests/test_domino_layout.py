@@ -106,3 +106,48 @@ def magic_drc(cell: CellLayout, folder) -> str:
 def test_clean_in_magic_drc_across_its_range(tmp_path, sizes, stack):
     line = magic_drc(domino_or4("ek_dor4_case", sizes, stack), tmp_path)
     assert line.split()[1] == "0", line
+
+
+# PIN ACCESS
+def via_sites(cell: CellLayout, pin: str) -> list[tuple[int, int]]:
+    """Track crossings of a pin where a Via1 with its Metal1 enclosure fits and keeps M1.b from other nets."""
+    import klayout.db as db
+
+    t = template()
+    metal = db.Region()
+    for rect in cell.shapes("metal1"):
+        metal.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+    metal.merge()
+    port = next(port.rect for port in cell.ports if port.name == pin)
+    box = db.Box(port.x1, port.y1, port.x2, port.y2)
+    own_region = metal.interacting(db.Region(box))
+    assert own_region.count() == 1, f"pin {pin} touches {own_region.count()} Metal1 pieces"
+    others = metal - own_region
+    sites = []
+    for x in t.m2_tracks(cell.sites):
+        for y in t.m1_tracks():
+            if not port.contains_point(x, y):
+                continue
+            for half_x, half_y in ((105, 145), (145, 105)):
+                enclosure = db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
+                if (enclosure - own_region).is_empty() and (enclosure.sized(180) & others).is_empty():
+                    sites.append((x, y))
+                    break
+    return sites
+
+
+@pytest.mark.parametrize("sizes, stack", [(FOOTED, None), (FDSTDL, "dyn")])
+def test_every_signal_pin_takes_a_via_on_a_track(sizes, stack):
+    cell = domino_or4("ek_case", sizes, stack)
+    for pin in ("A", "B", "C", "D", "CLK", "X"):
+        assert via_sites(cell, pin), pin
+
+
+def test_pin_crowded_by_another_net_takes_no_via():
+    cell = CellLayout("ek_pin_case", 5, 2400, 5880)
+    pin = Rect(575, 1575, 865, 1910)
+    cell.add("metal1", pin)
+    cell.port("A", "signal", "input", pin)
+    assert via_sites(cell, "A") == [(720, 1680)]
+    cell.add("metal1", Rect(1040, 1200, 1300, 2000))
+    assert via_sites(cell, "A") == []
