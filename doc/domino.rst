@@ -769,6 +769,13 @@ decision. One test runs ngspice twice: tpHH of ``ek_dor4_foot_1`` at tt by the
 bench (131.70 ps) against the same point in a plain deck, read from its
 waveform (131.68 ps), within 10%.
 
+``tests/test_domino_layout.py`` holds the generator to its intent: a size just
+past each limit stops it with the parameter's name, both cells have their ports
+in the schematic's order with ``DYN`` and ``FOOT`` labelled, every signal pin
+takes a ``Via1`` with its enclosure on a track crossing clear of other nets,
+Metal2 lies only on its tracks, sizes that would need reserved column 12 stop
+the build, and Magic's full DRC finds nothing in three other sets of sizes.
+
 Not done yet: the noise, hold and spread benches on the extracted cells, tpLL
 with the inputs falling with ``CLK``, the mismatch runs and the check of the
 domino input constraint.
