@@ -240,30 +240,37 @@ def test_pick_without_a_passing_keeper_is_none_and_a_missing_corner_raises():
 
 
 # READING DECISION
-def row(label, reading, corner, standby_w, foot=0.8, x=0.0):
+def row(label, reading, corner, leakage_w, foot=0.8, x=0.0):
     evaluation = domino.Evaluation(1e-10, 3e-10, 0.05, 0.0, 0.0, 1.2, foot, x, 1.2,
                                    None if reading is None else 0.0, None, None)
     circuit = fdstdl_readings.Circuit(label, reading, Path(label))
-    return fdstdl_readings.Row(circuit, corner, evaluation, domino.Standby(standby_w, -0.1), (0.0, 0.0))
+    return fdstdl_readings.Row(circuit, corner, evaluation, domino.Standby(3e-9, -0.1), leakage_w)
 
 
-def readings(standby_a, standby_b, foot_b=0.8):
+FOOTED_LEAKAGE = (120e-12, 160e-12)   # clock held low, held high
+
+
+def readings(leakage_a, leakage_b, foot_b=0.8):
     rows = []
     for corner in ("tt", "ss"):
-        rows += [row("footed", None, corner, 3e-9), row("A", "A", corner, standby_a),
-                 row("B", "B", corner, standby_b, foot=foot_b)]
+        rows += [row("footed", None, corner, FOOTED_LEAKAGE), row("A", "A", corner, leakage_a),
+                 row("B", "B", corner, leakage_b, foot=foot_b)]
     return rows
 
 
-@pytest.mark.parametrize("standby_a, standby_b, foot_b, chosen, words", [
-    (2.9e-9, 3.1e-9, 0.8, "A", "only reading A"),
-    (3.1e-9, 2.9e-9, 0.8, "B", "only reading B"),
-    (2.9e-9, 2.9e-9, 0.3, "A", "only reading A"),
-    (2.9e-9, 2.8e-9, 0.8, "A", "both readings"),
-    (3.1e-9, 3.2e-9, 0.8, "A", "neither reading"),
+LOWER, HIGHER = (119e-12, 159e-12), (121e-12, 161e-12)
+
+
+@pytest.mark.parametrize("leakage_a, leakage_b, foot_b, chosen, words", [
+    (LOWER, HIGHER, 0.8, "A", "only reading A"),
+    (HIGHER, LOWER, 0.8, "B", "only reading B"),
+    (LOWER, LOWER, 0.3, "A", "only reading A"),
+    (LOWER, LOWER, 0.8, "A", "both readings"),
+    (HIGHER, HIGHER, 0.8, "A", "neither reading"),
+    ((119e-12, 161e-12), (121e-12, 159e-12), 0.8, "A", "neither reading"),
 ])
-def test_reading_decision(standby_a, standby_b, foot_b, chosen, words):
-    reading, reason = fdstdl_readings.decide(readings(standby_a, standby_b, foot_b))
+def test_reading_decision(leakage_a, leakage_b, foot_b, chosen, words):
+    reading, reason = fdstdl_readings.decide(readings(leakage_a, leakage_b, foot_b))
     assert reading == chosen and reason.startswith(words)
 
 
@@ -307,4 +314,4 @@ def test_tphh_agrees_with_a_plain_deck(tmp_path):
 
     plain = rising(3) - rising(1)
     assert 20e-12 < plain < 1e-9
-    assert bench == pytest.approx(plain, rel=0.1)
+    assert bench == pytest.approx(plain, rel=0.01)

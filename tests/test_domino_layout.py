@@ -5,7 +5,7 @@ import pytest
 
 from emberkeep import BuildError
 from emberkeep.cells import FDSTDL, FOOTED
-from emberkeep.cells.domino import DYN_RUN_N, FOOT_RUN, domino_or4
+from emberkeep.cells.domino import DYN_RUN_N, FOOT_RUN, check_pad_row, domino_or4
 from emberkeep.cells.intent import check_metal1, check_metal2
 from emberkeep.geometry import CellLayout, Rect
 from emberkeep.tech import template
@@ -28,6 +28,22 @@ def test_bad_size_stops_the_generator(field, value, message):
 def test_unknown_stack_reading():
     with pytest.raises(BuildError, match="parameter stack 'foot' is not supported"):
         domino_or4("ek_case", FDSTDL, stack="foot")
+
+
+def test_stack_of_unequal_widths_stops():
+    with pytest.raises(BuildError, match="parameters n2 0.3 um and n3 0.15 um differ"):
+        domino_or4("ek_case", replace(FDSTDL, n2=0.30), "dyn")
+
+
+@pytest.mark.parametrize("bars", [[(0, 300), (480, 780)], [(480, 780), (0, 300)]])
+def test_pad_row_at_gat_b_passes(bars):
+    check_pad_row("ek_case", "NMOS", bars)
+
+
+@pytest.mark.parametrize("bars", [[(0, 305), (480, 780)], [(480, 780), (0, 305)], [(880, 1000), (0, 300), (480, 705)]])
+def test_pad_row_under_gat_b_fails(bars):
+    with pytest.raises(BuildError, match="ek_case: NMOS gate pads end at .* under Gat.b"):
+        check_pad_row("ek_case", "NMOS", bars)
 
 
 def test_footer_that_does_not_split_on_the_grid():
@@ -63,7 +79,7 @@ def test_metal1_across_an_inner_reserved_column_fails():
 
 def test_cell_that_needs_an_inner_reserved_column_stops():
     with pytest.raises(BuildError, match="lies in reserved column 12"):
-        domino_or4("ek_case", replace(FDSTDL, keeper=0.40, keeper_length=0.40, n3=0.60), "dyn")
+        domino_or4("ek_case", replace(FDSTDL, leg=0.50), "dyn")
 
 
 def metal2_cell(rect: Rect) -> CellLayout:

@@ -88,6 +88,42 @@ def test_conditional_arc():
     assert re.search(r"^    if \(~B\) \(A => Y\) = \(", text, re.MULTILINE)
 
 
+def test_conditional_arc_has_an_ifnone_path():
+    cell = inverter()
+    cell.pins.insert(1, Pin("B", "input"))
+    arc = cell.pins[2].timing[0]
+    arc.when = "!B"
+    rise, fall = (verilog.middle(arc.tables[name]) for name in ("cell_rise", "cell_fall"))
+    text = verilog.write(cell, Function.parse("Y = !(A & B)"), LIBERTY)
+    assert f"    ifnone (A => Y) = ({rise:.4f}, {fall:.4f});" in text.splitlines()
+
+
+def scaled(table: Table, factor: float) -> Table:
+    return Table(table.index_1, table.index_2, tuple(tuple(v * factor for v in row) for row in table.values))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ifnone_takes_the_slowest_condition_of_each_edge(order):
+    cell = inverter()
+    cell.pins.insert(1, Pin("B", "input"))
+    first = cell.pins[2].timing[0]
+    first.when = "!B"
+    second = TimingArc("A", first.timing_type, first.timing_sense, "B",
+                       {"cell_rise": scaled(first.tables["cell_rise"], 2.0),
+                        "cell_fall": scaled(first.tables["cell_fall"], 0.5),
+                        "rise_transition": first.tables["rise_transition"],
+                        "fall_transition": first.tables["fall_transition"]})
+    cell.pins[2].timing = [first, second][::order]
+    rise = verilog.middle(second.tables["cell_rise"])
+    fall = verilog.middle(first.tables["cell_fall"])
+    text = verilog.write(cell, Function.parse("Y = !A"), LIBERTY)
+    assert f"    ifnone (A => Y) = ({rise:.4f}, {fall:.4f});" in text.splitlines()
+
+
+def test_no_ifnone_beside_an_unconditioned_path():
+    assert "ifnone" not in verilog.write(inverter(), INVERTER, LIBERTY)
+
+
 # SIMULATION
 @pytest.mark.tools
 def test_inverter_compiles_and_inverts_after_its_delays(tmp_path):

@@ -18,6 +18,11 @@ module ek_dor4_fdst_1 (A, B, C, D, CLK, X);
     if (CLK) (D => X) = (0.2927);
     if ((A & ~B & ~C & ~D) | (~A & B & ~C & ~D) | (~A & ~B & C & ~D) | (~A & ~B & ~C & D)) (CLK => X) = (0.2462);
     if (A & B & C & D) (CLK => X) = (0.6217);
+    ifnone (A => X) = (0.2927);
+    ifnone (B => X) = (0.2927);
+    ifnone (C => X) = (0.2927);
+    ifnone (D => X) = (0.2927);
+    ifnone (CLK => X) = (0.2462, 0.6217);
   endspecify
 endmodule
 `endcelldefine

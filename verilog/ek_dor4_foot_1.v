@@ -18,6 +18,11 @@ module ek_dor4_foot_1 (A, B, C, D, CLK, X);
     if (CLK) (D => X) = (0.2880);
     if ((A & ~B & ~C & ~D) | (~A & B & ~C & ~D) | (~A & ~B & C & ~D) | (~A & ~B & ~C & D)) (CLK => X) = (0.2398);
     if (A & B & C & D) (CLK => X) = (0.5789);
+    ifnone (A => X) = (0.2881);
+    ifnone (B => X) = (0.2880);
+    ifnone (C => X) = (0.2880);
+    ifnone (D => X) = (0.2880);
+    ifnone (CLK => X) = (0.2398, 0.5789);
   endspecify
 endmodule
 `endcelldefine

@@ -74,9 +74,11 @@ def measure(circuit: Circuit, corner_name: str, folder: Path, progress: Progress
 
 # DECISION
 def behaves(row: Row, footed: Row) -> bool:
-    """Section 3: N2 on and N3 off in precharge with an input high, and less standby power than the footed gate."""
+    """Section 3: N2 on and N3 off in precharge with an input high, and less leakage than the footed gate
+    with the clock held low and held high."""
     vdd = domino.CORNERS[row.corner].vdd
-    return row.evaluation.n2_on_n3_off(vdd) and row.standby.power < footed.standby.power
+    return row.evaluation.n2_on_n3_off(vdd) and all(
+        own < other for own, other in zip(row.leakage_w, footed.leakage_w))
 
 
 def decide(rows: list[Row]) -> tuple[str, str]:

@@ -95,11 +95,9 @@ def place_chain(columns: list[Column], gates: list[Gate], start: int, tracks: di
     for index, column in enumerate(columns):
         if column.contacts == "none":
             before, after = gates[index - 1], gates[index]
-            # Gat.b between the gates, or Act.c from the taller gate to the step of a notch
-            space = rule_nm("Gat_b")
             if before.width != after.width:
-                space = max(space, rule_nm("Act_c") + rule_nm("Gat_d"))
-            column.x, column.width = before.x + before.length, space
+                raise BuildError(f"gates {before.net} and {after.net} differ in width across an uncontacted node")
+            column.x, column.width = before.x + before.length, rule_nm("Gat_b")
         else:
             x = start if index == 0 else gates[index - 1].x + gates[index - 1].length + gap(column, gates[index - 1])
             if index in column_tracks:
@@ -152,11 +150,6 @@ def diffusion(cell: CellLayout, kind: str, columns: list[Column], gates: list[Ga
         left, right = columns[index], columns[index + 1]
         x1 = left.x - enclosure if left.contacts != "none" else left.x
         x2 = right.x + right.width + enclosure if right.contacts != "none" else right.x + right.width
-        # Across an uncontacted node the taller gate's diffusion stops Gat.d short of the other gate.
-        if left.contacts == "none" and gates[index - 1].width < gate.width:
-            x1 = left.x + rule_nm("Gat_d")
-        if right.contacts == "none" and gates[index + 1].width < gate.width:
-            x2 = right.x + right.width - rule_nm("Gat_d")
         if left.contacts != "none" and left.height > gate.width:
             x1 = max(x1, (gates[index - 1].x + gates[index - 1].length + rule_nm("Gat_d")) if index else x1)
         if right.contacts != "none" and right.height > gate.width and index + 1 < len(gates):
@@ -201,10 +194,24 @@ def gate_poly(cell: CellLayout, gate: Gate, channel: tuple[int, int], pad: tuple
 
 def gate_pad(cell: CellLayout, gate: Gate, pad: tuple[int, int]) -> None:
     cut = template().contact
-    half = cut // 2 + rule_nm("Cnt_d")
-    cell.add("poly", Rect(min(gate.x, gate.pad_x - half), pad[0], max(gate.x + gate.length, gate.pad_x + half), pad[1]))
+    left, right = pad_bar(gate)
+    cell.add("poly", Rect(left, pad[0], right, pad[1]))
     middle = (pad[0] + pad[1]) // 2
     cell.add("pc", Rect(gate.pad_x - cut // 2, middle - cut // 2, gate.pad_x + cut // 2, middle + cut // 2))
+
+
+def check_pad_row(name: str, row: str, bars: list[tuple[int, int]]) -> None:
+    """The poly bars of one pad row, each from its gate to its contact's pad, keep Gat.b apart."""
+    space = rule_nm("Gat_b")
+    ordered = sorted(bars)
+    for (_, right), (left, _) in zip(ordered, ordered[1:]):
+        if left - right < space:
+            raise BuildError(f"{name}: {row} gate pads end at {right} nm and start at {left} nm, under Gat.b")
+
+
+def pad_bar(gate: Gate) -> tuple[int, int]:
+    half = template().contact // 2 + rule_nm("Cnt_d")
+    return min(gate.x, gate.pad_x - half), max(gate.x + gate.length, gate.pad_x + half)
 
 
 # THE CELL
@@ -219,6 +226,9 @@ def domino_or4(name: str, sizes: Sizes, stack: str | None = None) -> CellLayout:
     for field in (field for field in fields if field != "foot"):
         check_device(name, field, widths[field], t.pmos_band if field in ("precharge", "keeper", "out_p")
                      else t.nmos_band)
+    if stack and widths["n2"] != widths["n3"]:
+        raise BuildError(f"{name}: parameters n2 {sizes.n2} um and n3 {sizes.n3} um differ; MID has no contact, "
+                         "so the stack takes one width")
     if keeper_length < t.gate_length:
         raise BuildError(f"{name}: parameter keeper_length {sizes.keeper_length} um is below "
                          f"{t.gate_length / 1000:.3f} um")
@@ -296,13 +306,14 @@ def domino_or4(name: str, sizes: Sizes, stack: str | None = None) -> CellLayout:
     # sits on the track nearest its FOOT column.
     pad_half = cut // 2 + rule_nm("Cnt_d")
     left_pad = (n3.centre + PAD_OFFSET if stack else t_d) + pad_half
-    least = {offset: left_pad + rule_nm("Gat_b")}
+    least = {}
     if stack:
         # N2's pad moves left towards D's and keeps Gat.b from it.
         least[4] = t_d + 2 * pad_half + rule_nm("Gat_b") + PAD_OFFSET - length // 2
     place_tail(least=least)
     fingers = tail_gates[offset:offset + 2]
-    t_clk = track_at_or_after(max(t_d + pitch, tail[offset + 1].centre - pitch // 2))
+    t_clk = track_at_or_after(max(t_d + pitch, tail[offset + 1].centre - pitch // 2,
+                                  left_pad + rule_nm("Gat_b") + pad_half))
     inverter = offset + 2
     t_inv = track_at_or_after(max(t_clk + pitch, tail_gates[inverter].centre - PAD_OFFSET - pitch // 2))
     for gate in fingers:
@@ -466,10 +477,13 @@ def domino_or4(name: str, sizes: Sizes, stack: str | None = None) -> CellLayout:
         stub(column.centre, low_end(column), t.height + rail)
 
     # POLY PADS
+    footer_bar = (min(fingers[0].x, t_clk - pad_half), max(fingers[1].x + length, t_clk + pad_half))
+    check_pad_row(name, "NMOS", [pad_bar(gate) for _, chain_gates in chains for gate in chain_gates
+                                 if gate.pad != "footer"] + [footer_bar])
+    check_pad_row(name, "PMOS", [pad_bar(gate) for gate in pgates])
     for gate in [gate for _, chain_gates in chains for gate in chain_gates if gate.pad != "footer"]:
         gate_pad(cell, gate, t.nmos_gate_pad)
-    cell.add("poly", Rect(min(fingers[0].x, t_clk - pad_half), t.nmos_gate_pad[0],
-                          max(fingers[1].x + length, t_clk + pad_half), t.nmos_gate_pad[1]))
+    cell.add("poly", Rect(footer_bar[0], t.nmos_gate_pad[0], footer_bar[1], t.nmos_gate_pad[1]))
     cell.add("pc", Rect(t_clk - cut // 2, contact_y[0], t_clk + cut // 2, contact_y[1]))
     for gate in pgates:
         gate_pad(cell, gate, t.pmos_gate_pad)

@@ -84,6 +84,16 @@ def paths(cell: Cell) -> list[str]:
                 raise BuildError(f"{cell.name}: when {when!r} reads {', '.join(unknown)}, not an input of the cell")
             path = f"if ({condition.verilog()}) {path}"
         lines.append(path)
+    # Where every path of a pin pair has a condition, the states left out take
+    # the slowest of them, so that no state of the inputs runs with no delay.
+    pairs = {(output, related) for output, related, _ in found}
+    for output, related in sorted(pairs, key=lambda pair: [key[:2] for key in found].index(pair)):
+        conditioned = [delays for (o, r, when), delays in found.items() if (o, r) == (output, related)]
+        if any(when is None for (o, r, when) in found if (o, r) == (output, related)):
+            continue
+        values = [max((delays[name] for delays in conditioned if name in delays), key=float)
+                  for name in ("cell_rise", "cell_fall") if any(name in delays for delays in conditioned)]
+        lines.append(f"ifnone ({related} => {output}) = ({', '.join(values)});")
     return lines
 
 
