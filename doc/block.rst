@@ -66,7 +66,8 @@ Results
 -------
 
 From ``build/block/report.txt`` of ``python -m emberkeep.flow.block`` on the
-working machine, with the OR4 cells in the netlist:
+working machine, with the OR4 cells in the netlist and their Liberty in
+``lib/``:
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +84,11 @@ working machine, with the OR4 cells in the netlist:
    * - Utilisation
      - 29.5% (449 um2 of logic cells); the taps fill the other 70.5%
    * - Signal nets
-     - 41, with 825 um of detailed route
+     - 41, with 823.7 um of detailed route
    * - Route violations
      - 0
    * - Run time
-     - OpenROAD 6.2 s, GDS merge 2.9 s
+     - OpenROAD 6.6 s, GDS merge 3.1 s
    * - signoff ``routed``
      - passed (``signoff run signoff/ember_keep.toml --only routed``): every
        row cell used as drawn, and no DRC violation or LVS mismatch

@@ -122,8 +122,10 @@ Plan review
        --r9 CELL`` checks once that it is the slowest (doc/domino.rst). On the
        extracted ``ek_dor4_foot_1`` at tt it gives 299.3 ps held, 289.4 ps
        with ``A`` alone and 273.4 ps with the inputs falling, and 325.0, 309.0
-       and 282.7 ps for ``ek_dor4_fdst_1``. signoff's 5% tolerance would not
-       see a table taken with one input high, so this check stands in.
+       and 282.7 ps for ``ek_dor4_fdst_1``. The held state is 3.1% to 5.2%
+       slower than one input high, so signoff's 5% tolerance would miss a
+       table taken with one input high at most points, and this check stands
+       in.
      - ``tests/test_domino_char.py``, the R9 command on both extracted cells at
        tt and ss
    * - R10
@@ -133,9 +135,11 @@ Plan review
      - Both readings were simulated from the schematic at tt and ss (doc/domino.rst).
        In both, ``FOOT`` peaks at 53 to 55 mV in evaluation and ``N2`` carries
        only displacement charge (-0.17 fC in reading A). Both have ``N2`` on and
-       ``N3`` off in precharge with an input high and less standby power, so
-       reading A, the stack from ``DYN`` to VSS, is drawn as the closest to the
-       text. ``ek_dor4_fdst_1`` is drawn in reading A. The bench figure of the
+       ``N3`` off in precharge with an input high, but neither leaks less than
+       the footed gate with the clock held (122.7 pW footed, 124.2 pW A and
+       123.5 pW B at tt with ``CLK`` low), so neither behaves fully as section 3
+       says, and reading A, the stack from ``DYN`` to VSS, is drawn as the
+       closest to the text. ``ek_dor4_fdst_1`` is drawn in reading A. The bench figure of the
        charge through ``N2`` on the extracted cell comes with the domino benches.
      - ``python -m emberkeep.benches.fdstdl_readings``,
        ``tests/test_domino_bench.py``, signoff lvs of ``ek_dor4_fdst_1``
@@ -444,21 +448,22 @@ test that now covers it.
      - high
      - The NMOS devices share one chain, and the FDSTDL cell keeps its
        devices and Metal1 left of column 12, so its outline is 13 sites and
-       its last site holds only the column's straps. Every generator refuses
-       Metal1 in an inner reserved column. T1 itself stays open for the DICE
-       cells.
-     - ``tests/test_domino_layout.py`` (Metal1 across column 12, and sizes
-       that would need the column); ``tests/test_generators.py``
+       its last site holds only the column's straps. The inverter and domino
+       generators refuse Metal1 in an inner reserved column. T1 itself stays
+       open for the DICE cells.
+     - ``tests/test_domino_layout.py`` (Metal1 across column 12, and legs too
+       narrow for the FDSTDL cell to fit left of it)
    * - D4
      - The keeper is not the weakest that meets the rows
      - A 0.15 um keeper of 2.0 um length also meets every row (0.308 V DC
        noise at ss), and is weaker than the drawn 0.15/0.5 um keeper.
      - low
      - Not changed. Past L = 0.4 to 0.5 um the keeper's gate loads ``X``, so
-       tpHH and power rise again, and a longer keeper needs row width that the
-       13-site FDSTDL cell does not have. The keeper is the weakest that meets
-       the rows among keepers of at most 0.5 um length, and doc/domino.rst says
-       so.
+       tpHH and power rise again, and the 2.0 um keeper keeps only 8 mV of the
+       DC noise row at ss. Both cells would hold a 2.0 um keeper at their
+       present width. The keeper is the weakest that meets the rows among
+       keepers of at most 0.5 um length, doc/domino.rst says so, and the row
+       ``unbuilt:review:D4`` stands in ``signoff/pending``.
      - ``python -m emberkeep.benches.keeper_sweep`` (doc/domino.rst, keeper
        sweep)
    * - D5

@@ -316,10 +316,12 @@ What the stack does, in both readings:
   29% less in reading A), at 5.5 ps more tpHH than the narrow stack and 3.5
   times its contention current.
 
-Both readings have ``N2`` on and ``N3`` off in precharge with an input high and
-draw less standby power than the footed gate at both corners, so both behave as
-section 3 describes by those two measures. We draw reading A, the stack from
-``DYN`` to VSS, because it is the reading closest to the text. Section 3 puts
+Both readings have ``N2`` on and ``N3`` off in precharge with an input high.
+Neither leaks less than the footed gate with the clock held, which is the plan's
+measure of section 3's claim, though both draw less standby power with the
+clock running. So neither reading behaves fully as section 3 describes. We draw
+reading A, the stack from ``DYN`` to VSS, because it is the reading closest to
+the text. Section 3 puts
 the pair in the output section with the keeper and the inverter, and the CEDL
 gate of section 2, from which the pair comes, stacks it between the dynamic node
 and ground. The script makes the same choice from the table. Note that the
@@ -341,8 +343,11 @@ sizes are given here with figures. The choices are:
 - The footer has two 1.0 um fingers, just inside the 1.08 um band.
 - The output PMOS is 1.88 um, the largest PMOS finger, because the rising ``X``
   sets tpHH. The output NMOS (0.4 um) only precharges ``X``.
-- The precharge PMOS is 0.5 um, so that ``X`` falls within 0.3 ns (tt) and
-  0.45 ns (ss) of ``CLK`` falling with an input held high.
+- The precharge PMOS is 0.5 um, so that on the schematic ``X`` falls within
+  0.3 ns (tt) and 0.45 ns (ss) of ``CLK`` falling with an input held high. The
+  extracted cells miss that target by up to 6%: with ``A`` alone held high they
+  take 289.4 ps (footed) and 309.0 ps (FDSTDL) at tt, and 449.6 ps and 476.7 ps
+  at ss (the R9 table below).
 
 Keeper sweep
 ~~~~~~~~~~~~
@@ -370,8 +375,10 @@ falls. The 2.0 um keeper still meets the DC row at ss with 0.308 V.
 
 The keeper is the weakest that meets every row at both corners among keepers of
 at most 0.5 um length: W = 0.15 um, L = 0.5 um (K = 0.231) for both cells. The
-longer keepers are weaker still and also meet the rows, but they are slower,
-draw more power and take more of the row, so they are not taken.
+longer keepers are weaker still and also meet the rows, but they are slower
+and draw more power, and the 2.0 um keeper keeps only 8 mV of the DC noise row
+at ss, so they are not taken. Both cells would hold a 2.0 um keeper at their
+present width, so row width plays no part in the choice (finding D4).
 
 .. list-table:: Keeper sweep, ``ek_dor4_foot_1``
    :header-rows: 1
@@ -463,7 +470,11 @@ points at W = 0.15 um, L = 0.5 um. Standby power is from
      - 3.240
      - 7.083
 
-Both cells evaluate 26% to 28% faster than ``sg13g2_or4_1`` at both corners.
+On the schematics both cells evaluate 26% to 28% faster than
+``sg13g2_or4_1`` at both corners. The committed Liberty of the extracted cells
+gives ``A`` to ``X`` at the same point as 139.7 ps (footed) and 143.6 ps
+(FDSTDL) at tt and 202.0 ps and 208.3 ps at ss, 20% to 23% faster than the
+kit's cell.
 ``make sizing`` runs both scripts, in 327 s on this machine.
 
 Layout
@@ -507,7 +518,8 @@ precharge pad. Metal2 lies only on Metal2 tracks and belongs to ``OBS`` in the
 LEF, which moves Magic's Metal2 of a pin net into ``OBS``, so the pins stay on
 Metal1 as the template requires.
 
-The pads of ``A`` to ``D`` and ``CLK`` lie on consecutive Metal2 tracks, each
+The pads of ``A`` to ``D`` lie on consecutive Metal2 tracks and ``CLK``'s two
+tracks further on, each
 0.29 um wide and long enough below the gate contact for a ``Via1`` on the track at
 y = 1.68 um. ``X`` is a vertical Metal1 wire on its own track. ``DYN`` and ``FOOT``
 are labelled on their runs in the top cell.
@@ -536,8 +548,10 @@ signoff/ember_keep.toml``, and the kit's area is the one in its Liberty. The
 FDSTDL cell is 13 sites wide, so its outline holds reserved column 12, whose
 straps leave no room for a Metal1 wire to cross (finding T1). Its devices and
 Metal1 end left of that column, and its last site holds only the column's
-straps and the edge strips. Every generator refuses Metal1 in an inner reserved
-column. Both cells are clean in the kit's DRC, abutment, netgen LVS and LEF
+straps and the edge strips. The inverter and domino generators refuse Metal1
+in an inner reserved column, and the legs must be at least 0.58 um wide for
+the FDSTDL cell to fit left of it (narrower legs need a contact tab, which
+widens the chain). Both cells are clean in the kit's DRC, abutment, netgen LVS and LEF
 checks of signoff, and the kit's KLayout LVS matches them
 (``python -m emberkeep.checks.klvs``).
 
@@ -639,8 +653,8 @@ It reads the extracted netlist ``build/extracted/CELL.spice``::
 
 The held state is 3.1% to 5.2% slower than one input high at this point, and on a hand-written test
 netlist it was up to 10.3% slower elsewhere on the tt grid. signoff's tolerance is 5% or 2 ps, so its
-arcs check alone would not notice a precharge table built with one input high, and this check stands
-in for it. The domino study's tpLL lets the inputs fall with ``CLK`` and is never compared with the
+arcs check alone would miss a precharge table built with one input high at most points, and this check
+stands in for it. The domino study's tpLL lets the inputs fall with ``CLK`` and is never compared with the
 Liberty arc. The FDSTDL cell precharges 7% to 9% slower than the footed one, because its stack holds
 ``DYN`` down until ``X`` falls.
 
@@ -767,7 +781,7 @@ in either sample order, a garbled or missing waveform or measurement, a value
 just past each spec limit, the keeper pick in either order and the reading
 decision. One test runs ngspice twice: tpHH of ``ek_dor4_foot_1`` at tt by the
 bench (131.70 ps) against the same point in a plain deck, read from its
-waveform (131.68 ps), within 10%.
+waveform (131.68 ps), within 1%.
 
 ``tests/test_domino_layout.py`` holds the generator to its intent: a size just
 past each limit stops it with the parameter's name, both cells have their ports

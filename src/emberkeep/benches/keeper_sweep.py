@@ -23,8 +23,8 @@ KEEPERS = ([(width, LENGTH_UM) for width in (0.15, 0.22, 0.3, 0.45, 0.6, 0.9)]
            + [(0.15, length) for length in (0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.5, 2.0)])
 
 # Longer keepers are swept for the plot but never picked. They are weaker, but
-# their gate loads X, so tpHH and average power rise again, and they take more
-# of the row.
+# their gate loads X, so tpHH and average power rise again, and at 2.0 um the
+# DC noise row keeps only 8 mV at ss (finding D4).
 PICK_MAX_LENGTH_UM = 0.5
 
 RUNS_PER_POINT = (2 + domino.DC_STEPS) + (1 + domino.UNG_STEPS) + 3
