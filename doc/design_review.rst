@@ -5,7 +5,8 @@ The plan was read by three reviewers before any cell was drawn (findings R1 to
 R13). The change that ties the middle strips to their rails was read by one
 more reviewer (T1 to T3), and a second reading of the plan raised five cases
 (S1 to S5). A review of the first landing found five faults in what had been
-built (L1 to L5), and the domino cells five more (D1 to D5). Each row gives the failing case, its severity, the fix or the
+built (L1 to L5), and the domino cells five more (D1 to D5), which one more
+reviewer then read (V1 to V9). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -477,3 +478,104 @@ test that now covers it.
        not a clocked OR stops the build.
      - ``tests/test_domino_char.py``; ``make lib`` on both cells (2,146 runs
        in 97 s on 8 workers)
+
+Review of the domino cells
+--------------------------
+
+One reviewer who had no part in the domino work read the change against the
+plan and the issue, re-ran its figures and signoff's checks in a clone of its
+own, and tried each suspect with a run. The figures it re-ran (R9, the chosen
+keeper's DC noise, noise gain and hold, the Liberty and Verilog) came out the
+same. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - D4 gave row width as a reason against longer keepers
+     - Keepers of 1.5 and 2.0 um length drew both cells at their present
+       width, clean in Magic's DRC.
+     - medium
+     - The reason is dropped from D4, doc/domino.rst and the keeper sweep.
+       The length cap rests on delay, power and the DC noise margin, and D4
+       stays open.
+     - ``unbuilt:review:D4``
+   * - V2
+     - The generator failed at unequal stack widths and narrow legs, and
+       three spacing rules were never reached
+     - Every FDSTDL case with ``n2`` unlike ``n3`` stopped in reserved column
+       12. Removing the notch rules across ``MID`` or the footer pad's
+       ``Gat.b`` left every layout test passing.
+     - medium
+     - The stack takes one width and a different pair stops the generator
+       with its parameters named. The notch code across ``MID`` is gone. The
+       footer's pad track is chosen clear of its left neighbour, and both pad
+       rows are checked for ``Gat.b``. doc/domino.rst gives the legs' least
+       width (0.58 um) for the FDSTDL cell.
+     - ``tests/test_domino_layout.py`` (unequal stack, pad rows just past and
+       at ``Gat.b`` in either order, legs too narrow)
+   * - V3
+     - The tpHH second source allowed 10%
+     - A target at 60% of VDD gave 142.5 ps against 131.7 ps, and the test
+       still passed.
+     - medium
+     - The tolerance is 1%, as in the characteriser's second sources.
+     - ``tests/test_domino_bench.py``
+   * - V4
+     - The reading decision used standby power, not the plan's leakage
+     - With the clock held low, the footed gate leaks 122.7 pW and readings A
+       and B 124.2 and 123.5 pW at tt.
+     - low
+     - The script decides on leakage with the clock held low and high, and now
+       reports that neither reading behaves fully as section 3 says. Reading A
+       is drawn as before. R10 and doc/domino.rst say so.
+     - ``tests/test_domino_bench.py`` (lower and higher leakage in each
+       reading, and one of each)
+   * - V5
+     - The speed beside ``sg13g2_or4_1`` was a schematic figure
+     - The committed Liberty gives 139.7 to 143.6 ps at tt against the kit's
+       180.1 ps, 20% to 23% faster, not 26% to 28%.
+     - low
+     - doc/domino.rst gives both figures and names their sources.
+     -
+   * - V6
+     - The precharge sizing target is missed after extraction
+     - With ``A`` alone held high, the extracted FDSTDL cell takes 309.0 ps at
+       tt and 476.7 ps at ss against 0.3 and 0.45 ns.
+     - low
+     - Not resized. doc/domino.rst states the target as a schematic one and
+       gives the extracted figures.
+     - the R9 command
+   * - V7
+     - D3 claimed that every generator refuses Metal1 in a reserved column
+     - The strip and tap generators do not call ``check_metal1``, and
+       ``tests/test_generators.py`` has no such case.
+     - low
+     - D3 now names the inverter and domino generators and their test.
+     -
+   * - V8
+     - R9 said signoff would not see a table taken with one input high
+     - For the FDSTDL cell at tt the held state is 5.2% slower, past the 5%
+       tolerance.
+     - low
+     - Reworded: signoff would miss it at most points.
+     -
+   * - V9
+     - Two small errors in the notes
+     - ``CLK``'s pad is two tracks past ``D``'s, not on the next track, and
+       the block's route length was from an earlier run.
+     - low
+     - Both corrected from the current run.
+     -
+
+The reviewer also suspected, without a run, that the domino Verilog had no
+delay for ``CLK`` to ``X`` with two or more inputs high. It had none, so the
+Verilog writer now adds an ``ifnone`` path with the slowest delay of each edge
+wherever every path of a pin pair has a condition (``tests/test_verilog.py``).
