@@ -610,7 +610,9 @@ The data input arcs could lose their ``when`` and still pass, because ``CLK`` hi
 low is the only state in which they switch ``X``.
 
 The Verilog model holds the function as an ``assign`` and one ``specify`` path per arc, each with the
-table's value at the middle of the grid. A path with only a rise table has one delay.
+table's value at the middle of the grid. A path with only a rise table has one delay. Because every
+path of the domino cells has a condition, each pin also gets an ``ifnone`` path with the slowest delay
+of each edge, so that ``CLK`` rising with two or more inputs high still has a delay.
 
 Precharge side states (R9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

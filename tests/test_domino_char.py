@@ -114,9 +114,14 @@ def test_input_arc_rises_from_the_precharged_state(characterised):
 def test_verilog_paths_lie_in_their_tables(characterised, tmp_path):
     _, _, cell = characterised
     text = verilog.write(cell, FUNCTION, "lib/ember_keep_tt_1p20V_25C.lib")
-    paths = re.findall(r"^    (.*\(\w+ => X\) = \(([0-9.]+)\);)$", text, re.M)
+    paths = re.findall(r"^    (if .*\(\w+ => X\) = \(([0-9.]+)\);)$", text, re.M)
     assert all(path.startswith(f"if (CLK) ({pin} => X)") for (path, _), pin in zip(paths, GATE.inputs))
     assert len(paths) == 6
+    # The states that no condition names take the slowest delay of each edge.
+    rise = max(value for path, value in paths if "(CLK => X)" in path and "A & B & C & D" not in path)
+    fall = next(value for path, value in paths if "if (A & B & C & D) (CLK => X)" in path)
+    assert f"    ifnone (CLK => X) = ({rise}, {fall});" in text.splitlines()
+    assert [line.split("(")[1].split()[0] for line in text.splitlines() if "ifnone" in line] == [*GATE.inputs, "CLK"]
     arcs = cell.pins[-1].timing
     for (path, value), arc in zip(paths, arcs):
         table = arc.tables["cell_rise" if "cell_rise" in arc.tables else "cell_fall"]
