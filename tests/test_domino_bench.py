@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FOOTED = ROOT / "schematics" / "ek_dor4_foot_1.cdl"
 FDSTDL = ROOT / "schematics" / "ek_dor4_fdst_1.cdl"
 CASES = Path(__file__).parent / "cases" / "domino"
-TT = domino.CORNERS["tt"]
+TT = domino.corners()["tt"]
 VDD = TT.vdd
 
 

@@ -2,16 +2,15 @@ import math
 import re
 from collections.abc import Callable
 from dataclasses import dataclass
+from functools import cache
 from pathlib import Path
 
 from .. import BuildError
+from ..catalogue import configuration
+from ..characterise.library import corners as spec_corners
 from ..characterise.model import Corner
 from ..spice import model_lib, run_deck
 
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.20, 25.0),
-    "ss": Corner("ss", "ss", 1.08, 125.0),
-}
 PORTS = ("A", "B", "C", "D", "CLK", "X", "VDD", "VSS")
 INPUTS = ("A", "B", "C", "D")
 KIT_DEVICE = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
@@ -37,6 +36,12 @@ HOLD_MIN_PCT = 90.0
 DC_STEPS = 8
 UNG_STEPS = 12
 RAIL = 0.999                 # share of VDD at which an output pulse counts as full swing
+
+
+@cache
+def corners() -> dict[str, Corner]:
+    """The corners of the locked specification, by name."""
+    return {corner.name: corner for corner in spec_corners(configuration("ember_keep"))}
 
 
 def ramp_s(slew_s: float = SLEW_S) -> float:

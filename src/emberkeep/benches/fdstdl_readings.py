@@ -63,7 +63,7 @@ def circuits(root: Path, folder: Path) -> list[Circuit]:
 
 
 def measure(circuit: Circuit, corner_name: str, folder: Path, progress: Progress) -> Row:
-    corner = domino.CORNERS[corner_name]
+    corner = domino.corners()[corner_name]
     run = folder / f"{circuit.label.replace(', ', '_').replace(' ', '_')}_{corner_name}"
     stack = "MN2" if circuit.reading else None
     evaluation = domino.evaluate(circuit.netlist, corner, run / "evaluate", stack=stack, progress=progress)
@@ -76,7 +76,7 @@ def measure(circuit: Circuit, corner_name: str, folder: Path, progress: Progress
 def behaves(row: Row, footed: Row) -> bool:
     """Section 3: N2 on and N3 off in precharge with an input high, and less leakage than the footed gate
     with the clock held low and held high."""
-    vdd = domino.CORNERS[row.corner].vdd
+    vdd = domino.corners()[row.corner].vdd
     return row.evaluation.n2_on_n3_off(vdd) and all(
         own < other for own, other in zip(row.leakage_w, footed.leakage_w))
 
@@ -117,7 +117,7 @@ def report(rows: list[Row], decision: tuple[str, str], runs: int, seconds: float
                "standby nW", "FOOT low mV", "leak CLK low pW", "leak CLK high pW", "tpLL held ps"]
     lines = []
     for row in rows:
-        evaluation, vdd = row.evaluation, domino.CORNERS[row.corner].vdd
+        evaluation, vdd = row.evaluation, domino.corners()[row.corner].vdd
         on_off = "-" if row.circuit.reading is None else ("yes" if evaluation.n2_on_n3_off(vdd) else "no")
         lines.append([
             row.circuit.label, row.corner, f"{evaluation.tphh * 1e12:.1f}", f"{evaluation.foot_peak * 1e3:.1f}",
@@ -152,7 +152,7 @@ def main(argv: list[str] | None = None) -> int:
     start = time.monotonic()
     root = project_root()
     folder = root / FOLDER
-    plan = [(circuit, corner) for circuit in circuits(root, folder) for corner in domino.CORNERS]
+    plan = [(circuit, corner) for circuit in circuits(root, folder) for corner in domino.corners()]
     progress = Progress(len(plan) * RUNS_PER_CIRCUIT, "readings")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(measure, circuit, corner, folder, progress) for circuit, corner in plan]

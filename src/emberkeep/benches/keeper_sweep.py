@@ -69,7 +69,7 @@ def variant(cell: str, root: Path, folder: Path, width_um: float, length_um: flo
 
 def measure(cell: str, corner_name: str, width_um: float, length_um: float, netlist: Path, folder: Path,
             progress: Progress) -> Point:
-    corner = domino.CORNERS[corner_name]
+    corner = domino.corners()[corner_name]
     run = folder / cell / corner_name / keeper_tag(width_um, length_um)
     dc = domino.dc_noise(netlist, corner, run / "dc", progress=progress)
     ung = domino.unity_noise_gain(netlist, corner, run / "ung", progress=progress)
@@ -133,7 +133,7 @@ def report(points: list[Point], picks: dict[str, tuple[float, float] | None], dr
         "",
     ]
     headers = ["keeper W um", "L um", "K"]
-    for corner in domino.CORNERS:
+    for corner in domino.corners():
         headers += [f"{corner} DC V", f"{corner} UNG V", f"{corner} hold %", f"{corner} tpHH ps", f"{corner} power uW"]
     headers.append("meets")
     for cell in CELLS:
@@ -143,7 +143,7 @@ def report(points: list[Point], picks: dict[str, tuple[float, float] | None], dr
             own = {point.corner: point for point in points
                    if point.cell == cell and (point.width_um, point.length_um) == (width, length)}
             row = [f"{width:.2f}", f"{length:.2f}", f"{width / legs[cell]:.3f}"]
-            for corner in domino.CORNERS:
+            for corner in domino.corners():
                 point = own[corner]
                 row += [f"{point.dc_v:.3f}", f"{'>=' if point.ung_bound else ''}{point.ung_v:.3f}",
                         f"{point.hold_pct:.3f}", f"{point.tphh_s * 1e12:.1f}", f"{point.power_w * 1e6:.3f}"]
@@ -180,7 +180,7 @@ def plot(points: list[Point], picks: dict[str, tuple[float, float] | None], path
     styles = {"tt": "-", "ss": "--"}
     for axis, (field, scale, label, limit) in zip(axes.flat, panels):
         for cell in CELLS:
-            for corner in domino.CORNERS:
+            for corner in domino.corners():
                 own = sorted((point for point in points if point.cell == cell and point.corner == corner),
                              key=lambda point: point.strength_um)
                 axis.plot([point.strength_um for point in own], [getattr(point, field) * scale for point in own],
@@ -213,7 +213,7 @@ def main(argv: list[str] | None = None) -> int:
     start = time.monotonic()
     root = project_root()
     folder = root / FOLDER
-    kit = {corner: kit_tphh(corner) for corner in domino.CORNERS}
+    kit = {corner: kit_tphh(corner) for corner in domino.corners()}
     drawn, legs, plan = {}, {}, []
     for cell in CELLS:
         schematic = domino.read_schematic(root / "schematics" / f"{cell}.cdl")
@@ -222,7 +222,7 @@ def main(argv: list[str] | None = None) -> int:
         legs[cell] = schematic.device("MNA").microns("w")
         for width, length in KEEPERS:
             netlist = variant(cell, root, folder, width, length)
-            plan += [(cell, corner, width, length, netlist) for corner in domino.CORNERS]
+            plan += [(cell, corner, width, length, netlist) for corner in domino.corners()]
 
     progress = Progress(len(plan) * RUNS_PER_POINT, "keeper sweep", every=25)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
