@@ -135,7 +135,7 @@ def test_strip_case_has_flipped_rows_and_one_site_gaps():
                           "tests/cases/template/strips_place.tcl", views)
     rows, cells = rows_and_cells(out / "6_final.def")
     gaps = one_site_gaps(cells, widths(ROOT / views.lef), views.tap)
-    assert ("s0", "s1") in gaps and ("s2", "s3") in gaps
+    assert ("s0", "s1") in gaps and ("s2", "s3") in gaps and ("s6", "s7") in gaps
     assert flipped_rows_used(rows, cells, views.tap)
 
 

@@ -13,7 +13,7 @@ from conftest import ROOT
 CASES = Path(__file__).parent / "cases" / "supply"
 LIBRARY_DECK = ROOT / "benches" / "supply.sp"
 TEMPLATE_DECK = ROOT / "benches" / "supply_template.sp"
-STRIPS = ["ek_strip_1", "ek_strip_2", "ek_strip_16"]
+STRIPS = ["ek_strip_1", "ek_strip_2", "ek_strip_16", "ek_strip_48"]
 LEAK_OHM = 1e6
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -75,7 +75,7 @@ def test_tap_capacitance_is_its_netlist_capacitance(netlists, corner, tmp_path):
 
 @pytest.mark.tools
 def test_each_strip_gets_its_own_capacitance(netlists, tmp_path):
-    # The three strips differ, so a figure printed under another cell's name fails.
+    # The strips differ, so a figure printed under another cell's name fails.
     figures = run_bench(TEMPLATE_DECK, [netlists[cell] for cell in STRIPS], corners("template")[0], tmp_path)
     hand = {cell: capacitance(netlists[cell], "VDD", "VSS") * 1e15 for cell in STRIPS}
     assert len({round(value, 4) for value in hand.values()}) == len(STRIPS)
@@ -87,11 +87,11 @@ def test_each_strip_gets_its_own_capacitance(netlists, tmp_path):
 @pytest.mark.tools
 @pytest.mark.parametrize("corner", corners("template"), ids=lambda corner: corner["name"])
 def test_leaking_strip_exceeds_the_supply_limit(netlists, corner, tmp_path):
-    cells = [CASES / "ek_strip_1_leaky.spice", netlists["ek_strip_2"], netlists["ek_strip_16"]]
+    cells = [CASES / "ek_strip_1_leaky.spice"] + [netlists[cell] for cell in STRIPS[1:]]
     figures = run_bench(TEMPLATE_DECK, cells, corner, tmp_path)
     assert figures["ek_strip_1_leak_pa"] == pytest.approx(corner["vdd"] / LEAK_OHM * 1e12, rel=0.01)
     assert figures["ek_strip_1_leak_pa"] > limit("template", "ek_strip_1")
-    for cell in ("ek_strip_2", "ek_strip_16"):
+    for cell in STRIPS[1:]:
         assert 0 <= figures[f"{cell}_leak_pa"] <= limit("template", cell)
 
 
@@ -135,7 +135,7 @@ def test_deck_without_title_raises():
 
 @pytest.mark.tools
 def test_garbled_netlist_fails_the_run(netlists, tmp_path):
-    cells = [CASES / "ek_strip_1_garbled.spice", netlists["ek_strip_2"], netlists["ek_strip_16"]]
+    cells = [CASES / "ek_strip_1_garbled.spice"] + [netlists[cell] for cell in STRIPS[1:]]
     with pytest.raises(BuildError, match="ngspice failed"):
         run_bench(TEMPLATE_DECK, cells, corners("template")[0], tmp_path)
 

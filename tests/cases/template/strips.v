@@ -6,4 +6,6 @@ module strips ();
   ek_strip_16 s3 ();
   ek_strip_16 s4 ();
   ek_strip_2  s5 ();
+  ek_strip_48 s6 ();
+  ek_strip_2  s7 ();
 endmodule

@@ -1,5 +1,5 @@
-# Sourced by block/pnr.tcl in place of the placers. Rows 0 and 2 are N and row 1
-# FS. A cell in an N row is N (R0) or FN (MY) and in an FS row FS (MX) or S (R180).
+# Sourced by block/pnr.tcl in place of the placers. Rows 0 and 2 are N and rows 1
+# and 3 FS. A cell in an N row is N (R0) or FN (MY) and in an FS row FS (MX) or S (R180).
 # Site 0 holds the row-end tap, and ek_strip_1 fills every gap.
 
 # ONE-SITE GAPS, THE SECOND IN A FLIPPED ROW
@@ -11,3 +11,7 @@ place_at s3 1 [expr {2 + 2 + 1}] R180
 # ABUTTED
 place_at s4 2 2 R0
 place_at s5 2 [expr {2 + 16}] MY
+
+# INNER RESERVED COLUMNS IN A FLIPPED ROW, THEN A ONE-SITE GAP
+place_at s6 3 2 MX
+place_at s7 3 [expr {2 + 48 + 1}] R180
