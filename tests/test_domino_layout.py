@@ -6,7 +6,7 @@ import pytest
 from emberkeep import BuildError
 from emberkeep.cells import FDSTDL, FOOTED
 from emberkeep.cells.domino import DYN_RUN_N, FOOT_RUN, check_pad_row, domino_or4
-from emberkeep.cells.intent import check_metal1, check_metal2
+from emberkeep.cells.intent import check_metal2
 from emberkeep.geometry import CellLayout, Rect
 from emberkeep.tech import template
 
@@ -68,17 +68,10 @@ def test_fdstdl_is_wider_than_the_footed_gate():
     assert domino_or4("ek_a", FDSTDL, "dyn").sites > domino_or4("ek_b", FOOTED).sites
 
 
-def test_metal1_across_an_inner_reserved_column_fails():
-    cell = CellLayout("ek_wide_case", 14, 6720, 5880)
-    cell.rails = {"VSS": Rect(0, -220, 6720, 220), "VDD": Rect(0, 5660, 6720, 6100)}
-    for rect in (*cell.rails.values(), Rect(5850, -220, 6150, 2300), Rect(5000, 2480, 6600, 2640)):
-        cell.add("metal1", rect)
-    with pytest.raises(BuildError, match="ek_wide_case: Metal1 at .* lies in reserved column 12"):
-        check_metal1(cell)
-
-
 def test_cell_that_needs_an_inner_reserved_column_stops():
-    with pytest.raises(BuildError, match="lies in reserved column 12"):
+    # Legs of 0.50 um push the FDSTDL chain across the strips of column 12.
+    with pytest.raises(BuildError, match=r"ek_case: ndiff at .* lies 0\.000 um from the ptap strip at 5\.850 -0\.150 "
+                                         r"6\.150 2\.300 um"):
         domino_or4("ek_case", replace(FDSTDL, leg=0.50), "dyn")
 
 

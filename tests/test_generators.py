@@ -5,10 +5,12 @@ import pytest
 
 from emberkeep import BuildError
 from emberkeep.cells import ALL
-from emberkeep.cells.intent import check_metal1, check_pins
+from emberkeep.cells.intent import check_metal1, check_pins, check_tie_clearance
 from emberkeep.cells.inv import inverter
+from emberkeep.cells.row import frame
 from emberkeep.cells.strip import strip
 from emberkeep.geometry import CellLayout, Rect
+from emberkeep.tech import template
 
 # The Magic types of the plan; pSD and other implants are never painted.
 ALLOWED = {"ndiff", "pdiff", "poly", "ndc", "pdc", "pc", "psd", "nsd", "psc", "nsc",
@@ -123,6 +125,116 @@ def test_narrow_metal1_near_side_is_not_wide():
 def test_strap_merged_with_a_source_is_wide():
     with pytest.raises(BuildError, match=r"M1\.e"):
         check_metal1(metal_cell(Rect(90, 220, 390, 2300), Rect(90, 220, 820, 1150)))
+
+
+def test_metal1_across_an_inner_reserved_column_passes():
+    cell = CellLayout("ek_wide_case", 14, 6720, 5880)
+    cell.rails = {"VSS": Rect(0, -220, 6720, 220), "VDD": Rect(0, 5660, 6720, 6100)}
+    for y in template().m1_tracks():
+        cell.add("metal1", Rect(5000, y - 80, 6600, y + 80))
+    check_metal1(cell)
+
+
+# TIE STRIP CLEARANCE
+# A 16-site frame has its inner ptap and ntap strips in column 12, from
+# x = 5.85 to 6.15 um.
+STRIP_LEFT, STRIP_RIGHT = 5850, 6150
+
+
+def beside_strip(side: str, space: int, width: int, low: int, high: int) -> Rect:
+    """A rectangle the given space left or right of the column-12 strips."""
+    if side == "left":
+        return Rect(STRIP_LEFT - space - width, low, STRIP_LEFT - space, high)
+    return Rect(STRIP_RIGHT + space, low, STRIP_RIGHT + space + width, high)
+
+
+def device_case(side: str, diffusion: str, space: int, gate_space: int | None = None) -> CellLayout:
+    """A 16-site frame with one device beside its column-12 strips, and its gate if a space is given."""
+    t = template()
+    cell = frame("ek_tie_case", 16)
+    band = t.nmos_band if diffusion == "ndiff" else t.pmos_band
+    device = beside_strip(side, space, 600, *band)
+    cell.add(diffusion, device)
+    if gate_space is not None:
+        cell.add("poly", beside_strip(side, gate_space, t.gate_length, band[0] - 180, band[1] + 180))
+    return cell
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("diffusion", ["ndiff", "pdiff"])
+def test_diffusion_at_its_tie_clearance_passes(side, diffusion):
+    check_tie_clearance(device_case(side, diffusion, 210))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("diffusion, strip", [("ndiff", "ptap"), ("pdiff", "ntap")])
+def test_diffusion_just_inside_its_tie_clearance_fails(side, diffusion, strip):
+    with pytest.raises(BuildError, match=rf"ek_tie_case: {diffusion} at .* um lies 0\.205 um from the {strip} "
+                                         r"strip at 5\.850 .* 6\.150 .*, under 0\.210 um"):
+        check_tie_clearance(device_case(side, diffusion, 205))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("diffusion", ["ndiff", "pdiff"])
+def test_gate_at_its_tie_clearance_passes(side, diffusion):
+    check_tie_clearance(device_case(side, diffusion, 210, gate_space=330))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("diffusion, kind, rule", [("ndiff", "NMOS", r"pSD\.j"), ("pdiff", "PMOS", r"pSD\.i")])
+def test_gate_just_inside_its_tie_clearance_fails(side, diffusion, kind, rule):
+    with pytest.raises(BuildError, match=rf"{kind} gate at .* lies 0\.325 um .* under 0\.330 um \(.*{rule}\)"):
+        check_tie_clearance(device_case(side, diffusion, 210, gate_space=325))
+
+
+@pytest.mark.parametrize("strip, low, high", [("ptap", 1630, 1930), ("ntap", 3150, 3450)])
+def test_poly_beside_a_strip_keeps_gat_d(strip, low, high):
+    cell = frame("ek_tie_case", 16)
+    cell.add("poly", beside_strip("right", 70, 300, low, high))
+    check_tie_clearance(cell)
+    cell = frame("ek_tie_case", 16)
+    cell.add("poly", beside_strip("left", 65, 300, low, high))
+    with pytest.raises(BuildError, match=rf"poly at .* lies 0\.065 um from the {strip} strip .* \(Gat\.d\)"):
+        check_tie_clearance(cell)
+
+
+def test_poly_across_a_strip_fails():
+    cell = frame("ek_tie_case", 16)
+    cell.add("poly", Rect(5000, 1630, 7000, 1930))
+    with pytest.raises(BuildError, match=r"poly at 5\.000 1\.630 7\.000 1\.930 um lies 0\.000 um from the ptap"):
+        check_tie_clearance(cell)
+
+
+def test_diffusion_at_the_edge_strips_is_judged_too():
+    cell = frame("ek_tie_case", 5)
+    cell.add("ndiff", Rect(355, 480, 1000, 1000))
+    with pytest.raises(BuildError, match=r"ndiff at 0\.355 .* lies 0\.205 um from the ptap strip at -0\.150"):
+        check_tie_clearance(cell)
+
+
+def test_diffusion_near_the_middle_strip_is_judged_too():
+    cell = frame("ek_tie_case", 5)
+    cell.add("ndiff", Rect(1000, 480, 1600, 1795))
+    with pytest.raises(BuildError, match=r"ndiff at .* lies 0\.205 um from the ptap strip at 0\.000 2\.000"):
+        check_tie_clearance(cell)
+
+
+@pytest.mark.parametrize("offset, clear", [(150, True), (145, False)])
+def test_diagonal_space_is_euclidean(offset, clear):
+    # Off a tie corner by 0.150 um each way is 0.212 um, by 0.145 um 0.205 um.
+    cell = CellLayout("ek_tie_case", 5, 2400, 5880)
+    cell.add("psd", Rect(0, 0, 300, 300))
+    cell.add("ndiff", Rect(300 + offset, 300 + offset, 1000, 1000))
+    if clear:
+        check_tie_clearance(cell)
+    else:
+        with pytest.raises(BuildError, match=r"lies 0\.205 um from the ptap strip"):
+            check_tie_clearance(cell)
+
+
+@pytest.mark.parametrize("name", ["ek_inv_2", "ek_dor4_foot_1", "ek_dor4_fdst_1"])
+def test_generated_cells_keep_every_tie_clearance(name):
+    check_tie_clearance(ALL[name]())
 
 
 @pytest.mark.tools

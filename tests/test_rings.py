@@ -6,7 +6,7 @@ import pytest
 
 from emberkeep import BuildError
 from emberkeep.cells import ALL
-from emberkeep.checks.rings import GATPOLY, check_gds, main, require_rings
+from emberkeep.checks.rings import GATPOLY, RINGS, check_gds, main, require_rings
 from emberkeep.checks.ties import ACTIV
 from emberkeep.checks.wells import NWELL, PSD, box_um, um
 from emberkeep.tech import GRID_NM, template
@@ -58,9 +58,9 @@ def ring_strips(sites: int) -> tuple[list[db.Box], list[db.Box]]:
                 [db.Box(-half, ntap_low, width + half, top + half)])
     ptap = [db.Box(0, -half, width, half), db.Box(0, ptap_low, width, ptap_high)]
     ntap = [db.Box(0, top - half, width, top + half), db.Box(0, ntap_low, width, ntap_high)]
-    for edge in (0, width):
-        ptap.append(db.Box(edge - half, -half, edge + half, ptap_high))
-        ntap.append(db.Box(edge - half, ntap_low, edge + half, top + half))
+    for centre in t.vertical_strips(sites):
+        ptap.append(db.Box(centre - half, -half, centre + half, ptap_high))
+        ntap.append(db.Box(centre - half, ntap_low, centre + half, top + half))
     return ptap, ntap
 
 
@@ -111,22 +111,23 @@ def write_cell(path: Path, devices: list[tuple[str, db.Box]], sites: int = SITES
     return path
 
 
-def hole(kind: str, sites: int = SITES) -> db.Box:
-    """Inside of the template ring around one device kind."""
+def hole(kind: str, sites: int = SITES, piece: int = 0) -> db.Box:
+    """Inside of one template ring around one device kind, counted from the left."""
     t = template()
     half = t.strip_width // 2
-    right = t.width(sites) - half
+    centres = t.vertical_strips(sites)
+    left, right = centres[piece] + half, centres[piece + 1] - half
     if kind == "NMOS":
-        return db.Box(half, half, right, t.ptap_middle[0])
-    return db.Box(half, t.ntap_middle[1], right, t.height - half)
+        return db.Box(left, half, right, t.ptap_middle[0])
+    return db.Box(left, t.ntap_middle[1], right, t.height - half)
 
 
-def band(kind: str, sites: int) -> db.Box:
-    """The device band of one kind between the inner edges of the edge strips."""
+def band(kind: str, sites: int, piece: int = 0) -> db.Box:
+    """The device band of one kind between the inner edges of two neighbouring vertical strips."""
     t = template()
-    half = t.strip_width // 2
     low, high = t.nmos_band if kind == "NMOS" else t.pmos_band
-    return db.Box(half, low, t.width(sites) - half, high)
+    ring = hole(kind, sites, piece)
+    return db.Box(ring.left, low, ring.right, high)
 
 
 def band_device(kind: str, column: int = 2) -> db.Box:
@@ -235,6 +236,41 @@ def test_strip_cell_ring_is_judged(tmp_path):
     window = db.Box(left, t.ntap_middle[0], left + t.strip_width, t.ntap_middle[1])
     path = edited_copy("ek_strip_16", tmp_path, window, cut=(ACTIV,))
     assert check_gds(path) == [f"PMOS band {box_um(band('PMOS', 16))} lies in no closed ntap ring"]
+    assert box_um(band("PMOS", 16)) == "0.150 3.520 5.850 5.400"
+
+
+# INNER RESERVED COLUMNS
+@pytest.mark.tools
+@pytest.mark.parametrize("piece, problem", [
+    (0, "NMOS band 0.150 0.480 5.850 1.560 lies in no closed ptap ring"),
+    (2, "NMOS band 11.910 0.480 17.370 1.560 lies in no closed ptap ring"),
+    (3, "NMOS band 17.670 0.480 22.890 1.560 lies in no closed ptap ring"),
+])
+def test_each_ring_between_vertical_strips_is_judged(tmp_path, piece, problem):
+    t = template()
+    left = hole("NMOS", 48, piece).left + 2 * t.site_width
+    window = db.Box(left, t.ptap_middle[0] - t.psd_rim, left + t.strip_width, t.ptap_middle[1] + t.psd_rim)
+    assert check_gds(edited_copy("ek_strip_48", tmp_path, window, cut=(ACTIV, PSD))) == [problem]
+
+
+@pytest.mark.tools
+def test_inner_strip_cut_leaves_one_wider_ring(tmp_path):
+    # Both neighbours still lie in one closed ring; the tie check names the cut strip.
+    t = template()
+    centre = t.vertical_strips(48)[2]
+    window = db.Box(centre - t.strip_width, t.nmos_band[0], centre + t.strip_width, t.nmos_band[1])
+    assert check_gds(edited_copy("ek_strip_48", tmp_path, window, cut=(ACTIV, PSD))) == []
+
+
+@pytest.mark.parametrize("kind", ["NMOS", "PMOS"])
+@pytest.mark.parametrize("side, piece", [("right", 0), ("left", 1)])
+def test_device_beside_an_inner_strip(tmp_path, kind, side, piece):
+    inside = against(band_device(kind), hole(kind, 16, piece), side, GRID_NM)
+    assert check_gds(write_cell(tmp_path / "ek_inside.gds", [(kind, inside)], sites=16)) == []
+    across = against(band_device(kind), hole(kind, 16, piece), side, -GRID_NM)
+    problems = check_gds(write_cell(tmp_path / "ek_across.gds", [(kind, across)], sites=16))
+    channels = [problem for problem in problems if problem.startswith(f"{kind} channel ")]
+    assert channels == [f"{kind} channel {box_um(gate(across))} lies in no closed {RINGS[kind]} ring"]
 
 
 @pytest.mark.tools

@@ -63,3 +63,38 @@ def test_row_geometry_agrees():
     assert t.nwell_bottom == t.ntap_middle[0] - nm(rules()["NW_e"])
     assert t.nwell_bottom - t.ptap_middle[1] >= nm(rules()["NW_f"])
     assert t.m1_tracks()[0] == 2 * t.m1_pitch and t.m1_tracks()[-1] == 12 * t.m1_pitch
+
+
+# RESERVED COLUMNS
+@pytest.mark.parametrize("sites, strips", [
+    (1, []), (2, []), (12, []), (13, []), (14, [12]), (16, [12]), (25, [12]), (26, [12, 24]),
+    (48, [12, 24, 36]), (49, [12, 24, 36]), (50, [12, 24, 36, 48]),
+])
+def test_inner_columns_get_strips_unless_in_the_last_site(sites, strips):
+    t = template()
+    assert t.contact_columns(sites) == [0]
+    assert t.strip_columns(sites) == strips
+    assert t.vertical_strips(sites)[1:-1] == [column * t.site_width + t.site_width // 2 for column in strips]
+
+
+def test_vertical_strips_include_both_edges():
+    t = template()
+    assert t.vertical_strips(48) == [0, 6000, 11760, 17520, 23040]
+
+
+@pytest.mark.parametrize("key, value", [("reserved_column_step", 0), ("inner_strip_sites_right", -1)])
+def test_unusable_column_rule_raises(tmp_path, key, value):
+    (tmp_path / "tech").mkdir()
+    text = (ROOT / "tech" / "template.toml").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"{key} ="))
+    (tmp_path / "tech" / "template.toml").write_text(text.replace(line, f"{key} = {value}"))
+    with pytest.raises(BuildError, match=f"tech/template.toml: {key} {value} is below"):
+        template(tmp_path)
+
+
+def test_missing_column_rule_raises(tmp_path):
+    (tmp_path / "tech").mkdir()
+    text = (ROOT / "tech" / "template.toml").read_text()
+    (tmp_path / "tech" / "template.toml").write_text(text.replace("inner_strip_sites_right = 1\n", ""))
+    with pytest.raises(BuildError, match="missing key 'inner_strip_sites_right'"):
+        template(tmp_path)

@@ -6,9 +6,10 @@ import pytest
 
 from emberkeep import BuildError
 from emberkeep.cells import ALL
-from emberkeep.checks.ties import ACTIV, CONT, METAL1, METAL1_TEXT, check_gds, main, require_ties, strip_contacts
+from emberkeep.checks.ties import (ACTIV, CONT, METAL1, METAL1_TEXT, check_gds, main, require_ties, strip_contacts,
+                                  tie_diffusion)
 from emberkeep.tech import template
-from emberkeep.checks.wells import read_cell
+from emberkeep.checks.wells import PSD, read_cell
 
 from test_wells import built_gds
 
@@ -55,12 +56,44 @@ def test_built_cell_passes(name):
 
 @pytest.mark.tools
 @pytest.mark.parametrize("name", CELLS)
-def test_every_reserved_column_is_contacted(name):
+def test_middle_strips_are_contacted_in_column_0_only(name):
     t = template()
     gds = read_cell(built_gds() / f"{name}.gds", name)
-    columns = len(t.contact_columns(gds.sites))
-    assert len(strip_contacts(gds, *t.ptap_middle, in_nwell=False)) == columns
-    assert len(strip_contacts(gds, *t.ntap_middle, in_nwell=True)) == columns
+    for span, in_nwell in ((t.ptap_middle, False), (t.ntap_middle, True)):
+        contacts = strip_contacts(gds, *span, in_nwell=in_nwell)
+        assert [box.center().x for box in contacts] == [PTAP_CONTACT[0]]
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("name", CELLS)
+def test_rail_strips_are_contacted_in_every_site(name):
+    t = template()
+    gds = read_cell(built_gds() / f"{name}.gds", name)
+    centres = [site * t.site_width + t.site_width // 2 for site in range(gds.sites)]
+    for y, in_nwell in ((0, False), (t.height, True)):
+        contacts = strip_contacts(gds, y - t.strip_width // 2, y + t.strip_width // 2, in_nwell=in_nwell)
+        assert [box.center().x for box in contacts] == centres
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("name, columns", [("ek_strip_48", [12, 24, 36]), ("ek_strip_16", [12]),
+                                           ("ek_dor4_fdst_1", [])])
+def test_inner_columns_carry_strips(name, columns):
+    t = template()
+    gds = read_cell(built_gds() / f"{name}.gds", name)
+    assert t.strip_columns(gds.sites) == columns
+    half = t.strip_width // 2
+    for column in t.reserved_columns(gds.sites)[1:]:
+        centre = column * t.site_width + t.site_width // 2
+        left, right = centre - half, min(centre + half, gds.width - half)
+        gaps = {False: db.Box(left, half, right, t.ptap_middle[0]),
+                True: db.Box(left, t.ntap_middle[1], right, t.height - half)}
+        for in_nwell, box in gaps.items():
+            if column in columns:
+                assert (tie_diffusion(gds, in_nwell) & db.Region(box)).area() == box.area()
+            else:
+                # In a cell's last site the right edge strip serves the column.
+                assert (gds.region(ACTIV) & db.Region(box)).is_empty()
 
 
 @pytest.mark.tools
@@ -121,6 +154,77 @@ def test_command_line_fails_on_cut_strap(tmp_path, capsys):
     path = edited_copy("ek_tap_1", tmp_path, METAL1, (90, 3300, 390, 5400))
     assert main([str(path)]) == 1
     assert capsys.readouterr().out == f"ek_tap_1: {NTAP_UNJOINED}\n"
+
+
+# VERTICAL STRIPS
+# Column 24 of ek_strip_48 is centred on x = 11.76 um.
+PTAP_WINDOW = "11.610 -0.150 11.910 2.300"
+NTAP_WINDOW = "11.610 2.780 11.910 6.030"
+
+
+def painted_copy(name: str, folder: Path, layer: tuple[int, int], box: tuple[int, int, int, int]) -> Path:
+    """A copy of a built cell with one box added on one layer."""
+    path = folder / f"{name}.gds"
+    shutil.copy(built_gds() / f"{name}.gds", path)
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.cell(name).shapes(layout.layer(*layer)).insert(db.Box(*box))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("cut, problem", [
+    ((11610, 1000, 11910, 1005), f"no ptap strip in reserved column 24 over {PTAP_WINDOW}"),
+    ((11905, 1000, 11910, 1005), f"no ptap strip in reserved column 24 over {PTAP_WINDOW}"),
+    ((11610, 4000, 11910, 4005), f"no ntap strip in reserved column 24 over {NTAP_WINDOW}"),
+    ((11610, 4000, 11615, 6030), f"no ntap strip in reserved column 24 over {NTAP_WINDOW}"),
+])
+def test_vertical_strip_cut_by_one_grid_step_fails(tmp_path, cut, problem):
+    assert check_gds(edited_copy("ek_strip_48", tmp_path, ACTIV, cut)) == [problem]
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("cut", [(11910, 2000, 11915, 2300), (11600, 2780, 11605, 3080)])
+def test_cut_beside_a_vertical_strip_leaves_it_whole(tmp_path, cut):
+    assert check_gds(edited_copy("ek_strip_48", tmp_path, ACTIV, cut)) == []
+
+
+@pytest.mark.tools
+def test_vertical_ptap_strip_without_psd_fails(tmp_path):
+    path = edited_copy("ek_strip_48", tmp_path, PSD, (11580, 500, 11940, 1500))
+    assert check_gds(path) == [f"no ptap strip in reserved column 24 over {PTAP_WINDOW}"]
+
+
+@pytest.mark.tools
+def test_vertical_ntap_strip_under_psd_fails(tmp_path):
+    path = painted_copy("ek_strip_48", tmp_path, PSD, (11580, 4000, 11940, 4500))
+    assert check_gds(path) == [f"no ntap strip in reserved column 24 over {NTAP_WINDOW}"]
+
+
+@pytest.mark.tools
+def test_unstrapped_contact_in_an_inner_column_fails(tmp_path):
+    path = painted_copy("ek_strip_16", tmp_path, CONT, (5920, 2070, 6080, 2230))
+    assert check_gds(path) == ["ptap contact at x=6.000 y=2.150 is not joined to the VSS rail in Metal1"]
+
+
+# RAIL STRIP CONTACTS
+@pytest.mark.tools
+@pytest.mark.parametrize("rail, y", [("VSS", 0), ("VDD", 5880)])
+@pytest.mark.parametrize("site", [0, 3, 15])
+def test_missing_rail_strip_contact_fails(tmp_path, rail, y, site):
+    left = site * 480
+    path = edited_copy("ek_strip_16", tmp_path, CONT, (left + 160, y - 80, left + 320, y + 80))
+    assert check_gds(path) == [f"no contact on the {rail} rail strip in site {site} "
+                               f"(x {left / 1000:.3f}..{(left + 480) / 1000:.3f})"]
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("rail, y", [("VSS", 0), ("VDD", 5880)])
+def test_rail_strip_contact_off_its_rail_fails(tmp_path, rail, y):
+    path = edited_copy("ek_strip_16", tmp_path, METAL1, (1590, y - 90, 1770, y + 90))
+    assert check_gds(path) == [f"{rail} rail strip contact at x=1.680 y={y / 1000:.3f} "
+                               f"is not joined to the {rail} rail in Metal1"]
 
 
 # RAIL LABELS

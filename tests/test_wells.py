@@ -188,6 +188,59 @@ def test_width_comes_from_boundary(tmp_path):
         check_gds(path, sites=5)
 
 
+# INNER RESERVED COLUMNS
+# A 16-site cell with the vertical strips of column 12, and one NMOS and one
+# PMOS device in each ring.
+WIDE = 16
+
+
+def wide_cell(path: Path, psd_edges: tuple[int, int] | None = None, inner_psd_hole: bool = True) -> Path:
+    """psd_edges moves the inner edges of the two PMOS pSD pieces that face the column-12 strip."""
+    width = T.width(WIDE)
+    centres = T.vertical_strips(WIDE)
+    ptap = [(0, -HALF, width, HALF), (0, T.ptap_middle[0], width, T.ptap_middle[1])]
+    ntap = [(0, T.height - HALF, width, T.height + HALF), (0, T.ntap_middle[0], width, T.ntap_middle[1])]
+    ptap += [(centre - HALF, -HALF, centre + HALF, T.ptap_middle[1]) for centre in centres]
+    ntap += [(centre - HALF, T.ntap_middle[0], centre + HALF, T.height + HALF) for centre in centres]
+    activ, poly, psd = ptap + ntap, [], []
+    kept = [box for box in ptap if inner_psd_hole or box[0] + HALF not in centres[1:-1]]
+    psd += [(x1 - RIM, y1 - RIM, x2 + RIM, y2 + RIM) for x1, y1, x2, y2 in kept]
+    inner = psd_edges or (centres[1] - REACH, centres[1] + REACH)
+    for index, (left, right) in enumerate(zip(centres, centres[1:])):
+        for low, high in (T.nmos_band, T.pmos_band):
+            activ.append((left + GATE_EDGE, low, right - GATE_EDGE, high))
+            middle = (left + right) // 2
+            poly.append((middle, low - END_CAP, middle + T.gate_length, high + END_CAP))
+        psd.append((left + REACH if index == 0 else inner[1], LOW,
+                    right - REACH if index == len(centres) - 2 else inner[0], T.psd_pmos_top))
+    return write_cell(path, sites=WIDE, activ=activ, poly=poly, psd=psd)
+
+
+def test_clean_wide_case_passes(tmp_path):
+    assert check_gds(wide_cell(tmp_path / "ek_case.gds")) == []
+
+
+def test_tie_ring_without_the_inner_strip_fails(tmp_path):
+    problems = check_gds(wide_cell(tmp_path / "ek_case.gds", inner_psd_hole=False))
+    assert len(problems) == 1
+    assert problems[0].endswith("1 hole(s), the tie ring has 2")
+
+
+@pytest.mark.parametrize("side", [0, 1])
+@pytest.mark.parametrize("step, fails", [(5, True), (0, False)])
+def test_psd_reaching_an_inner_ntap_strip(tmp_path, side, step, fails):
+    centre = T.vertical_strips(WIDE)[1]
+    edges = [centre - REACH, centre + REACH]
+    edges[side] += step if side == 0 else -step
+    problems = check_gds(wide_cell(tmp_path / "ek_case.gds", psd_edges=tuple(edges)))
+    if fails:
+        assert len(problems) == 1
+        assert problems[0].endswith(f"within 0.030 um of the inner ntap strip at x={um(centre)} (keep out of "
+                                    f"{um(centre - REACH)}..{um(centre + REACH)})")
+    else:
+        assert problems == []
+
+
 # PMOS WINDOW
 # Each bound 0.005 um past its limit and 0.005 um inside it
 INNER_LEFT = GATE_EDGE - ENCLOSURE

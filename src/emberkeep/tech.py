@@ -72,7 +72,8 @@ class Template:
     strip_width: int
     ptap_middle: tuple[int, int]
     ntap_middle: tuple[int, int]
-    contact_column_step: int
+    reserved_column_step: int
+    inner_strip_sites_right: int
     pad: int
     strap_width: int
     nmos_band: tuple[int, int]
@@ -87,8 +88,24 @@ class Template:
     def width(self, sites: int) -> int:
         return sites * self.site_width
 
+    def reserved_columns(self, sites: int) -> list[int]:
+        return list(range(0, sites, self.reserved_column_step))
+
     def contact_columns(self, sites: int) -> list[int]:
-        return list(range(0, sites, self.contact_column_step))
+        """Reserved columns whose middle strips are contacted and strapped to the rails."""
+        return self.reserved_columns(sites)[:1]
+
+    def strip_columns(self, sites: int) -> list[int]:
+        """Inner reserved columns that carry vertical tie strips."""
+        if sites == 1:
+            return []
+        return [column for column in self.reserved_columns(sites)[1:]
+                if sites - 1 - column >= self.inner_strip_sites_right]
+
+    def vertical_strips(self, sites: int) -> list[int]:
+        """Centres of the vertical tie strips of a cell of more than one site, left to right."""
+        inner = [column * self.site_width + self.site_width // 2 for column in self.strip_columns(sites)]
+        return [0, *inner, self.width(sites)]
 
     def m1_tracks(self) -> list[int]:
         return list(range(self.pin_track_low, self.pin_track_high + 1, self.m1_pitch))
@@ -128,7 +145,8 @@ def template(root: Path | None = None) -> Template:
             strip_width=nm(strips["width"]),
             ptap_middle=_pair(strips["ptap_middle"]),
             ntap_middle=_pair(strips["ntap_middle"]),
-            contact_column_step=int(strips["contact_column_step"]),
+            reserved_column_step=int(strips["reserved_column_step"]),
+            inner_strip_sites_right=int(strips["inner_strip_sites_right"]),
             pad=nm(strips["pad"]),
             strap_width=nm(strips["strap_width"]),
             nmos_band=_pair(bands["nmos"]),
@@ -144,6 +162,10 @@ def template(root: Path | None = None) -> Template:
         raise BuildError(f"tech/template.toml: missing key {error}") from None
     if result.height != int(site["tracks"]) * result.m1_pitch:
         raise BuildError("tech/template.toml: height is not tracks times the Metal1 pitch")
+    for key, value, least in (("reserved_column_step", result.reserved_column_step, 1),
+                              ("inner_strip_sites_right", result.inner_strip_sites_right, 0)):
+        if value < least:
+            raise BuildError(f"tech/template.toml: {key} {value} is below {least}")
     return result
 
 

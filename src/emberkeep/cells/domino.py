@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from .. import BuildError
 from ..geometry import CellLayout, Rect
 from ..tech import GRID_NM, nm, rule_nm, template
-from .intent import check_device, check_metal1, check_metal2, check_pins
+from .intent import check_device, check_metal1, check_metal2, check_pins, check_tie_clearance
 from .row import contact_cuts, frame, supply_ports
 
 # ROUTING LEVELS (nm)
@@ -497,5 +497,6 @@ def domino_or4(name: str, sizes: Sizes, stack: str | None = None) -> CellLayout:
     cell.label("FOOT", "metal1", foot_run)
     check_pins(cell)
     check_metal1(cell)
+    check_tie_clearance(cell)
     check_metal2(cell)
     return cell

@@ -1,7 +1,9 @@
 """Design-intent checks that every generator runs before it writes anything."""
 
+from math import hypot
+
 from .. import BuildError
-from ..geometry import CellLayout
+from ..geometry import CellLayout, Rect
 from ..tech import rule_nm, template
 
 
@@ -30,8 +32,7 @@ def check_pins(cell: CellLayout) -> None:
 def check_metal1(cell: CellLayout) -> None:
     """Metal1 clearance to the cell side, so that any neighbour keeps M1.b and M1.e.
 
-    Rails and the supply straps of the reserved columns are excepted: they meet
-    the same nets in every neighbour.
+    The rails are excepted: they meet the same nets in every neighbour.
     """
     import klayout.db as db
 
@@ -47,17 +48,6 @@ def check_metal1(cell: CellLayout) -> None:
     for rect in cell.rails.values():
         rails.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
     inside = db.Region(db.Box(side, -t.rail_width, cell.width - side, t.height + t.rail_width))
-    # Signal Metal1 cannot cross an inner reserved column, whose straps leave
-    # less than a wire's width between them (finding T1).
-    for column in t.contact_columns(cell.sites)[1:]:
-        strip = db.Region(db.Box(column * t.site_width, -t.rail_width, (column + 1) * t.site_width,
-                                 t.height + t.rail_width))
-        straps = db.Region(db.Box(column * t.site_width + t.site_width // 2 - t.strap_width // 2, -t.rail_width,
-                                  column * t.site_width + t.site_width // 2 + t.strap_width // 2,
-                                  t.height + t.rail_width))
-        crossing = (metal - rails - straps) & strip
-        if not crossing.is_empty():
-            raise BuildError(f"{cell.name}: Metal1 at {crossing.bbox()} nm lies in reserved column {column}")
     for polygon in (metal - rails).each():
         piece = db.Region(polygon)
         if not (piece - inside).is_empty():
@@ -71,6 +61,66 @@ def check_metal1(cell: CellLayout) -> None:
             raise BuildError(
                 f"{cell.name}: Metal1 wider than {wide} nm at {broad.bbox()} nm comes within {wide_space} nm "
                 f"of the cell side (M1.e)")
+
+
+# TIE STRIP CLEARANCES
+TIES = {"psd": "ptap", "nsd": "ntap"}
+
+
+def gap(one: Rect, other: Rect) -> float:
+    """Euclidean space between two rectangles, 0 where they touch or overlap."""
+    dx = max(one.x1 - other.x2, other.x1 - one.x2, 0)
+    dy = max(one.y1 - other.y2, other.y1 - one.y2, 0)
+    return hypot(dx, dy)
+
+
+def overlap(one: Rect, other: Rect) -> Rect | None:
+    x1, y1 = max(one.x1, other.x1), max(one.y1, other.y1)
+    x2, y2 = min(one.x2, other.x2), min(one.y2, other.y2)
+    return Rect(x1, y1, x2, y2) if x1 < x2 and y1 < y2 else None
+
+
+def tie_clearances() -> dict[tuple[str, str], tuple[int, str]]:
+    """Least space from each kind of device shape to each kind of tie strip, with the rules behind it."""
+    t = template()
+    act = rule_nm("Act_b")
+    nmos = max(act, t.psd_rim + rule_nm("pSD_d"))
+    pmos = max(act, rule_nm("pSD_c") + rule_nm("pSD_d1"))
+    return {
+        ("ndiff", "psd"): (nmos, "Act.b, tie rim + pSD.d"),
+        ("ndiff", "nsd"): (act, "Act.b"),
+        ("pdiff", "nsd"): (pmos, "Act.b, pSD.c + pSD.d1"),
+        ("pdiff", "psd"): (act, "Act.b"),
+        ("NMOS gate", "psd"): (t.psd_rim + rule_nm("pSD_j"), "tie rim + pSD.j"),
+        ("PMOS gate", "nsd"): (rule_nm("pSD_d1") + rule_nm("pSD_i"), "pSD.d1 + pSD.i"),
+        ("poly", "psd"): (rule_nm("Gat_d"), "Gat.d"),
+        ("poly", "nsd"): (rule_nm("Gat_d"), "Gat.d"),
+    }
+
+
+def check_tie_clearance(cell: CellLayout) -> None:
+    """Device diffusion, gates and poly keep the kit's spaces from every tie strip of the frame.
+
+    The inner vertical strips need the same spaces as the edge strips, and a
+    device that a generator places across one would otherwise reach the
+    kit's DRC first.
+    """
+    shapes = {
+        "ndiff": cell.shapes("ndiff") + cell.shapes("ndc"),
+        "pdiff": cell.shapes("pdiff") + cell.shapes("pdc"),
+        "poly": cell.shapes("poly"),
+    }
+    for kind, device in (("NMOS gate", "ndiff"), ("PMOS gate", "pdiff")):
+        shapes[kind] = [channel for poly in cell.shapes("poly") for diffusion in cell.shapes(device)
+                        if (channel := overlap(poly, diffusion)) is not None]
+    for (kind, tie), (need, rules) in tie_clearances().items():
+        for shape in shapes[kind]:
+            for strip in cell.shapes(tie):
+                space = gap(shape, strip)
+                if space < need:
+                    raise BuildError(
+                        f"{cell.name}: {kind} at {shape.um()} um lies {space / 1000:.3f} um from the "
+                        f"{TIES[tie]} strip at {strip.um()} um, under {need / 1000:.3f} um ({rules})")
 
 
 def check_metal2(cell: CellLayout) -> None:

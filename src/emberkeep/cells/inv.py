@@ -2,7 +2,7 @@ from .. import BuildError
 from ..geometry import CellLayout, Rect
 from ..tech import nm, rule_nm, template
 from .row import contact_cuts, frame, supply_ports
-from .intent import check_device, check_metal1, check_pins
+from .intent import check_device, check_metal1, check_pins, check_tie_clearance
 
 
 def inverter(name: str, fingers: int, nmos_width: float, pmos_width: float) -> CellLayout:
@@ -93,4 +93,5 @@ def inverter(name: str, fingers: int, nmos_width: float, pmos_width: float) -> C
     supply_ports(cell)
     check_pins(cell)
     check_metal1(cell)
+    check_tie_clearance(cell)
     return cell

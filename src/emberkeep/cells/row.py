@@ -48,6 +48,14 @@ def frame(name: str, sites: int) -> CellLayout:
             cell.add("psd", Rect(edge - half, -half, edge + half, ptap_high))
             cell.add("nsd", Rect(edge - half, ntap_low, edge + half, top + half))
 
+    # INNER RESERVED COLUMNS
+    # Uncontacted vertical strips tie the middle strips through diffusion to
+    # the rail strips, which are contacted at every site, and leave the
+    # column free for Metal1.
+    for centre in t.vertical_strips(sites)[1:-1]:
+        cell.add("psd", Rect(centre - half, -half, centre + half, ptap_high))
+        cell.add("nsd", Rect(centre - half, ntap_low, centre + half, top + half))
+
     # RAIL STRIP CONTACTS, EVERY SITE
     for site in range(sites):
         centre = site * t.site_width + t.site_width // 2

@@ -39,13 +39,19 @@ def channels(gds: GdsCell) -> dict[str, list[db.Polygon]]:
             for kind, region in found.items()}
 
 
+def band_pieces(t: Template, sites: int, low: int, high: int) -> list[db.Box]:
+    """One device band between the inner edges of neighbouring vertical strips, left to right."""
+    half = t.strip_width // 2
+    centres = t.vertical_strips(sites)
+    return [db.Box(left + half, low, right - half, high) for left, right in zip(centres, centres[1:])]
+
+
 def check_bands(gds: GdsCell, t: Template, rings: dict[str, db.Region]) -> list[str]:
     problems = []
-    left, right = t.strip_width // 2, gds.width - t.strip_width // 2
     for kind, (low, high) in (("NMOS", t.nmos_band), ("PMOS", t.pmos_band)):
-        band = db.Box(left, low, right, high)
-        if db.Region(band).inside(rings[kind]).is_empty():
-            problems.append(f"{kind} band {box_um(band)} lies in no closed {RINGS[kind]} ring")
+        for band in band_pieces(t, gds.sites, low, high):
+            if db.Region(band).inside(rings[kind]).is_empty():
+                problems.append(f"{kind} band {box_um(band)} lies in no closed {RINGS[kind]} ring")
     return problems
 
 

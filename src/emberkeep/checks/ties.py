@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .. import BuildError
 from ..tech import Template, template
-from .wells import ACTIV, NWELL, GdsCell, read_cell, require, run, um
+from .wells import ACTIV, NWELL, PSD, GdsCell, box_um, read_cell, require, run, um
 
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -57,39 +57,77 @@ def rail_net(gds: GdsCell, netlist: db.LayoutToNetlist, name: str, y: int, probl
 
 
 def strip_contacts(gds: GdsCell, low: int, high: int, in_nwell: bool) -> list[db.Box]:
-    """Contacts that land on the Activ of one middle strip."""
+    """Contacts that land on the Activ of one horizontal tie strip."""
     nwell = gds.region(NWELL)
     activ = gds.region(ACTIV) & band(low, high)
     activ = activ & nwell if in_nwell else activ - nwell
     return sorted(polygon.bbox() for polygon in gds.region(CONT).overlapping(activ).each())
 
 
+def tie_diffusion(gds: GdsCell, in_nwell: bool) -> db.Region:
+    """p+ tie (Activ under pSD out of NWell) or n+ tie (Activ in NWell without pSD)."""
+    activ, psd, nwell = gds.region(ACTIV), gds.region(PSD), gds.region(NWELL)
+    return (activ & nwell) - psd if in_nwell else (activ & psd) - nwell
+
+
+def joined(netlist: db.LayoutToNetlist, contacts: list[db.Box], net: int | None, what: str,
+           rail: str) -> list[str]:
+    problems = []
+    for box in contacts:
+        centre = box.center()
+        if net is None or probe(netlist, "cont", centre.x, centre.y) != net:
+            problems.append(f"{what} contact at x={um(centre.x)} y={um(centre.y)} "
+                            f"is not joined to the {rail} rail in Metal1")
+    return problems
+
+
+def check_rail_strip(gds: GdsCell, t: Template, netlist: db.LayoutToNetlist, rail: str, centre: int,
+                     net: int | None) -> list[str]:
+    """The rail strip is contacted in every site, and each contact is joined to its rail."""
+    half = t.strip_width // 2
+    contacts = strip_contacts(gds, centre - half, centre + half, in_nwell=(rail == "VDD"))
+    problems = []
+    for site in range(gds.sites):
+        left, right = site * t.site_width, (site + 1) * t.site_width
+        if not any(left <= box.center().x <= right for box in contacts):
+            problems.append(f"no contact on the {rail} rail strip in site {site} (x {um(left)}..{um(right)})")
+    return problems + joined(netlist, contacts, net, f"{rail} rail strip", rail)
+
+
 def check_strip(gds: GdsCell, t: Template, netlist: db.LayoutToNetlist, strip: str,
                 span: tuple[int, int], rail: str, net: int | None) -> list[str]:
     problems = []
-    contacts = strip_contacts(gds, *span, in_nwell=(strip == "ntap"))
+    in_nwell = strip == "ntap"
+    contacts = strip_contacts(gds, *span, in_nwell=in_nwell)
 
-    # RESERVED COLUMNS
+    # CONTACTED COLUMNS
     for column in t.contact_columns(gds.sites):
         left, right = column * t.site_width, (column + 1) * t.site_width
         if not any(left <= box.center().x <= right for box in contacts):
             problems.append(f"no contact on the middle {strip} strip in reserved column {column} "
                             f"(x {um(left)}..{um(right)})")
 
-    # METAL JOIN
-    for box in contacts:
-        centre = box.center()
-        if net is None or probe(netlist, "cont", centre.x, centre.y) != net:
-            problems.append(f"{strip} contact at x={um(centre.x)} y={um(centre.y)} "
-                            f"is not joined to the {rail} rail in Metal1")
-    return problems
+    # VERTICAL STRIPS
+    # Each inner column's strip must join the middle strip to the rail strip
+    # over its whole width and height.
+    half = t.strip_width // 2
+    tie = tie_diffusion(gds, in_nwell)
+    low, high = (t.ntap_middle[0], t.height + half) if in_nwell else (-half, t.ptap_middle[1])
+    for column, centre in zip(t.strip_columns(gds.sites), t.vertical_strips(gds.sites)[1:-1]):
+        window = db.Box(centre - half, low, centre + half, high)
+        if not (db.Region(window) - tie).is_empty():
+            problems.append(f"no {strip} strip in reserved column {column} over {box_um(window)}")
+
+    return problems + joined(netlist, contacts, net, strip, rail)
 
 
 def check_gds(path: str | Path, cell: str | None = None, sites: int | None = None) -> list[str]:
-    """Middle-strip contacts that do not reach their rail in Metal1, empty when the cell is clean.
+    """Tie contacts that do not reach their rail in Metal1, and missing ties, empty when the cell is clean.
 
-    The cell name defaults to the file name. Raises BuildError on a file
-    that cannot be checked at all.
+    The middle strips are contacted in column 0 and strapped to the rails,
+    and joined to the rail strips by vertical tie strips in the inner
+    reserved columns. The cell name defaults to the file name. Raises
+    BuildError on a file that cannot be checked at all.
     """
     t = template()
     gds = read_cell(path, cell, sites, t)
@@ -101,6 +139,8 @@ def check_gds(path: str | Path, cell: str | None = None, sites: int | None = Non
     vdd = rail_net(gds, netlist, "VDD", t.height, problems)
     if vss is not None and vss == vdd:
         problems.append("VSS and VDD rails are one Metal1 net")
+    problems += check_rail_strip(gds, t, netlist, "VSS", 0, vss)
+    problems += check_rail_strip(gds, t, netlist, "VDD", t.height, vdd)
     problems += check_strip(gds, t, netlist, "ptap", t.ptap_middle, "VSS", vss)
     problems += check_strip(gds, t, netlist, "ntap", t.ntap_middle, "VDD", vdd)
     return problems
@@ -112,7 +152,7 @@ def require_ties(path: str | Path, cell: str | None = None, sites: int | None = 
 
 def main(argv: list[str] | None = None) -> int:
     return run(argv, check_gds, "python -m emberkeep.checks.ties",
-               "check that middle tie strips reach their rails in Metal1")
+               "check that the tie strips reach their rails, in Metal1 or through the vertical tie strips")
 
 
 if __name__ == "__main__":

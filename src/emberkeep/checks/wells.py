@@ -126,7 +126,10 @@ def tie_strips(gds: GdsCell, t: Template) -> tuple[db.Region, db.Region]:
     if gds.sites > 1:
         ptap -= db.Region(db.Box(half, half, width - half, t.ptap_middle[0]))
         ntap -= db.Region(db.Box(half, t.ntap_middle[1], width - half, top - half))
-    return ptap, ntap
+        for centre in t.vertical_strips(gds.sites)[1:-1]:
+            ptap += db.Region(db.Box(centre - half, -half, centre + half, t.ptap_middle[1]))
+            ntap += db.Region(db.Box(centre - half, t.ntap_middle[0], centre + half, top + half))
+    return ptap.merged(), ntap.merged()
 
 
 def hole_boxes(polygon: db.Polygon) -> list[db.Box]:
@@ -190,6 +193,12 @@ def check_pmos(piece: db.Polygon, devices: db.Region, gds: GdsCell, t: Template)
     if box.right > gds.width - reach:
         problems.append(f"{where}: right edge at x={um(box.right)}, within {um(t.psd_rim)} um "
                         f"of the edge ntap strip (at most {um(gds.width - reach)})")
+    half = t.strip_width // 2
+    for centre in t.vertical_strips(gds.sites)[1:-1]:
+        near = db.Box(centre - reach, t.ntap_middle[0], centre + reach, t.height + half)
+        if not (db.Region(piece) & db.Region(near)).is_empty():
+            problems.append(f"{where}: within {um(t.psd_rim)} um of the inner ntap strip at x={um(centre)} "
+                            f"(keep out of {um(near.left)}..{um(near.right)})")
 
     # INNER BOUNDS
     region = db.Region(piece)
