@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from .. import BuildError
 from ..geometry import CellLayout, Rect
 from ..tech import nm, rule_nm, template
-from .intent import check_device, check_metal1, check_metal2, check_pins
+from .intent import check_device, check_metal1, check_metal2, check_pins, check_tie_clearance
 from .route import (BAR_HALF, DRN, DRP, MA, MB, RN1, RN2, RP1, RP2, NPAD_M1, PAD_HALF, PPAD_M1, RUN_END, Pad, Router, LEVEL_SPAN,
                     middle)
 from .row import frame, supply_ports
@@ -235,7 +235,7 @@ def place(plan: Plan) -> int:
     sites = 12
     for _ in range(10):
         tracks = t.m2_tracks(400)
-        strips = [c * t.site_width + t.site_width // 2 for c in strip_columns(sites)]
+        strips = [c * t.site_width + t.site_width // 2 for c in t.strip_columns(sites)]
         plan.chains = place_row(plan.groups, strips, tracks, plan.spacing)
         right = max(item.activ()[1] for item in plan.chains)
         needed = -(-(right + t.strip_width // 2 + rule_nm("Act_b")) // t.site_width)
@@ -290,7 +290,7 @@ def build(plan: Plan) -> CellLayout:
     check_pins(cell)
     check_metal1(cell)
     check_metal2(cell)
-    cell.plan = plan
+    check_tie_clearance(cell)
     return cell
 
 
@@ -458,11 +458,6 @@ def draw_routes(cell: CellLayout, router: Router, gates: list[Gate], bars: dict[
 def adjacent(router: Router, x1: int, x2: int) -> bool:
     index = router.xs.index(x1)
     return index + 1 < len(router.xs) and router.xs[index + 1] == x2
-
-
-def strip_columns(sites: int) -> list[int]:
-    step = template().contact_column_step
-    return [column for column in range(step, sites - 1, step)]
 
 
 # THE LATCH
