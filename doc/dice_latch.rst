@@ -1,0 +1,345 @@
+DICE latch
+==========
+
+``ek_dice_dlhq_1`` is a latch that is transparent while ``GATE`` is high, with
+``Q = D``. Its state is held in four nodes ``X1`` to ``X4`` in the interlocked
+loop of Calin, Nicolaidis and Velazco (Upset hardened memory design for
+submicron CMOS technology, 1996). The schematic is written by hand in
+``schematics/ek_dice_dlhq_1.cdl``. Every figure in this note comes from that
+schematic at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), the corners of the
+locked specification.
+
+Circuit
+-------
+
+Each node ``Xn`` is pulled up by a PMOS whose gate is the node before it and
+pulled down by an NMOS whose gate is the node after it, counting round the
+loop (``X1`` takes ``X4`` and ``X2``). While the latch holds, ``X1 = X3 = Q``
+and ``X2 = X4 = !Q``. A single disturbed node can turn on only one device of
+each neighbour, so the loop restores it.
+
+Every node has its own group of nets, so that a hit on any one net can write
+one node only:
+
+- a local clock pair, ``GATE`` to ``GBn`` and ``GBn`` to ``Gn``
+- a data path from ``D`` to ``DIn``, one inverter for ``X2`` and ``X4``
+  (``DIn = !D``) and two for ``X1`` and ``X3`` (``D`` to ``DBn`` to ``DIn``,
+  ``DIn = D``)
+- a transmission gate from ``DIn`` to ``Xn``, NMOS gate ``Gn`` and PMOS gate
+  ``GBn``
+
+``Q`` is driven from ``X1`` through ``NQ``. An inverter of the same size on
+``X3`` drives ``NQ3``, which goes nowhere, so that ``X1`` and ``X3`` carry
+the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``D``
+     - input
+     - data
+   * - ``GATE``
+     - input
+     - transparent while high
+   * - ``Q``
+     - output
+     - ``D`` while ``GATE`` is high, held while it is low
+   * - ``VDD``, ``VSS``
+     - supply
+     -
+
+The latch has 50 devices. Every device is one finger with L = 0.13 um. The
+layout generator places one contact row per device, which limits NMOS widths
+to 0.30 to 1.08 um and PMOS widths to 1.10 to 1.88 um. The widths are held in
+``LATCH`` of ``src/emberkeep/cells/dice_sizes.py``, which the generator
+imports, and a test holds the schematic to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Role (``DiceSizes`` field)
+     - Devices
+     - Count
+     - NMOS W (um)
+     - PMOS W (um)
+   * - node n
+     - local clock (``clock``)
+     - ``MNCKBn``/``MPCKBn`` (``GATE`` to ``GBn``), ``MNCKn``/``MPCKn``
+       (``GBn`` to ``Gn``)
+     - 16
+     - 0.30
+     - 1.10
+   * - node n
+     - data (``data``)
+     - ``MNDBn``/``MPDBn`` (``D`` to ``DBn``, n = 1, 3), ``MNDIn``/``MPDIn``
+       (to ``DIn``)
+     - 12
+     - 0.30
+     - 1.10
+   * - node n
+     - transmission gate (``pass``)
+     - ``MNTn``, ``MPTn``
+     - 8
+     - 0.30
+     - 1.10
+   * - node n
+     - loop (``loop``)
+     - ``MPLn`` (gate ``X(n-1)``), ``MNLn`` (gate ``X(n+1)``)
+     - 8
+     - 0.30
+     - 1.10
+   * - output
+     - first stage (``out1``)
+     - ``MNQ1``/``MPQ1`` (``X1`` to ``NQ``), ``MNQ3``/``MPQ3`` (``X3`` to
+       ``NQ3``)
+     - 4
+     - 0.30
+     - 1.10
+   * - output
+     - second stage (``out2``)
+     - ``MNQ``/``MPQ`` (``NQ`` to ``Q``)
+     - 2
+     - 0.50
+     - 1.10
+
+The total width is 35.20 um. Every device but ``MNQ`` is at the least width
+the layout allows.
+
+Sizing
+------
+
+The sizes were chosen by ``python -m emberkeep.benches.dice_sizing`` (148
+ngspice runs in 164 s on three workers). It needs two things of each candidate:
+
+- Every node written at ss with ``D`` changing 1 ns before ``GATE`` falls.
+  ``GATE`` is high, ``D`` moves to the new value, ``GATE`` falls 1 ns later,
+  and 2 ns after that ``X1`` to ``X4`` and ``Q`` must lie within 10% of VDD of
+  their new levels. Both values are written.
+- ``GATE`` to ``Q`` skew ``|tr - tf| / mean`` within 10% at tt and at ss, with
+  23.4 fF on ``Q`` and a 96.6 ps (20-80) ramp on ``GATE``. ``D`` is set while
+  the latch holds and ``GATE`` rises, and the bench checks that ``Q`` goes
+  from low to high (``tr``) or from high to low (``tf``) on that edge.
+
+With every device at its least width the latch writes, but ``Q`` falls late
+(19.0% skew at tt and 22.8% at ss). ``X1`` falls through the pass NMOS against
+the loop PMOS, and ``Q`` falls through the second-stage NMOS, so the sweep
+widens those two roles and keeps the rest at their least width. The candidate
+with the least total width that meets both needs was taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``pass_n``
+     - ``out2_n``
+     - Total (um)
+     - tt tr / tf (ps)
+     - tt skew
+     - ss tr / tf (ps)
+     - ss skew
+   * - 0.30
+     - 0.30
+     - 35.00
+     - 302.7 / 366.1
+     - 19.0%
+     - 461.6 / 580.5
+     - 22.8%
+   * - 0.30
+     - 0.40
+     - 35.10
+     - 305.2 / 334.1
+     - 9.0%
+     - 465.7 / 524.0
+     - 11.8%
+   * - **0.30**
+     - **0.50**
+     - **35.20**
+     - **307.7 / 313.3**
+     - **1.8%**
+     - **469.7 / 487.7**
+     - **3.8%**
+   * - 0.30
+     - 0.60
+     - 35.30
+     - 310.2 / 299.3
+     - 3.6%
+     - 473.7 / 463.5
+     - 2.2%
+   * - 0.30
+     - 0.70
+     - 35.40
+     - 312.7 / 289.6
+     - 7.7%
+     - 477.6 / 446.7
+     - 6.7%
+   * - 0.30
+     - 0.80
+     - 35.50
+     - 315.1 / 282.5
+     - 10.9%
+     - 481.5 / 434.5
+     - 10.3%
+   * - 0.45
+     - 0.50
+     - 35.80
+     - 304.8 / 310.0
+     - 1.7%
+     - 465.6 / 482.7
+     - 3.6%
+   * - 0.60
+     - 0.50
+     - 36.40
+     - 303.0 / 308.3
+     - 1.7%
+     - 463.2 / 480.3
+     - 3.6%
+
+The table gives a part of the 27 candidates (``pass_n`` 0.30, 0.45 and 0.60
+against ``out2_n`` 0.30 to 1.08). The full table is printed by the command
+above and written to ``build/study/dice_sizing.txt``. Every candidate writes
+both values at ss with the 1 ns margin. Nine candidates meet the skew at both
+corners, ``out2_n`` 0.50 to 0.70 with any ``pass_n``. A wider pass NMOS gains
+only 3 to 7 ps of ``tf``, so it is not worth its four devices. The layout
+limits cost no target: the PMOS floor of 1.10 um leaves the inverters strong
+in the pull-up, and the NMOS of the second stage is widened within its range
+to match.
+
+The write check holds with much to spare. The least time from ``D`` changing
+to ``GATE`` falling that still writes every node, found by eight bisection
+steps between 1 ns and -0.3 ns on the chosen sizes, is given below as context
+for the setup tables that characterisation will make.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Write of 1 (ps)
+     - Write of 0 (ps)
+   * - tt
+     - 131.6
+     - 101.2
+   * - ss
+     - 192.6
+     - 141.8
+
+Chained single-node run
+-----------------------
+
+``src/emberkeep/benches/upset.py`` builds one ngspice run for one stored
+value, charge and corner. It copies the latch subcircuit with the 18 group
+nets (``X1`` to ``X4``, ``GBn``, ``Gn``, ``DB1``, ``DB3``, ``DIn``) added to
+its port list, so the same run serves the extracted netlist, whose subcircuit
+has only the pins. The state is written once (``GATE`` high with ``D`` at the
+value, ``GATE`` falling at 1 ns) and ``D`` moves to the complement 0.5 ns
+later. Every group net is then hit in turn by an ``EXP`` current source with
+5 ps and 50 ps time constants, charge Q = I x 45 ps. A storage node is hit
+against its stored level and every other net in both directions, which makes
+32 hits a run. Each hit is checked 2 ns after it lands, with ``Q`` and ``X1``
+to ``X4`` required within 10% of VDD of their levels.
+
+A hit that leaves the cell off its state is counted and followed by a fresh
+write. The run cannot branch, so the bench does it in the circuit: at each
+check a switch samples the count of nodes off their levels onto a capacitor,
+and while that count is not zero the ``GATE`` and ``D`` sources add a write
+pulse (``D`` back to the value, ``GATE`` high for 0.6 ns, ``D`` to the
+complement). Every slot keeps room for that write, so each hit lands 1 ns
+after a ``GATE`` fall or later and a slot is 3.9 ns long. The Python side
+reads the nodes at each check and stops on any check where the sampled count
+disagrees with them.
+
+``python -m emberkeep.benches.upset`` ran the schematic at tt and ss with 30
+and 300 fC, eight runs on three workers in 81 s. Nothing gates on these
+figures yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q
+     - Charge (fC)
+     - Hits
+     - Flips
+     - Wall time (s)
+   * - tt
+     - 0
+     - 30
+     - 32
+     - 0
+     - 25.3
+   * - tt
+     - 0
+     - 300
+     - 32
+     - 0
+     - 28.5
+   * - tt
+     - 1
+     - 30
+     - 32
+     - 0
+     - 27.3
+   * - tt
+     - 1
+     - 300
+     - 32
+     - 0
+     - 22.9
+   * - ss
+     - 0
+     - 30
+     - 32
+     - 0
+     - 23.8
+   * - ss
+     - 0
+     - 300
+     - 32
+     - 0
+     - 24.1
+   * - ss
+     - 1
+     - 30
+     - 32
+     - 0
+     - 26.7
+   * - ss
+     - 1
+     - 300
+     - 32
+     - 0
+     - 29.6
+
+A run costs 23 to 30 s with three runs in parallel, or 0.7 to 0.9 s a hit,
+which is about what one run per hit cost in the second review (0.84 to
+1.18 s). Chaining saves the model loads but not the transient, which is
+125 ns at a 5 ps largest step. The 128 hits of one corner take about 100 s
+of one core, so the upset budget must be set from the extracted cell's run
+before the bench gates anything.
+
+To see that the flip count and the fresh write work, the same runs were made
+on a scratch copy with each loop NMOS gated by the node before it, which makes
+the loop a plain ring of four inverters. At tt it flipped on the four storage
+hits at 30 fC with ``Q`` at 0, and on the four storage hits and the positive
+hits on ``DI2`` and ``DI4`` at 300 fC with ``Q`` at 1, and every other hit of
+those runs found the cell rewritten.
+
+Tests
+-----
+
+``tests/test_dice_schematic.py`` holds the schematic to the circuit above,
+device by device, and its widths to ``LATCH``. It checks the layout limits
+0.01 um past each end, the skew, the least-total pick and the rail margin with
+unequal values in both orders, the setup bracket and both output-edge
+directions with stand-ins for ngspice, and the chained deck: 32 hits in the
+right directions, the charge from the integral of each pulse within 2% of Q,
+and garbled netlists (a missing group net, pin, ``.ENDS`` or device net, an
+unknown element) that must stop the build. One test marked ``tools`` runs the
+write at ss and the skew at ss on the schematic.
+
+Layout
+------
+
+The layout follows in a later change.
