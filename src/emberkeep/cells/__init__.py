@@ -2,6 +2,8 @@ from .inv import inverter
 from .tap import tap
 from .strip import strip
 from .domino import Sizes, domino_or4
+from .dice import dice_latch
+from .dice_sizes import LATCH
 
 # Domino sizes in um, chosen by the keeper sweep (doc/domino.rst)
 FOOTED = Sizes(leg=0.65, foot=2.0, precharge=0.50, keeper=0.15, keeper_length=0.50, out_n=0.40, out_p=1.88)
@@ -14,6 +16,7 @@ GENERATORS = {
     "ek_tap_1": lambda: tap("ek_tap_1"),
     "ek_dor4_foot_1": lambda: domino_or4("ek_dor4_foot_1", FOOTED),
     "ek_dor4_fdst_1": lambda: domino_or4("ek_dor4_fdst_1", FDSTDL, stack="dyn"),
+    "ek_dice_dlhq_1": lambda: dice_latch("ek_dice_dlhq_1", LATCH),
 }
 
 TEMPLATE_CELLS = {

@@ -7,6 +7,7 @@ from ..tech import nm, rule_nm, template
 from .intent import check_device, check_metal1, check_metal2, check_pins, check_tie_clearance
 from .route import (BAR_HALF, DRN, DRP, MA, MB, RN1, RN2, RP1, RP2, NPAD_M1, PAD_HALF, PPAD_M1, RUN_END, Pad, Router, LEVEL_SPAN,
                     middle)
+from .dice_sizes import DiceSizes
 from .row import frame, supply_ports
 
 # DEVICE ROWS (nm)
@@ -15,6 +16,8 @@ from .row import frame, supply_ports
 # between the contacts and the gate pads.
 NMOS_CUT = (550, 710)
 PMOS_CUT_LOW = 4370
+DRAIN_N_M1 = (400, 735)   # M1.b above the rail, M1.d with the via's patch
+DRAIN_P_TOP = 4695
 DRAIN_SLACK = 55        # a drain contact lies this close to its Metal2 track
 WIDE_GAP = 315          # contact to gate: via enclosure, M1.b and a stub's half width past the slack
 FIRST_CONTACT = 620     # clear of the column-0 straps
@@ -385,8 +388,10 @@ def draw_devices(cell: CellLayout, chains: list[Chain]) -> None:
                 y += cut_pitch
             wide = (x1 - 50, x2 + 50)
             if column.drain:
-                cell.add("metal1", Rect(wide[0], NMOS_CUT[0], wide[1], NMOS_CUT[1]))
-                cell.add("metal1", Rect(wide[0], cuts[0], wide[1], cuts[-1] + cut))
+                # Drain Metal1 reaches M1.d with the via's patch: down towards the
+                # rail in the NMOS band, up over the diffusion in the PMOS band.
+                cell.add("metal1", Rect(wide[0], DRAIN_N_M1[0], wide[1], NMOS_CUT[1]))
+                cell.add("metal1", Rect(wide[0], cuts[0], wide[1], max(cuts[-1] + cut, DRAIN_P_TOP)))
             else:
                 cell.add("metal1", Rect(wide[0], -rail, wide[1], NMOS_CUT[1]))
                 cell.add("metal1", Rect(wide[0], cuts[0], wide[1], t.height + rail))
@@ -412,7 +417,9 @@ def draw_routes(cell: CellLayout, router: Router, gates: list[Gate], bars: dict[
             else:
                 pieces.append([x, x])
         for x1, x2 in pieces:
-            cell.add("metal1", Rect(x1 - router.ext(x1), low, x2 + router.ext(x2), high))
+            inside = [x for x in xs if x1 <= x <= x2]
+            cell.add("metal1", Rect(min(x - router.ext(x) for x in inside), low,
+                                    max(x + router.ext(x) for x in inside), high))
 
     # PADS, STUBS AND GATE JOINS
     for g in gates:
@@ -449,9 +456,10 @@ def draw_routes(cell: CellLayout, router: Router, gates: list[Gate], bars: dict[
     for net, level, x in vias:
         y = middle(level)
         cell.add("via1", Rect(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF))
-        if level in (DRN, DRP):
-            low, high = LEVEL_SPAN[level]
-            cell.add("metal1", Rect(x - RUN_END, low, x + RUN_END, high))
+        if level == DRN:
+            cell.add("metal1", Rect(x - RUN_END, DRAIN_N_M1[0], x + RUN_END, LEVEL_SPAN[DRN][1]))
+        elif level == DRP:
+            cell.add("metal1", Rect(x - RUN_END, LEVEL_SPAN[DRP][0], x + RUN_END, DRAIN_P_TOP))
     del t
 
 
@@ -461,20 +469,9 @@ def adjacent(router: Router, x1: int, x2: int) -> bool:
 
 
 # THE LATCH
-@dataclass(frozen=True)
-class LatchSizes:
-    """Channel widths in um, NMOS then PMOS, by role."""
-    clock: tuple[float, float]
-    data: tuple[float, float]
-    passing: tuple[float, float]
-    loop: tuple[float, float]
-    out1: tuple[float, float]
-    out2: tuple[float, float]
-
-
-def latch_plan(name: str, sizes: LatchSizes, order: tuple[int, ...] = (1, 2, 3, 4), tail_first: bool = False) -> Plan:
-    def gate(net_n: str, net_p: str, role: tuple[float, float]) -> Gate:
-        return Gate(net_n, net_p, nm(role[0]), nm(role[1]))
+def latch_plan(name: str, sizes: DiceSizes, order: tuple[int, ...] = (1, 2, 3, 4)) -> Plan:
+    def gate(net_n: str, net_p: str, role: str) -> Gate:
+        return Gate(net_n, net_p, nm(getattr(sizes, f"{role}_n")), nm(getattr(sizes, f"{role}_p")))
 
     def x(node: int) -> str:
         return f"X{(node - 1) % 4 + 1}"
@@ -482,35 +479,33 @@ def latch_plan(name: str, sizes: LatchSizes, order: tuple[int, ...] = (1, 2, 3, 
     groups = []
     for position, n in enumerate(order):
         gb, g, di, xn = f"GB{n}", f"G{n}", f"DI{n}", f"X{n}"
-        g1 = gate("GATE", "GATE", sizes.clock)
-        g2 = gate(gb, gb, sizes.clock)
-        g5 = gate(g, gb, sizes.passing)
-        g6 = gate(x(n + 1), x(n - 1), sizes.loop)
+        g1 = gate("GATE", "GATE", "clock")
+        g2 = gate(gb, gb, "clock")
+        g5 = gate(g, gb, "pass")
+        g6 = gate(x(n + 1), x(n - 1), "loop")
         # The pass gate sits between its data inverter and the clock pair, so that
         # Gn and GBn reach it without crossing a foreign gate, and the loop device
         # stands alone at the group's end on a second column of its node.
-        clock = [(g, "wide"), g2, "S", g1, gb]
-        loop = [xn, g6, "S"]
+        clock = [(g, "wide"), g2, ("S", "wide"), g1, gb]
+        loop = [(xn, "wide"), g6, "S"]
         if n % 2:
             # X1 and X3 take D through a buffer whose middle net is the group's own.
             db = f"DB{n}"
-            g3 = gate("D", "D", sizes.data)
-            g4 = gate(db, db, sizes.data)
-            alternatives = [
-                [[db, g3, ("S", "wide"), g4, di, g5, xn], clock, loop],
-                [["S", g3, db], ["S", g4, di, g5, xn], clock, loop],
-            ]
+            g3 = gate("D", "D", "data")
+            g4 = gate(db, db, "data")
+            alternatives = [[["S", g3, db], ["S", g4, di, g5, xn], clock, loop]]
         else:
-            g4 = gate("D", "D", sizes.data)
+            g4 = gate("D", "D", "data")
             alternatives = [[["S", g4, di, g5, xn], clock, loop]]
         if position >= len(order) // 2:
             alternatives = [[spec[::-1] for spec in specs[::-1]] for specs in alternatives]
         groups.append((xn, alternatives, "fixed"))
-    out1 = gate("X1", "X1", sizes.out1)
-    out3 = gate("X3", "X3", sizes.out1)
-    out2 = gate("NQ", "NQ", sizes.out2)
-    tail = (None, [[["NQ3", out3, "S", out1, "NQ"], ["S", out2, ("Q", "wide")]]], "fixed")
-    groups = [tail] + groups if tail_first else groups + [tail]
+    out1 = gate("X1", "X1", "out1")
+    out3 = gate("X3", "X3", "out1")
+    out2 = gate("NQ", "NQ", "out2")
+    # The load of X3 stands after the third group, so that X3 need not cross the fourth.
+    groups.insert(3, (None, [[["NQ3", out3, "S"]]], "fixed"))
+    groups.append((None, [[["S", out1, ("NQ", "wide")], ["S", out2, ("Q", "wide")]]], "fixed"))
     route_order = ["X1", "X4", "GATE", "D", "X2", "X3"]
     for n in order:
         route_order += [f"GB{n}", f"G{n}"] + ([f"DB{n}"] if n % 2 else [])
@@ -519,5 +514,5 @@ def latch_plan(name: str, sizes: LatchSizes, order: tuple[int, ...] = (1, 2, 3, 
     return Plan(name, groups, route_order, {"D": "input", "GATE": "input", "Q": "output"}, preferred)
 
 
-def dice_latch(name: str, sizes: LatchSizes) -> CellLayout:
+def dice_latch(name: str, sizes: DiceSizes) -> CellLayout:
     return build(latch_plan(name, sizes))

@@ -77,8 +77,10 @@ class Router:
         self.track_set = set(self.tracks)
         self.use_m1: dict = {}    # (level, x) -> {net: count}
         self.use_m2: dict = {}
+        self.use_via: dict = {}   # (level, track) -> {net: count}
         self.history: dict = {}
         self.pressure = 1.0
+        self.own_vias: set = set()
         # A run preferred by exactly one net is that net's alone.
         runs = {}
         for net, level in self.preferred.items():
@@ -119,6 +121,21 @@ class Router:
     def m2_blocked(self, net: str, level: int, track: int) -> bool:
         return any(self.fixed_m2.get((other, track), net) != net for other in self.m2_neighbours(level))
 
+    def via_blocked(self, net: str, level: int, track: int, own: set) -> bool:
+        """Two vias on one track at neighbouring levels break V1.b, whatever their nets."""
+        for other in (level - 1, level + 1):
+            if any(v[1] == other and v[2] == track for v in self.fixed_vias):
+                return True
+            if (other, track) in own:
+                return True
+        return False
+
+    def via_sharing(self, net: str, level: int, track: int) -> int:
+        others = set()
+        for other in (level - 1, level, level + 1):
+            others.update(name for name in self.use_via.get((other, track), ()) if name != net)
+        return len(others)
+
     def sharing(self, net: str, node) -> int:
         layer, level, x = node
         if layer == "m1":
@@ -149,8 +166,9 @@ class Router:
                     other = self.xs[index + step]
                     if not self.m1_blocked(net, level, other):
                         yield ("m1", level, other), abs(other - x) * weight
-            if x in self.track_set and not self.m2_blocked(net, level, x):
-                yield ("m2", level, x), VIA_COST
+            if x in self.track_set and not self.m2_blocked(net, level, x) \
+                    and not self.via_blocked(net, level, x, self.own_vias):
+                yield ("m2", level, x), VIA_COST + self.via_sharing(net, level, x) * SHARE_COST * self.pressure
             for other_level in (level - 1, level + 1):
                 if other_level not in RUNS or self.m1_blocked(net, other_level, x):
                     continue
@@ -165,11 +183,19 @@ class Router:
                 if pad.x == x and pad.net == net and level in ((RN2, MA) if pad.band == "n" else (MC, RP1)):
                     yield ("pad", index, x), BEND_COST
         elif layer == "m2":
-            for other_level in (level - 1, level + 1):
-                if DRN <= other_level <= DRP and not self.m2_blocked(net, other_level, x):
-                    yield ("m2", other_level, x), abs(middle(other_level) - middle(level))
-            if level in RUNS and not self.m1_blocked(net, level, x):
-                yield ("m1", level, x), VIA_COST
+            # Metal2 moves at least two levels at once, so that the vias at its ends
+            # keep V1.b; the levels between must be free.
+            for step in (-1, 1):
+                other_level = level + step
+                passed = 0
+                while DRN <= other_level <= DRP and not self.m2_blocked(net, other_level, x):
+                    passed += 1
+                    if passed >= 2:
+                        yield ("m2", other_level, x), abs(middle(other_level) - middle(level))
+                    other_level += step
+            if level in RUNS and not self.m1_blocked(net, level, x) \
+                    and not self.via_blocked(net, level, x, self.own_vias):
+                yield ("m1", level, x), VIA_COST + self.via_sharing(net, level, x) * SHARE_COST * self.pressure
         else:
             pad = self.pads[level]
             for run in ((RN2, MA) if pad.band == "n" else (MC, RP1)):
@@ -202,12 +228,17 @@ class Router:
     def occupy(self, net: str, path: list, sign: int) -> None:
         for layer, level, x in path:
             use = self.use_m1 if layer == "m1" else self.use_m2 if layer == "m2" else None
-            if use is None:
-                continue
-            counts = use.setdefault((level, x), {})
-            counts[net] = counts.get(net, 0) + sign
-            if counts[net] <= 0:
-                del counts[net]
+            if use is not None:
+                self.count(use, (level, x), net, sign)
+        for level, x in path_vias(path):
+            self.count(self.use_via, (level, x), net, sign)
+
+    @staticmethod
+    def count(use: dict, place, net: str, sign: int) -> None:
+        counts = use.setdefault(place, {})
+        counts[net] = counts.get(net, 0) + sign
+        if counts[net] <= 0:
+            del counts[net]
 
     def rip(self, net: str) -> None:
         for path in self.paths.pop(net, []):
@@ -236,19 +267,25 @@ class Router:
 
     def users(self, node) -> set:
         layer, level, x = node
-        use = self.use_m1 if layer == "m1" else self.use_m2
+        use = {"m1": self.use_m1, "m2": self.use_m2, "via": self.use_via}[layer]
         return set(use.get((level, x), ()))
 
     def shared_nodes(self) -> list:
         shared = []
         for (level, x), counts in self.use_m1.items():
-            if counts and any(name not in counts for other in self.m1_neighbours(level, x)
-                              for name in self.use_m1.get((level, other), ())):
+            if len(counts) > 1 or counts and any(name not in counts for other in self.m1_neighbours(level, x)
+                                                 for name in self.use_m1.get((level, other), ())):
                 shared.append(("m1", level, x))
         for (level, x), counts in self.use_m2.items():
-            if counts and any(name not in counts for other in self.m2_neighbours(level)
-                              for name in self.use_m2.get((other, x), ())):
+            if len(counts) > 1 or counts and any(name not in counts for other in self.m2_neighbours(level)
+                                                 for name in self.use_m2.get((other, x), ())):
                 shared.append(("m2", level, x))
+        for (level, x), counts in self.use_via.items():
+            near = set(counts)
+            for other in (level - 1, level + 1):
+                near.update(self.use_via.get((other, x), ()))
+            if counts and len(near) > 1:
+                shared.append(("via", level, x))
         return shared
 
     def connect(self, net: str, tree: list, targets: list[list]) -> None:
@@ -256,12 +293,15 @@ class Router:
         tree = list(tree)
         remaining = [list(group) for group in targets]
         self.paths[net] = []
+        self.own_vias = {(v[1], v[2]) for v in self.fixed_vias if v[0] == net}
         while remaining:
             goal = {node: index for index, group in enumerate(remaining) for node in group}
             path = self.search(net, tree, goal)
             if path is None:
                 wanted = ", ".join(describe(group[0]) for group in remaining)
                 raise BuildError(f"cannot route {net} to {wanted}")
+            path = expand(path)
+            self.own_vias |= set(path_vias(path))
             self.paths[net].append(path)
             self.occupy(net, path, +1)
             reached = goal[path[-1]]
@@ -287,6 +327,14 @@ class Router:
             for other, step in self.neighbours(net, node):
                 if other[0] == "pad" and other not in goal:
                     continue
+                if node[0] == "m2" and other[0] == "m1":
+                    # The via that ends a Metal2 stretch keeps V1.b from the one that began it.
+                    entry = node
+                    while entry in parent and parent[entry][0] == "m2":
+                        entry = parent[entry]
+                    start = parent.get(entry)
+                    if start is not None and start[0] == "m1" and abs(start[1] - other[1]) <= 1:
+                        continue
                 penalty = (self.history.get(other, 0) + self.pressure * self.sharing(net, other)) * SHARE_COST
                 total = cost + step + penalty
                 if total < best.get(other, 1 << 60):
@@ -310,10 +358,12 @@ class Router:
                         m1[(level, x)] = net
                     elif layer == "m2":
                         m2[(level, x)] = net
+                for level, x in path_vias(path):
+                    vias.add((net, level, x))
                 for before, after in zip(path, path[1:]):
                     kinds = {before[0], after[0]}
                     if kinds == {"m1", "m2"}:
-                        vias.add((net, before[1], before[2]))
+                        continue
                     elif before[0] == after[0] == "m1" and before[1] != after[1]:
                         low, high = sorted((before[1], after[1]))
                         verticals.add((net, low, high, before[2]))
@@ -321,6 +371,21 @@ class Router:
                         pad_node, run_node = (before, after) if before[0] == "pad" else (after, before)
                         stubs.add((net, pad_node[1], run_node[1]))
         return m1, m2, vias, verticals, stubs
+
+
+def expand(path: list) -> list:
+    """Fills the levels that a Metal2 jump passes."""
+    result = [path[0]]
+    for before, after in zip(path, path[1:]):
+        if before[0] == after[0] == "m2" and abs(after[1] - before[1]) > 1:
+            step = 1 if after[1] > before[1] else -1
+            result += [("m2", level, before[2]) for level in range(before[1] + step, after[1], step)]
+        result.append(after)
+    return result
+
+
+def path_vias(path: list) -> list:
+    return [(before[1], before[2]) for before, after in zip(path, path[1:]) if {before[0], after[0]} == {"m1", "m2"}]
 
 
 def describe(node) -> str:
