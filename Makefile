@@ -12,7 +12,7 @@ export JOBS
 # Prints the wall time of one step
 timed = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv tech layout views extract lib block reference klvs pytest signoff pending test review clean
+.PHONY: all venv tech layout views extract lib block reference klvs spacing pytest signoff pending test review clean
 
 all: venv layout extract lib block
 
@@ -58,6 +58,11 @@ reference: layout
 
 klvs: layout
 	@$(call timed,$(PY) -m emberkeep.checks.klvs,klayout-lvs)
+
+# Drain spacing of the latch's sensitive net pairs, its short report and doc/hardening.rst
+spacing: layout
+	@test -f build/gds/ek_dice_dlhq_1.gds || { echo "spacing: build/gds/ek_dice_dlhq_1.gds is missing, so the latch is not drawn yet" >&2; exit 1; }
+	@$(call timed,$(PY) -m emberkeep.checks.spacing ek_dice_dlhq_1 --report build/spacing/ek_dice_dlhq_1.txt --pairs doc/hardening.rst,spacing)
 
 pytest: venv
 	@$(call timed,$(PY) -m pytest -q -ra,pytest)
