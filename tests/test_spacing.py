@@ -190,6 +190,17 @@ def test_drain_reached_through_metal2(tmp_path):
     assert run(tmp_path, sketch, TWO).least().spacing == 2100
 
 
+def test_drain_reached_through_gatpoly(tmp_path):
+    sketch = Sketch()
+    sketch.drain("A1", 1000, 1000)
+    sketch.drain(None, 3600, 1000)                 # B1's drain, unlabelled
+    sketch.box(GATPOLY, 3700, 3000, 6000, 3300)    # poly jumper, clear of any Activ
+    sketch.box(METAL1, 3720, 1120, 3980, 3280)
+    sketch.box(CONT, 3770, 3070, 3930, 3230)
+    sketch.pad("B1", 5850, 3150)
+    assert run(tmp_path, sketch, TWO).least().spacing == 2100
+
+
 def test_drain_in_a_subcell(tmp_path):
     sketch = Sketch()
     sketch.drain("A1", 1000, 1000)
