@@ -25,6 +25,7 @@ VIA_HALF = 100
 M2_HALF = 100
 M2_END = 145
 M2_LENGTH = 720         # Mn.d over the 0.20 um width
+START_STEP = 120        # step of the row start tried against the tie strips
 PIN_CLEAR = 305         # last diffusion edge to a pin bar's centre, M1.b from the source Metal1
 
 
@@ -187,7 +188,7 @@ def arrangements(alternatives: list[list[list]], anchor: tuple | None = None):
 
 
 def place_row(groups: list[tuple], strips: list[int], tracks: list[int],
-              spacing: int) -> list[Chain]:
+              spacing: int, start: int = FIRST_CONTACT) -> list[Chain]:
     """Groups left to right, each in the arrangement of its chains that ends first.
 
     A group that ends on a drain is charged the source and gate that a source end
@@ -195,7 +196,6 @@ def place_row(groups: list[tuple], strips: list[int], tracks: list[int],
     t = template()
     enclosure = rule_nm("Cnt_c")
     placed: list[Chain] = []
-    start = FIRST_CONTACT
     end_charge = t.contact + rule_nm("Cnt_f") + t.gate_length + enclosure
     for group, alternatives, anchor in groups:
         best = None
@@ -212,10 +212,37 @@ def place_row(groups: list[tuple], strips: list[int], tracks: list[int],
             raise BuildError(f"no arrangement of group {group} keeps its anchor")
         chains = [chain(spec, group) for spec in best[1]]
         for item in chains:
-            place_chain_after(item, start, placed, strips, tracks, spacing)
-            placed.append(item)
-            start = item.activ()[1] + rule_nm("Act_b") + enclosure
+            for part in split_at_strip(item, start, placed, strips, tracks, spacing):
+                place_chain_after(part, start, placed, strips, tracks, spacing)
+                placed.append(part)
+                start = part.activ()[1] + rule_nm("Act_b") + enclosure
     return placed
+
+
+def split_at_strip(item: Chain, start: int, placed: list[Chain], strips: list[int], tracks: list[int],
+                   spacing: int) -> list[Chain]:
+    """A chain that a tie strip would push on is split at a source column, so that its
+    first part fills the room before the strip."""
+    t = template()
+    keep = t.strip_width // 2 + rule_nm("Act_b")
+    place_chain_after(item, start, placed, strips, tracks, spacing)
+    pushed = item.activ()[0]
+    place_chain(item, start, tracks)
+    if pushed <= item.activ()[0]:
+        return [item]
+    ahead = [c - keep for c in strips if c - keep >= item.activ()[0]]
+    if not ahead:
+        return [item]
+    for index in range(len(item.columns) - 2, 0, -1):
+        column = item.columns[index]
+        if column.net != "S":
+            continue
+        head = Chain(item.columns[:index + 1], item.gates[:index], item.group)
+        tail = Chain([Column("S", wide=column.wide)] + item.columns[index + 1:], item.gates[index:], item.group)
+        place_chain(head, start, tracks)
+        if head.activ()[1] <= ahead[0]:
+            return [head, tail]
+    return [item]
 
 
 @dataclass
@@ -232,14 +259,28 @@ class Plan:
 
 
 def place(plan: Plan) -> int:
-    """Places every chain and returns the width in sites."""
+    """Places every chain and returns the width in sites.
+
+    The tie strips stand at fixed columns, so the row is tried from each start
+    in one strip period and the narrowest placement is kept."""
+    t = template()
+    period = t.reserved_column_step * t.site_width
+    best = None
+    for offset in range(0, period, START_STEP):
+        sites = place_from(plan, FIRST_CONTACT + offset)
+        if best is None or sites < best[0]:
+            best = (sites, offset)
+    return place_from(plan, FIRST_CONTACT + best[1])
+
+
+def place_from(plan: Plan, start: int) -> int:
     t = template()
     # The inner reserved columns depend on the width, which depends on them.
     sites = 12
     for _ in range(10):
         tracks = t.m2_tracks(400)
         strips = [c * t.site_width + t.site_width // 2 for c in t.strip_columns(sites)]
-        plan.chains = place_row(plan.groups, strips, tracks, plan.spacing)
+        plan.chains = place_row(plan.groups, strips, tracks, plan.spacing, start)
         right = max(item.activ()[1] for item in plan.chains)
         needed = -(-(right + t.strip_width // 2 + rule_nm("Act_b")) // t.site_width)
         if plan.pin_gap is None:
