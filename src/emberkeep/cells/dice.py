@@ -7,6 +7,7 @@ from ..tech import nm, rule_nm, template
 from .intent import check_device, check_metal1, check_metal2, check_pins, check_tie_clearance
 from .route import (BAR_HALF, DRN, DRP, MA, MB, RN1, RN2, RP1, RP2, NPAD_M1, PAD_HALF, PPAD_M1, RUN_END, Pad, Router, LEVEL_SPAN,
                     middle)
+from ..checks.spacing import load_rules
 from .dice_sizes import DiceSizes
 from .row import frame, supply_ports
 
@@ -254,7 +255,7 @@ class Plan:
     pins: dict[str, str]                  # pin -> direction
     preferred: dict[str, int] = field(default_factory=dict)   # net -> run level
     pin_gap: tuple[str, str] | None = None   # pins without a drain stand between these groups, or at the end
-    spacing: int = 2000
+    spacing: int = 0         # least distance between drains of different groups, nm
     chains: list[Chain] = field(default_factory=list)   # as placed
 
 
@@ -552,7 +553,31 @@ def latch_plan(name: str, sizes: DiceSizes, order: tuple[int, ...] = (1, 2, 3, 4
         route_order += [f"GB{n}", f"G{n}"] + ([f"DB{n}"] if n % 2 else [])
     route_order += ["NQ", "Q"]
     preferred = {"GATE": RN2, "D": RP1, "X4": RN1, "X1": RP2, "X2": MB, "X3": MB}
-    return Plan(name, groups, route_order, {"D": "input", "GATE": "input", "Q": "output"}, preferred)
+    rules = load_rules(name)
+    plan = Plan(name, groups, route_order, {"D": "input", "GATE": "input", "Q": "output"}, preferred,
+                spacing=rules.limit)
+    check_groups(plan, rules.groups)
+    return plan
+
+
+def check_groups(plan: Plan, groups: dict[str, list[str]]) -> None:
+    """The drains of each group of the plan are exactly the nets of that node group in the hardening rules."""
+    drawn: dict[str, set[str]] = {}
+    for group, alternatives, _ in plan.groups:
+        for specs in alternatives:
+            for spec in specs:
+                for item in spec[0::2]:
+                    net = item[0] if isinstance(item, tuple) else item
+                    if net != "S":
+                        drawn.setdefault(group, set()).add(net)
+    drawn.pop(None, None)
+    if set(drawn) != set(groups):
+        raise BuildError(f"{plan.name}: node groups {sorted(drawn)} in the generator, {sorted(groups)} in "
+                         f"tech/hardening.toml")
+    for group, nets in groups.items():
+        if drawn[group] != set(nets):
+            raise BuildError(f"{plan.name}: group {group} drains {sorted(drawn[group])} in the generator, "
+                             f"{sorted(nets)} in tech/hardening.toml")
 
 
 def dice_latch(name: str, sizes: DiceSizes) -> CellLayout:

@@ -83,6 +83,10 @@ def area(cell: str, root: Path, lef: str = "build/lef") -> float:
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
+# Families drawn before their characterisation exists; their Liberty items stand in signoff/pending.
+LATER_FAMILIES = {"dice_latch", "dice_flop"}
+
+
 def benches(config: dict) -> set[str]:
     """Cells whose bench stands in for logic and arcs in the signoff configuration."""
     cells = set(config.get("library", {}).get("cells", []))
@@ -216,10 +220,15 @@ def main(argv: list[str] | None = None) -> int:
         config = configuration(args.config, root)
         target = TARGETS[args.config]
         library_cells = config.get("library", {}).get("cells", [])
-        cells = args.cells or library_cells
-        unknown = [cell for cell in cells if cell not in library_cells]
+        unknown = [cell for cell in args.cells if cell not in library_cells]
         if unknown:
             raise BuildError(f"{', '.join(unknown)} not in the library of the {args.config} configuration")
+        later = [cell for cell in args.cells or library_cells if entry(cell, root).get("family") in LATER_FAMILIES]
+        if args.cells and later:
+            raise BuildError(f"{', '.join(later)}: the DICE cells are not characterised yet")
+        for cell in later:
+            print(f"characterise: {cell} left out, the DICE cells are not characterised yet", flush=True)
+        cells = [cell for cell in args.cells or library_cells if cell not in later]
         no_logic = benches(config)
         libraries = characterise(cells, no_logic, corners(config), target, max(1, args.jobs), root)
         for path in write(libraries, no_logic, target, root):
