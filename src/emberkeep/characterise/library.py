@@ -223,13 +223,14 @@ def main(argv: list[str] | None = None) -> int:
         unknown = [cell for cell in args.cells if cell not in library_cells]
         if unknown:
             raise BuildError(f"{', '.join(unknown)} not in the library of the {args.config} configuration")
-        later = [cell for cell in args.cells or library_cells if entry(cell, root).get("family") in LATER_FAMILIES]
+        no_logic = benches(config)
+        later = [cell for cell in args.cells or library_cells
+                 if cell not in no_logic and entry(cell, root).get("family") in LATER_FAMILIES]
         if args.cells and later:
             raise BuildError(f"{', '.join(later)}: the DICE cells are not characterised yet")
         for cell in later:
             print(f"characterise: {cell} left out, the DICE cells are not characterised yet", flush=True)
         cells = [cell for cell in args.cells or library_cells if cell not in later]
-        no_logic = benches(config)
         libraries = characterise(cells, no_logic, corners(config), target, max(1, args.jobs), root)
         for path in write(libraries, no_logic, target, root):
             print(f"wrote {path.relative_to(root)}", flush=True)
