@@ -14,7 +14,7 @@ timed = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s)
 
 .PHONY: all venv tech layout views extract lib block reference klvs spacing pytest signoff pending test review clean
 
-all: venv layout extract lib block
+all: venv layout spacing extract lib block
 
 venv: $(VENV)/.installed
 
@@ -29,13 +29,14 @@ layout: venv
 	@$(call timed,$(PY) -m emberkeep layout --jobs $(JOBS),layout)
 
 # Copies the built views that are committed
-views: layout lib
+views: layout spacing lib
 	rm -f layout/*.tcl lef/*.lef lef/*.tcl lib/*.lib verilog/*.v
 	mkdir -p lib verilog
 	cp build/tcl/*.tcl layout/
 	cp build/lef/*.lef build/lef/*.tcl lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/spacing/hardening.rst doc/hardening.rst
 
 extract: layout
 	@$(call timed,signoff extract signoff/ember_keep.toml > build/extract.log 2>&1 || { cat build/extract.log; exit 1; },extraction)
@@ -59,10 +60,11 @@ reference: layout
 klvs: layout
 	@$(call timed,$(PY) -m emberkeep.checks.klvs,klayout-lvs)
 
-# Drain spacing of the latch's sensitive net pairs, its short report and doc/hardening.rst
+# Drain spacing of the latch's sensitive net pairs, its short report and the full list of pairs
+# (committed as doc/hardening.rst by make views)
 spacing: layout
 	@test -f build/gds/ek_dice_dlhq_1.gds || { echo "spacing: build/gds/ek_dice_dlhq_1.gds is missing, so the latch is not drawn yet" >&2; exit 1; }
-	@$(call timed,$(PY) -m emberkeep.checks.spacing ek_dice_dlhq_1 --report build/spacing/ek_dice_dlhq_1.txt --pairs doc/hardening.rst,spacing)
+	@$(call timed,$(PY) -m emberkeep.checks.spacing ek_dice_dlhq_1 --report build/spacing/ek_dice_dlhq_1.txt --pairs build/spacing/hardening.rst,spacing)
 
 pytest: venv
 	@$(call timed,$(PY) -m pytest -q -ra,pytest)
