@@ -65,11 +65,18 @@ def signoff_routed(block_folder: str) -> dict:
 
 
 # THE BLOCK USES EVERY ROW CELL
+LATCH_STAND_INS = pytest.mark.xfail(
+    strict=True, reason="listed miss: the block captures its hits with ek_inv_2 stand-ins until the latch has "
+                        "Liberty for the block's timing (signoff/pending, ember_keep:routed:uses/ek_dice_dlhq_1)")
+
+
+@LATCH_STAND_INS
 def test_routed_block_uses_every_row_cell():
     # make block wrote the routed netlist, taps included
     assert block.missing_cells("ember_keep", ROOT, ROOT / "build" / "block" / "6_final.v") == []
 
 
+@LATCH_STAND_INS
 def test_hand_netlist_leaves_only_the_tap_to_the_flow():
     assert block.missing_cells("ember_keep", ROOT, ROOT / "block" / "hit_or16.v") == ["ek_tap_1"]
 

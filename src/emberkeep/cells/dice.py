@@ -174,7 +174,12 @@ def arrangements(alternatives: list[list[list]], anchor: tuple | None = None):
     keeps that gate's chain at the right or left end of the group, with the gate outermost;
     the anchor "fixed" takes each alternative as it stands."""
     if anchor == "fixed":
-        yield from alternatives
+        # The order stands; a chain of two devices or fewer may turn round.
+        for specs in alternatives:
+            short = [index for index, spec in enumerate(specs) if len(spec) <= 5]
+            for flips in itertools.product((False, True), repeat=len(short)):
+                turned = dict(zip(short, flips))
+                yield [spec[::-1] if turned.get(index) else spec for index, spec in enumerate(specs)]
         return
     for specs in alternatives:
         for order in itertools.permutations(range(len(specs))):
