@@ -5,7 +5,7 @@ snap internal
 units microns
 
 # NWELL
-box values -0.390 2.540 37.830 6.270
+box values -0.390 2.540 34.950 6.270
 paint nwell
 
 # NDIFF
@@ -41,23 +41,23 @@ box values 20.225 0.480 21.035 0.780
 paint ndiff
 box values 20.735 0.480 21.545 0.780
 paint ndiff
+box values 21.755 0.480 22.895 0.780
+paint ndiff
 box values 23.640 0.480 24.450 0.780
 paint ndiff
-box values 24.995 0.480 25.805 0.780
+box values 24.660 0.480 25.775 0.780
 paint ndiff
-box values 26.015 0.480 27.215 0.780
+box values 25.985 0.480 27.000 0.780
 paint ndiff
-box values 27.425 0.480 28.440 0.780
+box values 26.700 0.480 28.175 0.780
 paint ndiff
-box values 29.400 0.480 30.620 0.780
+box values 29.400 0.480 30.575 0.780
 paint ndiff
-box values 30.830 0.480 31.640 0.780
+box values 30.275 0.480 31.085 0.780
 paint ndiff
-box values 31.340 0.480 32.150 0.780
+box values 31.295 0.480 32.310 0.780
 paint ndiff
-box values 32.360 0.480 33.455 0.780
-paint ndiff
-box values 35.160 0.480 36.335 0.980
+box values 32.520 0.480 33.535 0.980
 paint ndiff
 
 # PDIFF
@@ -93,33 +93,33 @@ box values 20.225 3.520 21.035 4.620
 paint pdiff
 box values 20.735 3.520 21.545 4.620
 paint pdiff
+box values 21.755 3.520 22.895 4.620
+paint pdiff
 box values 23.640 3.520 24.450 4.620
 paint pdiff
-box values 24.995 3.520 25.805 4.620
+box values 24.660 3.520 25.775 4.620
 paint pdiff
-box values 26.015 3.520 27.215 4.620
+box values 25.985 3.520 27.000 4.620
 paint pdiff
-box values 27.425 3.520 28.440 4.620
+box values 26.700 3.520 28.175 4.620
 paint pdiff
-box values 29.400 3.520 30.620 4.620
+box values 29.400 3.520 30.575 4.620
 paint pdiff
-box values 30.830 3.520 31.640 4.620
+box values 30.275 3.520 31.085 4.620
 paint pdiff
-box values 31.340 3.520 32.150 4.620
+box values 31.295 3.520 32.310 4.620
 paint pdiff
-box values 32.360 3.520 33.455 4.620
-paint pdiff
-box values 35.160 3.520 36.335 4.620
+box values 32.520 3.520 33.535 4.620
 paint pdiff
 
 # PSD
-box values 0.000 -0.150 37.440 0.150
+box values 0.000 -0.150 34.560 0.150
 paint psd
-box values 0.000 2.000 37.440 2.300
+box values 0.000 2.000 34.560 2.300
 paint psd
 box values -0.150 -0.150 0.150 2.300
 paint psd
-box values 37.290 -0.150 37.590 2.300
+box values 34.410 -0.150 34.710 2.300
 paint psd
 box values 5.850 -0.150 6.150 2.300
 paint psd
@@ -131,17 +131,15 @@ box values 23.130 -0.150 23.430 2.300
 paint psd
 box values 28.890 -0.150 29.190 2.300
 paint psd
-box values 34.650 -0.150 34.950 2.300
-paint psd
 
 # NSD
-box values 0.000 5.730 37.440 6.030
+box values 0.000 5.730 34.560 6.030
 paint nsd
-box values 0.000 2.780 37.440 3.080
+box values 0.000 2.780 34.560 3.080
 paint nsd
 box values -0.150 2.780 0.150 6.030
 paint nsd
-box values 37.290 2.780 37.590 6.030
+box values 34.410 2.780 34.710 6.030
 paint nsd
 box values 5.850 2.780 6.150 6.030
 paint nsd
@@ -152,8 +150,6 @@ paint nsd
 box values 23.130 2.780 23.430 6.030
 paint nsd
 box values 28.890 2.780 29.190 6.030
-paint nsd
-box values 34.650 2.780 34.950 6.030
 paint nsd
 
 # POLY
@@ -285,6 +281,14 @@ box values 20.990 1.630 21.290 1.930
 paint poly
 box values 20.990 3.150 21.290 3.450
 paint poly
+box values 22.095 0.300 22.225 1.630
+paint poly
+box values 22.095 3.450 22.225 4.800
+paint poly
+box values 22.010 1.630 22.310 1.930
+paint poly
+box values 22.010 3.150 22.310 3.450
+paint poly
 box values 23.980 0.300 24.110 1.630
 paint poly
 box values 23.980 3.450 24.110 4.800
@@ -293,75 +297,67 @@ box values 23.895 1.630 24.195 1.930
 paint poly
 box values 23.895 3.150 24.195 3.450
 paint poly
-box values 25.335 0.300 25.465 1.630
+box values 25.000 0.300 25.130 1.630
 paint poly
-box values 25.335 3.450 25.465 4.800
+box values 25.000 3.450 25.130 4.800
 paint poly
-box values 25.250 1.630 25.550 1.930
+box values 24.915 1.630 25.215 1.930
 paint poly
-box values 25.250 3.150 25.550 3.450
+box values 24.915 3.150 25.215 3.450
 paint poly
-box values 26.355 0.300 26.485 1.630
+box values 26.325 0.300 26.455 1.630
 paint poly
-box values 26.355 3.450 26.485 4.800
+box values 26.325 3.450 26.455 4.800
 paint poly
-box values 26.270 1.630 26.570 1.930
+box values 26.240 1.630 26.540 1.930
 paint poly
-box values 26.270 3.150 26.570 3.450
+box values 26.240 3.150 26.540 3.450
 paint poly
-box values 27.765 0.300 27.895 1.630
+box values 27.245 0.300 27.375 1.630
 paint poly
-box values 27.765 3.450 27.895 4.800
+box values 27.245 3.450 27.375 4.800
 paint poly
-box values 27.680 1.630 27.980 1.930
+box values 27.160 1.630 27.460 1.930
 paint poly
-box values 27.680 3.150 27.980 3.450
+box values 27.160 3.150 27.460 3.450
 paint poly
-box values 29.945 0.300 30.075 1.630
+box values 29.740 0.300 29.870 1.630
 paint poly
-box values 29.945 3.450 30.075 4.800
+box values 29.740 3.450 29.870 4.800
 paint poly
-box values 29.860 1.630 30.160 1.930
+box values 29.655 1.630 29.955 1.930
 paint poly
-box values 29.860 3.150 30.160 3.450
+box values 29.655 3.150 29.955 3.450
 paint poly
-box values 31.170 0.300 31.300 1.630
+box values 30.615 0.300 30.745 1.630
 paint poly
-box values 31.170 3.450 31.300 4.800
+box values 30.615 3.450 30.745 4.800
 paint poly
-box values 31.085 1.630 31.385 1.930
+box values 30.530 1.630 30.830 1.930
 paint poly
-box values 31.085 3.150 31.385 3.450
+box values 30.530 3.150 30.830 3.450
 paint poly
-box values 31.680 0.300 31.810 1.630
+box values 31.840 0.300 31.970 1.630
 paint poly
-box values 31.680 3.450 31.810 4.800
+box values 31.840 3.450 31.970 4.800
 paint poly
-box values 31.595 1.630 31.895 1.930
+box values 31.755 1.630 32.055 1.930
 paint poly
-box values 31.595 3.150 31.895 3.450
+box values 31.755 3.150 32.055 3.450
 paint poly
-box values 32.700 0.300 32.830 1.630
+box values 32.860 0.300 32.990 1.630
 paint poly
-box values 32.700 3.450 32.830 4.800
+box values 32.860 3.450 32.990 4.800
 paint poly
-box values 32.615 1.630 32.915 1.930
+box values 32.775 1.630 33.075 1.930
 paint poly
-box values 32.615 3.150 32.915 3.450
-paint poly
-box values 35.500 0.300 35.630 1.630
-paint poly
-box values 35.500 3.450 35.630 4.800
-paint poly
-box values 35.415 1.630 35.715 1.930
-paint poly
-box values 35.415 3.150 35.715 3.450
+box values 32.775 3.150 33.075 3.450
 paint poly
 
 # METAL1
-box values 0.000 -0.220 37.440 0.220
+box values 0.000 -0.220 34.560 0.220
 paint metal1
-box values 0.000 5.660 37.440 6.100
+box values 0.000 5.660 34.560 6.100
 paint metal1
 box values 0.090 -0.220 0.390 2.300
 paint metal1
@@ -475,6 +471,14 @@ box values 21.265 -0.220 21.525 0.710
 paint metal1
 box values 21.265 4.370 21.525 6.100
 paint metal1
+box values 21.775 -0.220 22.035 0.710
+paint metal1
+box values 21.775 4.370 22.035 6.100
+paint metal1
+box values 22.615 0.400 22.875 0.710
+paint metal1
+box values 22.615 4.370 22.875 4.695
+paint metal1
 box values 23.660 0.400 23.920 0.710
 paint metal1
 box values 23.660 4.370 23.920 4.695
@@ -483,123 +487,77 @@ box values 24.170 -0.220 24.430 0.710
 paint metal1
 box values 24.170 4.370 24.430 6.100
 paint metal1
-box values 25.015 0.400 25.275 0.710
+box values 24.680 -0.220 24.940 0.710
 paint metal1
-box values 25.015 4.370 25.275 4.695
+box values 24.680 4.370 24.940 6.100
 paint metal1
-box values 25.525 -0.220 25.785 0.710
+box values 25.495 0.400 25.755 0.710
 paint metal1
-box values 25.525 4.370 25.785 6.100
+box values 25.495 4.370 25.755 4.695
 paint metal1
-box values 26.035 -0.220 26.295 0.710
+box values 26.005 0.400 26.265 0.710
 paint metal1
-box values 26.035 4.370 26.295 6.100
+box values 26.005 4.370 26.265 4.695
 paint metal1
-box values 26.935 0.400 27.195 0.710
+box values 26.720 -0.220 26.980 0.710
 paint metal1
-box values 26.935 4.370 27.195 4.695
+box values 26.720 4.370 26.980 6.100
 paint metal1
-box values 27.445 0.400 27.705 0.710
+box values 27.895 0.400 28.155 0.710
 paint metal1
-box values 27.445 4.370 27.705 4.695
+box values 27.895 4.370 28.155 4.695
 paint metal1
-box values 28.160 -0.220 28.420 0.710
+box values 29.420 0.400 29.680 0.710
 paint metal1
-box values 28.160 4.370 28.420 6.100
+box values 29.420 4.370 29.680 4.695
 paint metal1
-box values 29.420 -0.220 29.680 0.710
+box values 30.295 0.400 30.555 0.710
 paint metal1
-box values 29.420 4.370 29.680 6.100
+box values 30.295 4.370 30.555 4.695
 paint metal1
-box values 30.340 0.400 30.600 0.710
+box values 30.805 -0.220 31.065 0.710
 paint metal1
-box values 30.340 4.370 30.600 4.695
+box values 30.805 4.370 31.065 6.100
 paint metal1
-box values 30.850 0.400 31.110 0.710
+box values 31.315 0.400 31.575 0.710
 paint metal1
-box values 30.850 4.370 31.110 4.695
+box values 31.315 4.370 31.575 4.695
 paint metal1
-box values 31.360 0.400 31.620 0.710
+box values 32.030 -0.220 32.290 0.710
 paint metal1
-box values 31.360 4.370 31.620 4.695
+box values 32.030 4.370 32.290 6.100
 paint metal1
-box values 31.870 -0.220 32.130 0.710
+box values 32.540 -0.220 32.800 0.710
 paint metal1
-box values 31.870 4.370 32.130 6.100
+box values 32.540 4.370 32.800 6.100
 paint metal1
-box values 32.380 -0.220 32.640 0.710
+box values 33.255 0.400 33.515 0.710
 paint metal1
-box values 32.380 4.370 32.640 6.100
-paint metal1
-box values 33.175 0.400 33.435 0.710
-paint metal1
-box values 33.175 4.370 33.435 4.695
-paint metal1
-box values 35.180 -0.220 35.440 0.710
-paint metal1
-box values 35.180 4.370 35.440 6.100
-paint metal1
-box values 36.055 0.400 36.315 0.710
-paint metal1
-box values 36.055 4.370 36.315 4.695
+box values 33.255 4.370 33.515 4.695
 paint metal1
 box values 0.575 2.040 1.035 2.250
 paint metal1
 box values 8.735 2.040 9.025 2.250
 paint metal1
-box values 23.965 2.040 24.385 2.250
+box values 22.080 2.040 22.465 2.250
 paint metal1
-box values 31.665 2.040 32.065 2.250
+box values 30.600 2.040 31.105 2.250
 paint metal1
-box values 36.575 2.040 36.865 2.250
+box values 33.695 2.040 33.985 2.250
 paint metal1
-box values 36.575 2.430 36.865 2.640
+box values 33.695 2.430 33.985 2.640
 paint metal1
 box values 4.895 2.040 5.185 2.250
 paint metal1
-box values 37.055 2.040 37.345 2.250
+box values 34.175 2.040 34.465 2.250
 paint metal1
-box values 37.055 2.430 37.345 2.640
+box values 24.575 2.430 25.825 2.640
 paint metal1
-box values 36.095 2.040 36.385 2.250
+box values 34.175 2.430 34.465 2.640
 paint metal1
-box values 36.095 2.430 36.385 2.640
+box values 33.215 2.040 33.505 2.250
 paint metal1
-box values 0.575 3.560 36.865 3.770
-paint metal1
-box values 8.735 2.820 9.025 3.030
-paint metal1
-box values 31.665 2.820 32.065 3.030
-paint metal1
-box values 36.575 2.820 36.865 3.030
-paint metal1
-box values 1.055 2.820 2.055 3.030
-paint metal1
-box values 1.535 2.040 2.055 2.250
-paint metal1
-box values 2.975 2.430 4.225 2.640
-paint metal1
-box values 3.935 3.950 33.025 4.160
-paint metal1
-box values 5.855 2.820 6.625 3.030
-paint metal1
-box values 14.015 2.820 14.305 3.030
-paint metal1
-box values 32.685 2.820 33.025 3.030
-paint metal1
-box values 26.015 2.040 26.500 2.250
-paint metal1
-box values 32.685 2.040 33.025 2.250
-paint metal1
-box values 26.495 2.430 27.265 2.640
-paint metal1
-box values 29.855 2.430 31.105 2.640
-paint metal1
-box values 6.815 0.915 30.145 1.125
-paint metal1
-box values 15.905 2.040 16.225 2.250
-paint metal1
-box values 6.815 2.820 7.105 3.030
+box values 33.215 2.430 33.505 2.640
 paint metal1
 box values 4.895 2.820 5.185 3.030
 paint metal1
@@ -607,9 +565,49 @@ box values 12.575 2.820 12.865 3.030
 paint metal1
 box values 18.205 2.820 18.625 3.030
 paint metal1
-box values 27.750 2.820 28.225 3.030
+box values 25.535 2.820 26.470 3.030
 paint metal1
-box values 4.895 1.305 37.345 1.515
+box values 4.895 1.305 34.465 1.515
+paint metal1
+box values 0.575 3.560 33.985 3.770
+paint metal1
+box values 8.735 2.820 9.025 3.030
+paint metal1
+box values 33.695 2.820 33.985 3.030
+paint metal1
+box values 1.055 2.820 2.055 3.030
+paint metal1
+box values 1.535 2.040 2.055 2.250
+paint metal1
+box values 26.015 2.430 28.705 2.640
+paint metal1
+box values 27.230 2.820 29.885 3.030
+paint metal1
+box values 27.230 2.040 27.745 2.250
+paint metal1
+box values 2.975 2.430 4.225 2.640
+paint metal1
+box values 3.935 3.950 32.065 4.160
+paint metal1
+box values 5.855 2.820 6.625 3.030
+paint metal1
+box values 14.015 2.820 14.305 3.030
+paint metal1
+box values 31.775 2.820 32.065 3.030
+paint metal1
+box values 24.985 2.040 25.345 2.250
+paint metal1
+box values 31.775 2.040 32.065 2.250
+paint metal1
+box values 15.905 2.040 16.225 2.250
+paint metal1
+box values 25.535 2.040 26.785 2.250
+paint metal1
+box values 6.815 0.915 29.185 1.125
+paint metal1
+box values 28.895 2.430 29.665 2.640
+paint metal1
+box values 6.815 2.820 7.105 3.030
 paint metal1
 box values 7.295 2.430 14.785 2.640
 paint metal1
@@ -617,13 +615,13 @@ box values 6.890 2.040 7.585 2.250
 paint metal1
 box values 14.495 2.820 16.065 3.030
 paint metal1
-box values 14.975 2.430 24.865 2.640
+box values 14.975 2.430 23.425 2.640
 paint metal1
 box values 14.015 2.040 15.265 2.250
 paint metal1
-box values 24.575 2.040 25.480 2.250
+box values 23.135 2.040 24.125 2.250
 paint metal1
-box values 24.575 2.820 26.500 3.030
+box values 23.135 2.820 25.145 3.030
 paint metal1
 box values 4.415 2.430 5.665 2.640
 paint metal1
@@ -635,13 +633,11 @@ box values 10.655 2.040 13.345 2.250
 paint metal1
 box values 9.480 2.820 10.945 3.030
 paint metal1
-box values 27.455 2.430 29.665 2.640
+box values 21.060 2.820 22.945 3.030
 paint metal1
-box values 29.375 2.820 31.315 3.030
+box values 21.060 2.040 21.505 2.250
 paint metal1
-box values 29.375 2.040 30.145 2.250
-paint metal1
-box values 30.335 2.040 31.315 2.250
+box values 27.935 2.040 29.885 2.250
 paint metal1
 box values 2.760 2.040 3.745 2.250
 paint metal1
@@ -653,15 +649,11 @@ box values 18.815 2.820 20.710 3.030
 paint metal1
 box values 19.775 2.040 20.710 2.250
 paint metal1
-box values 21.060 2.820 23.905 3.030
+box values 31.295 2.430 32.545 2.640
 paint metal1
-box values 21.060 2.040 21.505 2.250
+box values 32.255 2.040 33.025 2.250
 paint metal1
-box values 33.215 2.040 35.645 2.250
-paint metal1
-box values 34.655 2.430 34.945 2.640
-paint metal1
-box values 34.655 2.820 35.645 3.030
+box values 32.255 2.820 33.025 3.030
 paint metal1
 box values 0.825 1.700 1.085 1.860
 paint metal1
@@ -727,281 +719,279 @@ box values 21.010 1.700 21.270 1.860
 paint metal1
 box values 21.010 3.220 21.270 3.380
 paint metal1
+box values 22.030 1.700 22.290 1.860
+paint metal1
+box values 22.030 3.220 22.290 3.380
+paint metal1
 box values 23.915 1.700 24.175 1.860
 paint metal1
 box values 23.915 3.220 24.175 3.380
 paint metal1
-box values 25.270 1.700 25.530 1.860
+box values 24.935 1.700 25.195 1.860
 paint metal1
-box values 25.270 3.220 25.530 3.380
+box values 24.935 3.220 25.195 3.380
 paint metal1
-box values 26.290 1.700 26.550 1.860
+box values 26.260 1.700 26.520 1.860
 paint metal1
-box values 26.290 3.220 26.550 3.380
+box values 26.260 3.220 26.520 3.380
 paint metal1
-box values 27.700 1.700 27.960 1.860
+box values 27.180 1.700 27.440 1.860
 paint metal1
-box values 27.700 3.220 27.960 3.380
+box values 27.180 3.220 27.440 3.380
 paint metal1
-box values 29.880 1.700 30.140 1.860
+box values 29.675 1.700 29.935 1.860
 paint metal1
-box values 29.880 3.220 30.140 3.380
+box values 29.675 3.220 29.935 3.380
 paint metal1
-box values 31.105 1.700 31.365 1.860
+box values 30.550 1.700 30.810 1.860
 paint metal1
-box values 31.105 3.220 31.365 3.380
+box values 30.550 3.220 30.810 3.380
 paint metal1
-box values 31.615 1.700 31.875 1.860
+box values 31.775 1.700 32.035 1.860
 paint metal1
-box values 31.615 3.220 31.875 3.380
+box values 31.775 3.220 32.035 3.380
 paint metal1
-box values 32.635 1.700 32.895 1.860
+box values 32.795 1.700 33.055 1.860
 paint metal1
-box values 32.635 3.220 32.895 3.380
+box values 32.795 3.220 33.055 3.380
 paint metal1
-box values 35.435 1.700 35.695 1.860
+box values 32.845 1.700 33.005 2.250
 paint metal1
-box values 35.435 3.220 35.695 3.380
+box values 29.725 1.700 29.885 2.250
 paint metal1
-box values 19.125 1.700 19.285 2.250
-paint metal1
-box values 31.155 1.700 31.315 2.250
-paint metal1
-box values 2.760 2.820 2.920 3.380
-paint metal1
-box values 29.930 1.700 30.090 2.250
-paint metal1
-box values 8.760 3.220 8.920 3.770
-paint metal1
-box values 31.665 1.700 31.825 2.250
-paint metal1
-box values 15.905 1.700 16.065 2.250
+box values 32.845 2.820 33.005 3.380
 paint metal1
 box values 15.905 2.820 16.065 3.380
 paint metal1
-box values 14.035 2.820 14.195 3.380
+box values 23.965 2.820 24.125 3.380
 paint metal1
-box values 0.875 1.700 1.035 2.250
-paint metal1
-box values 32.685 2.820 32.845 3.380
-paint metal1
-box values 31.665 2.820 31.825 3.380
-paint metal1
-box values 4.905 1.305 5.065 1.860
-paint metal1
-box values 10.705 2.820 10.865 3.380
-paint metal1
-box values 32.685 1.700 32.845 2.250
-paint metal1
-box values 18.205 2.820 18.365 3.380
-paint metal1
-box values 26.340 2.820 26.500 3.380
-paint metal1
-box values 20.550 1.700 20.710 2.250
-paint metal1
-box values 10.705 1.700 10.865 2.250
-paint metal1
-box values 12.650 1.305 12.810 1.860
-paint metal1
-box values 3.985 2.820 4.145 3.380
-paint metal1
-box values 27.750 1.305 27.910 1.860
-paint metal1
-box values 8.760 2.820 8.920 3.380
-paint metal1
-box values 3.985 1.700 4.145 2.250
-paint metal1
-box values 9.480 1.700 9.640 2.250
-paint metal1
-box values 21.060 1.700 21.220 2.250
-paint metal1
-box values 12.650 2.820 12.810 3.380
-paint metal1
-box values 26.340 1.700 26.500 2.250
-paint metal1
-box values 21.060 2.820 21.220 3.380
-paint metal1
-box values 8.760 1.700 8.920 2.250
-paint metal1
-box values 1.895 1.700 2.055 2.250
-paint metal1
-box values 20.550 2.820 20.710 3.380
-paint metal1
-box values 1.895 2.820 2.055 3.380
-paint metal1
-box values 31.155 2.820 31.315 3.380
+box values 22.080 3.220 22.240 3.770
 paint metal1
 box values 18.205 1.305 18.365 1.860
 paint metal1
-box values 9.480 2.820 9.640 3.380
+box values 20.550 2.820 20.710 3.380
 paint metal1
-box values 35.485 1.700 35.645 2.250
-paint metal1
-box values 35.485 2.820 35.645 3.380
-paint metal1
-box values 23.965 3.220 24.125 3.770
-paint metal1
-box values 6.890 1.700 7.050 2.250
-paint metal1
-box values 0.875 3.220 1.035 3.770
-paint metal1
-box values 31.665 3.220 31.825 3.770
-paint metal1
-box values 25.320 1.700 25.480 2.250
-paint metal1
-box values 4.905 1.700 5.065 2.250
+box values 12.650 2.820 12.810 3.380
 paint metal1
 box values 6.890 2.820 7.050 3.380
 paint metal1
 box values 23.965 1.700 24.125 2.250
 paint metal1
-box values 25.320 2.820 25.480 3.380
-paint metal1
 box values 2.760 1.700 2.920 2.250
 paint metal1
-box values 19.125 2.820 19.285 3.380
+box values 0.875 3.220 1.035 3.770
+paint metal1
+box values 1.895 1.700 2.055 2.250
+paint metal1
+box values 10.705 2.820 10.865 3.380
+paint metal1
+box values 9.480 1.700 9.640 2.250
+paint metal1
+box values 20.550 1.700 20.710 2.250
+paint metal1
+box values 1.895 2.820 2.055 3.380
 paint metal1
 box values 14.035 1.700 14.195 2.250
 paint metal1
-box values 29.930 2.820 30.090 3.380
+box values 10.705 1.700 10.865 2.250
+paint metal1
+box values 30.600 3.220 30.760 3.770
+paint metal1
+box values 4.905 1.700 5.065 2.250
+paint metal1
+box values 22.080 1.700 22.240 2.250
+paint metal1
+box values 29.725 2.820 29.885 3.380
 paint metal1
 box values 4.905 2.820 5.065 3.380
 paint metal1
-box values 27.750 2.820 27.910 3.380
+box values 19.125 2.820 19.285 3.380
 paint metal1
-box values 34.720 2.535 34.880 2.925
+box values 26.310 2.820 26.470 3.380
 paint metal1
-box values 24.640 2.145 24.800 2.535
+box values 15.905 1.700 16.065 2.250
+paint metal1
+box values 3.985 1.700 4.145 2.250
+paint metal1
+box values 12.650 1.305 12.810 1.860
+paint metal1
+box values 19.125 1.700 19.285 2.250
+paint metal1
+box values 14.035 2.820 14.195 3.380
+paint metal1
+box values 24.985 2.820 25.145 3.380
+paint metal1
+box values 0.875 1.700 1.035 2.250
+paint metal1
+box values 8.760 3.220 8.920 3.770
+paint metal1
+box values 30.600 1.700 30.760 2.250
+paint metal1
+box values 3.985 2.820 4.145 3.380
+paint metal1
+box values 4.905 1.305 5.065 1.860
+paint metal1
+box values 18.205 2.820 18.365 3.380
+paint metal1
+box values 31.825 1.700 31.985 2.250
+paint metal1
+box values 6.890 1.700 7.050 2.250
+paint metal1
+box values 31.825 2.820 31.985 3.380
+paint metal1
+box values 21.060 1.700 21.220 2.250
+paint metal1
+box values 27.230 1.700 27.390 2.250
+paint metal1
+box values 21.060 2.820 21.220 3.380
+paint metal1
+box values 27.230 2.820 27.390 3.380
+paint metal1
+box values 8.760 1.700 8.920 2.250
+paint metal1
+box values 26.310 1.305 26.470 1.860
+paint metal1
+box values 9.480 2.820 9.640 3.380
+paint metal1
+box values 2.760 2.820 2.920 3.380
+paint metal1
+box values 8.760 2.820 8.920 3.380
+paint metal1
+box values 24.985 1.700 25.145 2.250
+paint metal1
+box values 25.600 2.535 25.760 2.925
+paint metal1
+box values 33.215 2.145 33.505 2.535
+paint metal1
+box values 33.695 2.535 33.985 2.925
 paint metal1
 box values 4.480 2.145 4.640 2.535
 paint metal1
-box values 36.095 2.145 36.385 2.535
+box values 32.320 2.535 32.480 2.925
+paint metal1
+box values 33.695 2.145 33.985 2.535
 paint metal1
 box values 15.040 2.145 15.200 2.535
 paint metal1
-box values 24.640 2.535 24.800 2.925
+box values 28.480 2.535 28.640 2.925
 paint metal1
-box values 29.440 2.535 29.600 2.925
+box values 23.200 2.145 23.360 2.535
+paint metal1
+box values 34.175 1.410 34.465 2.145
+paint metal1
+box values 23.200 2.535 23.360 2.925
 paint metal1
 box values 4.480 2.535 4.640 2.925
 paint metal1
-box values 34.720 2.145 34.880 2.535
+box values 34.175 2.145 34.465 2.535
 paint metal1
-box values 36.575 2.535 36.865 2.925
-paint metal1
-box values 36.575 2.925 36.865 3.665
-paint metal1
-box values 37.055 1.410 37.345 2.145
+box values 32.320 2.145 32.480 2.535
 paint metal1
 box values 14.560 2.535 14.720 2.925
 paint metal1
+box values 33.695 2.925 33.985 3.665
+paint metal1
 box values 7.360 2.145 7.520 2.535
 paint metal1
-box values 29.440 2.145 29.600 2.535
-paint metal1
-box values 37.055 2.145 37.345 2.535
-paint metal1
-box values 36.575 2.145 36.865 2.535
-paint metal1
-box values 30.335 0.400 30.625 0.735
-paint metal1
-box values 31.295 4.345 31.585 4.695
-paint metal1
-box values 9.695 4.345 9.985 4.695
-paint metal1
-box values 20.255 4.345 20.545 4.695
-paint metal1
-box values 30.815 4.345 31.105 4.695
-paint metal1
-box values 25.055 0.400 25.345 0.735
-paint metal1
-box values 17.855 4.345 18.145 4.695
-paint metal1
-box values 33.215 4.345 33.505 4.695
-paint metal1
-box values 30.335 4.345 30.625 4.695
+box values 25.535 0.400 25.825 0.735
 paint metal1
 box values 13.535 4.345 13.825 4.695
 paint metal1
-box values 20.735 4.345 21.025 4.695
-paint metal1
-box values 6.335 0.400 6.625 0.735
-paint metal1
-box values 13.055 4.345 13.345 4.695
-paint metal1
-box values 36.095 4.345 36.385 4.695
-paint metal1
-box values 9.695 0.400 9.985 0.735
-paint metal1
-box values 27.455 4.345 27.745 4.695
-paint metal1
-box values 20.255 0.400 20.545 0.735
-paint metal1
-box values 26.975 4.345 27.265 4.695
-paint metal1
-box values 10.175 4.345 10.465 4.695
-paint metal1
-box values 13.535 0.400 13.825 0.735
-paint metal1
-box values 20.735 0.400 21.025 0.735
-paint metal1
-box values 3.455 4.345 3.745 4.695
-paint metal1
-box values 2.495 0.400 2.785 0.735
-paint metal1
-box values 19.775 4.345 20.065 4.695
-paint metal1
-box values 16.415 0.400 16.705 0.735
-paint metal1
-box values 31.295 0.400 31.585 0.735
-paint metal1
-box values 26.975 0.400 27.265 0.735
-paint metal1
-box values 10.175 0.400 10.465 0.735
-paint metal1
 box values 17.855 0.400 18.145 0.735
-paint metal1
-box values 33.215 0.400 33.505 0.735
-paint metal1
-box values 30.815 0.400 31.105 0.735
-paint metal1
-box values 1.055 4.345 1.345 4.695
-paint metal1
-box values 13.055 0.400 13.345 0.735
-paint metal1
-box values 19.775 0.400 20.065 0.735
-paint metal1
-box values 36.095 0.400 36.385 0.735
-paint metal1
-box values 27.455 0.400 27.745 0.735
-paint metal1
-box values 25.055 4.345 25.345 4.695
-paint metal1
-box values 23.615 4.345 23.905 4.695
-paint metal1
-box values 1.055 0.400 1.345 0.735
-paint metal1
-box values 5.375 4.345 5.665 4.695
-paint metal1
-box values 3.455 0.400 3.745 0.735
-paint metal1
-box values 2.975 4.345 3.265 4.695
-paint metal1
-box values 9.215 0.400 9.505 0.735
 paint metal1
 box values 23.615 0.400 23.905 0.735
 paint metal1
-box values 5.375 0.400 5.665 0.735
+box values 20.735 4.345 21.025 4.695
+paint metal1
+box values 27.935 0.400 28.225 0.735
 paint metal1
 box values 9.215 4.345 9.505 4.695
 paint metal1
+box values 2.975 4.345 3.265 4.695
+paint metal1
+box values 17.855 4.345 18.145 4.695
+paint metal1
+box values 9.695 4.345 9.985 4.695
+paint metal1
+box values 13.535 0.400 13.825 0.735
+paint metal1
+box values 33.215 0.400 33.505 0.735
+paint metal1
+box values 3.455 0.400 3.745 0.735
+paint metal1
 box values 16.415 4.345 16.705 4.695
 paint metal1
-box values 2.975 0.400 3.265 0.735
+box values 13.055 0.400 13.345 0.735
+paint metal1
+box values 19.775 4.345 20.065 4.695
+paint metal1
+box values 5.375 0.400 5.665 0.735
+paint metal1
+box values 20.255 4.345 20.545 4.695
 paint metal1
 box values 6.335 4.345 6.625 4.695
 paint metal1
+box values 9.695 0.400 9.985 0.735
+paint metal1
 box values 2.495 4.345 2.785 4.695
+paint metal1
+box values 1.055 4.345 1.345 4.695
+paint metal1
+box values 30.335 4.345 30.625 4.695
+paint metal1
+box values 16.415 0.400 16.705 0.735
+paint metal1
+box values 5.375 4.345 5.665 4.695
+paint metal1
+box values 20.735 0.400 21.025 0.735
+paint metal1
+box values 10.175 4.345 10.465 4.695
+paint metal1
+box values 31.295 4.345 31.585 4.695
+paint metal1
+box values 20.255 0.400 20.545 0.735
+paint metal1
+box values 2.495 0.400 2.785 0.735
+paint metal1
+box values 9.215 0.400 9.505 0.735
+paint metal1
+box values 1.055 0.400 1.345 0.735
+paint metal1
+box values 2.975 0.400 3.265 0.735
+paint metal1
+box values 22.655 4.345 22.945 4.695
+paint metal1
+box values 30.335 0.400 30.625 0.735
+paint metal1
+box values 31.295 0.400 31.585 0.735
+paint metal1
+box values 25.535 4.345 25.825 4.695
+paint metal1
+box values 26.015 4.345 26.305 4.695
+paint metal1
+box values 10.175 0.400 10.465 0.735
+paint metal1
+box values 29.375 4.345 29.665 4.695
+paint metal1
+box values 27.935 4.345 28.225 4.695
+paint metal1
+box values 6.335 0.400 6.625 0.735
+paint metal1
+box values 19.775 0.400 20.065 0.735
+paint metal1
+box values 22.655 0.400 22.945 0.735
+paint metal1
+box values 26.015 0.400 26.305 0.735
+paint metal1
+box values 29.375 0.400 29.665 0.735
+paint metal1
+box values 33.215 4.345 33.505 4.695
+paint metal1
+box values 3.455 4.345 3.745 4.695
+paint metal1
+box values 23.615 4.345 23.905 4.695
+paint metal1
+box values 13.055 4.345 13.345 4.695
 paint metal1
 
 # METAL2
@@ -1037,51 +1027,23 @@ box values 20.300 0.485 20.500 4.595
 paint metal2
 box values 20.780 0.485 20.980 4.595
 paint metal2
+box values 22.700 0.485 22.900 4.595
+paint metal2
 box values 23.660 0.485 23.860 4.595
 paint metal2
-box values 25.100 0.485 25.300 4.595
+box values 25.580 0.485 25.780 4.595
 paint metal2
-box values 27.020 0.485 27.220 4.595
+box values 26.060 0.485 26.260 4.595
 paint metal2
-box values 27.500 0.485 27.700 4.595
+box values 27.980 0.485 28.180 4.595
+paint metal2
+box values 29.420 0.485 29.620 4.595
 paint metal2
 box values 30.380 0.485 30.580 4.595
-paint metal2
-box values 30.860 0.485 31.060 4.595
 paint metal2
 box values 31.340 0.485 31.540 4.595
 paint metal2
 box values 33.260 0.485 33.460 4.595
-paint metal2
-box values 36.140 0.485 36.340 4.595
-paint metal2
-box values 0.620 2.000 0.820 3.810
-paint metal2
-box values 8.780 2.000 8.980 3.070
-paint metal2
-box values 24.140 2.000 24.340 3.810
-paint metal2
-box values 31.820 2.000 32.020 3.070
-paint metal2
-box values 1.580 2.000 1.780 3.070
-paint metal2
-box values 3.980 2.390 4.180 4.200
-paint metal2
-box values 5.900 2.780 6.100 4.200
-paint metal2
-box values 14.060 2.780 14.260 4.200
-paint metal2
-box values 26.060 2.000 26.260 4.200
-paint metal2
-box values 32.780 2.000 32.980 4.200
-paint metal2
-box values 26.540 0.875 26.740 2.680
-paint metal2
-box values 29.900 0.875 30.100 2.680
-paint metal2
-box values 15.980 0.875 16.180 2.290
-paint metal2
-box values 6.860 0.875 7.060 3.070
 paint metal2
 box values 4.940 2.000 5.140 3.070
 paint metal2
@@ -1089,13 +1051,43 @@ box values 12.620 1.265 12.820 3.070
 paint metal2
 box values 18.380 1.265 18.580 3.070
 paint metal2
-box values 27.980 1.265 28.180 3.070
+box values 24.620 1.265 24.820 2.680
+paint metal2
+box values 0.620 2.000 0.820 3.810
+paint metal2
+box values 8.780 2.000 8.980 3.070
+paint metal2
+box values 22.220 2.000 22.420 3.810
+paint metal2
+box values 30.860 2.000 31.060 3.810
+paint metal2
+box values 1.580 2.000 1.780 3.070
+paint metal2
+box values 27.500 2.000 27.700 3.070
+paint metal2
+box values 3.980 2.390 4.180 4.200
+paint metal2
+box values 5.900 2.780 6.100 4.200
+paint metal2
+box values 14.060 2.780 14.260 4.200
+paint metal2
+box values 25.100 2.000 25.300 4.200
+paint metal2
+box values 31.820 2.000 32.020 4.200
+paint metal2
+box values 26.540 0.875 26.740 2.290
+paint metal2
+box values 28.940 0.875 29.140 2.680
+paint metal2
+box values 15.980 0.875 16.180 2.290
+paint metal2
+box values 6.860 0.875 7.060 3.070
 paint metal2
 box values 10.700 2.000 10.900 3.070
 paint metal2
-box values 18.860 2.000 19.060 3.070
-paint metal2
 box values 21.260 2.000 21.460 3.070
+paint metal2
+box values 18.860 2.000 19.060 3.070
 paint metal2
 
 # NDC
@@ -1153,39 +1145,37 @@ box values 20.805 0.550 20.965 0.710
 paint ndc
 box values 21.315 0.550 21.475 0.710
 paint ndc
+box values 21.825 0.550 21.985 0.710
+paint ndc
+box values 22.665 0.550 22.825 0.710
+paint ndc
 box values 23.710 0.550 23.870 0.710
 paint ndc
 box values 24.220 0.550 24.380 0.710
 paint ndc
-box values 25.065 0.550 25.225 0.710
+box values 24.730 0.550 24.890 0.710
 paint ndc
-box values 25.575 0.550 25.735 0.710
+box values 25.545 0.550 25.705 0.710
 paint ndc
-box values 26.085 0.550 26.245 0.710
+box values 26.055 0.550 26.215 0.710
 paint ndc
-box values 26.985 0.550 27.145 0.710
+box values 26.770 0.550 26.930 0.710
 paint ndc
-box values 27.495 0.550 27.655 0.710
-paint ndc
-box values 28.210 0.550 28.370 0.710
+box values 27.945 0.550 28.105 0.710
 paint ndc
 box values 29.470 0.550 29.630 0.710
 paint ndc
-box values 30.390 0.550 30.550 0.710
+box values 30.345 0.550 30.505 0.710
 paint ndc
-box values 30.900 0.550 31.060 0.710
+box values 30.855 0.550 31.015 0.710
 paint ndc
-box values 31.410 0.550 31.570 0.710
+box values 31.365 0.550 31.525 0.710
 paint ndc
-box values 31.920 0.550 32.080 0.710
+box values 32.080 0.550 32.240 0.710
 paint ndc
-box values 32.430 0.550 32.590 0.710
+box values 32.590 0.550 32.750 0.710
 paint ndc
-box values 33.225 0.550 33.385 0.710
-paint ndc
-box values 35.230 0.550 35.390 0.710
-paint ndc
-box values 36.105 0.550 36.265 0.710
+box values 33.305 0.550 33.465 0.710
 paint ndc
 
 # PDC
@@ -1243,39 +1233,37 @@ box values 20.805 4.370 20.965 4.530
 paint pdc
 box values 21.315 4.370 21.475 4.530
 paint pdc
+box values 21.825 4.370 21.985 4.530
+paint pdc
+box values 22.665 4.370 22.825 4.530
+paint pdc
 box values 23.710 4.370 23.870 4.530
 paint pdc
 box values 24.220 4.370 24.380 4.530
 paint pdc
-box values 25.065 4.370 25.225 4.530
+box values 24.730 4.370 24.890 4.530
 paint pdc
-box values 25.575 4.370 25.735 4.530
+box values 25.545 4.370 25.705 4.530
 paint pdc
-box values 26.085 4.370 26.245 4.530
+box values 26.055 4.370 26.215 4.530
 paint pdc
-box values 26.985 4.370 27.145 4.530
+box values 26.770 4.370 26.930 4.530
 paint pdc
-box values 27.495 4.370 27.655 4.530
-paint pdc
-box values 28.210 4.370 28.370 4.530
+box values 27.945 4.370 28.105 4.530
 paint pdc
 box values 29.470 4.370 29.630 4.530
 paint pdc
-box values 30.390 4.370 30.550 4.530
+box values 30.345 4.370 30.505 4.530
 paint pdc
-box values 30.900 4.370 31.060 4.530
+box values 30.855 4.370 31.015 4.530
 paint pdc
-box values 31.410 4.370 31.570 4.530
+box values 31.365 4.370 31.525 4.530
 paint pdc
-box values 31.920 4.370 32.080 4.530
+box values 32.080 4.370 32.240 4.530
 paint pdc
-box values 32.430 4.370 32.590 4.530
+box values 32.590 4.370 32.750 4.530
 paint pdc
-box values 33.225 4.370 33.385 4.530
-paint pdc
-box values 35.230 4.370 35.390 4.530
-paint pdc
-box values 36.105 4.370 36.265 4.530
+box values 33.305 4.370 33.465 4.530
 paint pdc
 
 # PC
@@ -1343,41 +1331,41 @@ box values 21.060 1.700 21.220 1.860
 paint pc
 box values 21.060 3.220 21.220 3.380
 paint pc
+box values 22.080 1.700 22.240 1.860
+paint pc
+box values 22.080 3.220 22.240 3.380
+paint pc
 box values 23.965 1.700 24.125 1.860
 paint pc
 box values 23.965 3.220 24.125 3.380
 paint pc
-box values 25.320 1.700 25.480 1.860
+box values 24.985 1.700 25.145 1.860
 paint pc
-box values 25.320 3.220 25.480 3.380
+box values 24.985 3.220 25.145 3.380
 paint pc
-box values 26.340 1.700 26.500 1.860
+box values 26.310 1.700 26.470 1.860
 paint pc
-box values 26.340 3.220 26.500 3.380
+box values 26.310 3.220 26.470 3.380
 paint pc
-box values 27.750 1.700 27.910 1.860
+box values 27.230 1.700 27.390 1.860
 paint pc
-box values 27.750 3.220 27.910 3.380
+box values 27.230 3.220 27.390 3.380
 paint pc
-box values 29.930 1.700 30.090 1.860
+box values 29.725 1.700 29.885 1.860
 paint pc
-box values 29.930 3.220 30.090 3.380
+box values 29.725 3.220 29.885 3.380
 paint pc
-box values 31.155 1.700 31.315 1.860
+box values 30.600 1.700 30.760 1.860
 paint pc
-box values 31.155 3.220 31.315 3.380
+box values 30.600 3.220 30.760 3.380
 paint pc
-box values 31.665 1.700 31.825 1.860
+box values 31.825 1.700 31.985 1.860
 paint pc
-box values 31.665 3.220 31.825 3.380
+box values 31.825 3.220 31.985 3.380
 paint pc
-box values 32.685 1.700 32.845 1.860
+box values 32.845 1.700 33.005 1.860
 paint pc
-box values 32.685 3.220 32.845 3.380
-paint pc
-box values 35.485 1.700 35.645 1.860
-paint pc
-box values 35.485 3.220 35.645 3.380
+box values 32.845 3.220 33.005 3.380
 paint pc
 
 # PSC
@@ -1524,18 +1512,6 @@ paint psc
 box values 33.760 -0.080 33.920 0.080
 paint psc
 box values 34.240 -0.080 34.400 0.080
-paint psc
-box values 34.720 -0.080 34.880 0.080
-paint psc
-box values 35.200 -0.080 35.360 0.080
-paint psc
-box values 35.680 -0.080 35.840 0.080
-paint psc
-box values 36.160 -0.080 36.320 0.080
-paint psc
-box values 36.640 -0.080 36.800 0.080
-paint psc
-box values 37.120 -0.080 37.280 0.080
 paint psc
 box values 0.160 2.070 0.320 2.230
 paint psc
@@ -1685,271 +1661,263 @@ box values 33.760 5.800 33.920 5.960
 paint nsc
 box values 34.240 5.800 34.400 5.960
 paint nsc
-box values 34.720 5.800 34.880 5.960
-paint nsc
-box values 35.200 5.800 35.360 5.960
-paint nsc
-box values 35.680 5.800 35.840 5.960
-paint nsc
-box values 36.160 5.800 36.320 5.960
-paint nsc
-box values 36.640 5.800 36.800 5.960
-paint nsc
-box values 37.120 5.800 37.280 5.960
-paint nsc
 box values 0.160 2.850 0.320 3.010
 paint nsc
 
 # VIA1
-box values 1.580 2.045 1.780 2.245
-paint via1
-box values 30.380 0.530 30.580 0.730
-paint via1
-box values 9.740 2.435 9.940 2.635
-paint via1
-box values 20.300 2.435 20.500 2.635
-paint via1
-box values 31.340 4.350 31.540 4.550
-paint via1
-box values 8.780 2.045 8.980 2.245
-paint via1
-box values 9.740 4.350 9.940 4.550
-paint via1
-box values 31.820 2.045 32.020 2.245
-paint via1
-box values 20.300 4.350 20.500 4.550
-paint via1
-box values 29.900 0.920 30.100 1.120
-paint via1
-box values 30.860 4.350 31.060 4.550
-paint via1
-box values 25.100 0.530 25.300 0.730
-paint via1
-box values 17.900 4.350 18.100 4.550
-paint via1
-box values 13.580 2.435 13.780 2.635
-paint via1
-box values 33.260 4.350 33.460 4.550
-paint via1
-box values 12.620 1.310 12.820 1.510
-paint via1
-box values 30.380 4.350 30.580 4.550
-paint via1
-box values 0.620 3.565 0.820 3.765
-paint via1
-box values 24.140 2.045 24.340 2.245
-paint via1
-box values 13.580 4.350 13.780 4.550
-paint via1
-box values 20.780 4.350 20.980 4.550
-paint via1
-box values 10.220 2.045 10.420 2.245
-paint via1
-box values 6.380 0.530 6.580 0.730
-paint via1
-box values 21.260 2.045 21.460 2.245
-paint via1
-box values 13.100 4.350 13.300 4.550
-paint via1
-box values 21.260 2.825 21.460 3.025
-paint via1
-box values 36.140 4.350 36.340 4.550
-paint via1
-box values 16.460 2.435 16.660 2.635
-paint via1
-box values 27.980 1.310 28.180 1.510
-paint via1
-box values 9.740 0.530 9.940 0.730
-paint via1
-box values 27.500 4.350 27.700 4.550
-paint via1
-box values 20.300 0.530 20.500 0.730
-paint via1
-box values 27.020 2.435 27.220 2.635
-paint via1
-box values 29.900 2.435 30.100 2.635
-paint via1
-box values 27.020 4.350 27.220 4.550
-paint via1
-box values 23.660 2.825 23.860 3.025
-paint via1
-box values 10.220 4.350 10.420 4.550
-paint via1
-box values 24.140 3.565 24.340 3.765
-paint via1
-box values 13.580 0.530 13.780 0.730
-paint via1
-box values 20.780 0.530 20.980 0.730
-paint via1
-box values 3.500 4.350 3.700 4.550
-paint via1
-box values 26.540 2.435 26.740 2.635
-paint via1
-box values 30.860 2.435 31.060 2.635
-paint via1
-box values 2.540 0.530 2.740 0.730
-paint via1
-box values 18.380 1.310 18.580 1.510
-paint via1
-box values 19.820 4.350 20.020 4.550
-paint via1
-box values 36.140 2.435 36.340 2.635
-paint via1
-box values 16.460 0.530 16.660 0.730
-paint via1
-box values 5.900 2.825 6.100 3.025
-paint via1
-box values 27.500 2.435 27.700 2.635
-paint via1
-box values 31.340 0.530 31.540 0.730
-paint via1
-box values 27.020 0.530 27.220 0.730
-paint via1
-box values 32.780 2.045 32.980 2.245
-paint via1
-box values 5.900 3.955 6.100 4.155
-paint via1
-box values 10.220 0.530 10.420 0.730
-paint via1
-box values 18.860 2.825 19.060 3.025
-paint via1
-box values 18.860 2.045 19.060 2.245
-paint via1
-box values 17.900 0.530 18.100 0.730
-paint via1
-box values 14.060 2.825 14.260 3.025
-paint via1
-box values 32.780 2.825 32.980 3.025
-paint via1
-box values 33.260 0.530 33.460 0.730
-paint via1
-box values 12.620 2.825 12.820 3.025
-paint via1
-box values 18.380 2.825 18.580 3.025
-paint via1
-box values 30.860 0.530 31.060 0.730
-paint via1
-box values 1.100 4.350 1.300 4.550
-paint via1
-box values 14.060 3.955 14.260 4.155
-paint via1
-box values 13.100 0.530 13.300 0.730
-paint via1
-box values 3.980 3.955 4.180 4.155
-paint via1
-box values 19.820 0.530 20.020 0.730
-paint via1
-box values 6.380 2.825 6.580 3.025
-paint via1
-box values 36.140 0.530 36.340 0.730
-paint via1
-box values 4.940 2.825 5.140 3.025
-paint via1
-box values 27.980 2.825 28.180 3.025
-paint via1
-box values 10.700 2.825 10.900 3.025
-paint via1
-box values 27.500 0.530 27.700 0.730
-paint via1
-box values 6.860 2.825 7.060 3.025
-paint via1
-box values 26.060 2.045 26.260 2.245
-paint via1
-box values 25.100 4.350 25.300 4.550
-paint via1
-box values 17.900 2.045 18.100 2.245
-paint via1
-box values 23.660 4.350 23.860 4.550
-paint via1
-box values 30.380 2.045 30.580 2.245
-paint via1
-box values 1.100 0.530 1.300 0.730
-paint via1
-box values 5.420 4.350 5.620 4.550
-paint via1
-box values 3.500 0.530 3.700 0.730
-paint via1
-box values 26.060 3.955 26.260 4.155
-paint via1
-box values 15.980 2.045 16.180 2.245
-paint via1
-box values 1.580 2.825 1.780 3.025
-paint via1
-box values 3.020 2.435 3.220 2.635
-paint via1
-box values 8.780 2.825 8.980 3.025
-paint via1
-box values 31.820 2.825 32.020 3.025
-paint via1
-box values 3.020 4.350 3.220 4.550
-paint via1
-box values 9.260 0.530 9.460 0.730
-paint via1
-box values 6.860 0.920 7.060 1.120
-paint via1
-box values 32.780 3.955 32.980 4.155
-paint via1
-box values 4.940 2.045 5.140 2.245
-paint via1
-box values 10.700 2.045 10.900 2.245
-paint via1
-box values 23.660 0.530 23.860 0.730
-paint via1
-box values 1.100 2.825 1.300 3.025
-paint via1
-box values 3.980 2.435 4.180 2.635
-paint via1
-box values 5.420 0.530 5.620 0.730
+box values 25.100 3.955 25.300 4.155
 paint via1
 box values 26.540 0.920 26.740 1.120
 paint via1
-box values 3.500 2.045 3.700 2.245
+box values 25.580 0.530 25.780 0.730
 paint via1
-box values 33.260 2.045 33.460 2.245
+box values 31.820 2.045 32.020 2.245
+paint via1
+box values 33.260 2.435 33.460 2.635
+paint via1
+box values 13.580 4.350 13.780 4.550
+paint via1
+box values 10.220 2.045 10.420 2.245
+paint via1
+box values 17.900 0.530 18.100 0.730
+paint via1
+box values 31.820 3.955 32.020 4.155
+paint via1
+box values 23.660 0.530 23.860 0.730
+paint via1
+box values 28.940 0.920 29.140 1.120
+paint via1
+box values 15.980 0.920 16.180 1.120
+paint via1
+box values 20.780 4.350 20.980 4.550
+paint via1
+box values 15.980 2.045 16.180 2.245
+paint via1
+box values 27.980 0.530 28.180 0.730
+paint via1
+box values 8.780 2.045 8.980 2.245
 paint via1
 box values 5.420 2.435 5.620 2.635
 paint via1
 box values 9.260 4.350 9.460 4.550
 paint via1
-box values 13.100 2.045 13.300 2.245
+box values 4.940 2.045 5.140 2.245
 paint via1
-box values 0.620 2.045 0.820 2.245
+box values 21.260 2.045 21.460 2.245
 paint via1
-box values 19.820 2.045 20.020 2.245
+box values 25.580 2.045 25.780 2.245
+paint via1
+box values 27.500 2.045 27.700 2.245
+paint via1
+box values 3.020 4.350 3.220 4.550
+paint via1
+box values 17.900 4.350 18.100 4.550
+paint via1
+box values 9.740 4.350 9.940 4.550
+paint via1
+box values 13.580 0.530 13.780 0.730
+paint via1
+box values 4.940 2.825 5.140 3.025
+paint via1
+box values 22.700 2.825 22.900 3.025
+paint via1
+box values 21.260 2.825 21.460 3.025
+paint via1
+box values 33.260 0.530 33.460 0.730
+paint via1
+box values 3.500 0.530 3.700 0.730
+paint via1
+box values 27.500 2.825 27.700 3.025
+paint via1
+box values 13.580 2.435 13.780 2.635
+paint via1
+box values 26.540 2.045 26.740 2.245
 paint via1
 box values 16.460 4.350 16.660 4.550
 paint via1
-box values 3.020 0.530 3.220 0.730
+box values 27.980 2.045 28.180 2.245
+paint via1
+box values 13.100 0.530 13.300 0.730
+paint via1
+box values 0.620 2.045 0.820 2.245
+paint via1
+box values 22.220 2.045 22.420 2.245
+paint via1
+box values 30.860 2.045 31.060 2.245
+paint via1
+box values 19.820 4.350 20.020 4.550
+paint via1
+box values 5.420 0.530 5.620 0.730
+paint via1
+box values 18.860 2.825 19.060 3.025
+paint via1
+box values 20.300 4.350 20.500 4.550
 paint via1
 box values 6.380 4.350 6.580 4.550
 paint via1
-box values 15.980 0.920 16.180 1.120
+box values 9.740 0.530 9.940 0.730
+paint via1
+box values 12.620 2.825 12.820 3.025
+paint via1
+box values 18.380 2.825 18.580 3.025
+paint via1
+box values 3.020 2.435 3.220 2.635
+paint via1
+box values 3.500 2.045 3.700 2.245
+paint via1
+box values 9.740 2.435 9.940 2.635
 paint via1
 box values 2.540 4.350 2.740 4.550
 paint via1
+box values 1.100 4.350 1.300 4.550
+paint via1
+box values 0.620 3.565 0.820 3.765
+paint via1
+box values 30.380 4.350 30.580 4.550
+paint via1
+box values 19.820 2.045 20.020 2.245
+paint via1
+box values 16.460 0.530 16.660 0.730
+paint via1
+box values 5.420 4.350 5.620 4.550
+paint via1
+box values 16.460 2.435 16.660 2.635
+paint via1
+box values 20.780 0.530 20.980 0.730
+paint via1
+box values 10.220 4.350 10.420 4.550
+paint via1
+box values 3.980 2.435 4.180 2.635
+paint via1
+box values 31.340 4.350 31.540 4.550
+paint via1
+box values 5.900 2.825 6.100 3.025
+paint via1
+box values 20.300 0.530 20.500 0.730
+paint via1
+box values 2.540 0.530 2.740 0.730
+paint via1
+box values 9.260 0.530 9.460 0.730
+paint via1
+box values 20.300 2.435 20.500 2.635
+paint via1
+box values 1.100 0.530 1.300 0.730
+paint via1
+box values 3.020 0.530 3.220 0.730
+paint via1
+box values 18.860 2.045 19.060 2.245
+paint via1
+box values 22.700 4.350 22.900 4.550
+paint via1
+box values 30.380 0.530 30.580 0.730
+paint via1
+box values 31.340 0.530 31.540 0.730
+paint via1
+box values 14.060 2.825 14.260 3.025
+paint via1
+box values 25.580 4.350 25.780 4.550
+paint via1
+box values 26.060 4.350 26.260 4.550
+paint via1
+box values 24.620 1.310 24.820 1.510
+paint via1
+box values 10.700 2.825 10.900 3.025
+paint via1
+box values 10.700 2.045 10.900 2.245
+paint via1
+box values 1.580 2.825 1.780 3.025
+paint via1
+box values 10.220 0.530 10.420 0.730
+paint via1
+box values 31.340 2.435 31.540 2.635
+paint via1
+box values 30.860 3.565 31.060 3.765
+paint via1
+box values 22.220 3.565 22.420 3.765
+paint via1
+box values 6.380 2.825 6.580 3.025
+paint via1
+box values 29.420 4.350 29.620 4.550
+paint via1
+box values 27.980 4.350 28.180 4.550
+paint via1
+box values 12.620 1.310 12.820 1.510
+paint via1
+box values 18.380 1.310 18.580 1.510
+paint via1
+box values 28.940 2.435 29.140 2.635
+paint via1
+box values 13.100 2.045 13.300 2.245
+paint via1
+box values 1.100 2.825 1.300 3.025
+paint via1
+box values 6.380 0.530 6.580 0.730
+paint via1
+box values 19.820 0.530 20.020 0.730
+paint via1
+box values 17.900 2.045 18.100 2.245
+paint via1
+box values 22.700 0.530 22.900 0.730
+paint via1
+box values 5.900 3.955 6.100 4.155
+paint via1
+box values 31.820 2.825 32.020 3.025
+paint via1
+box values 26.060 0.530 26.260 0.730
+paint via1
+box values 26.060 2.435 26.260 2.635
+paint via1
+box values 29.420 0.530 29.620 0.730
+paint via1
+box values 33.260 4.350 33.460 4.550
+paint via1
+box values 3.500 4.350 3.700 4.550
+paint via1
+box values 3.980 3.955 4.180 4.155
+paint via1
+box values 14.060 3.955 14.260 4.155
+paint via1
+box values 23.660 4.350 23.860 4.550
+paint via1
+box values 6.860 0.920 7.060 1.120
+paint via1
+box values 8.780 2.825 8.980 3.025
+paint via1
+box values 24.620 2.435 24.820 2.635
+paint via1
+box values 13.100 4.350 13.300 4.550
+paint via1
+box values 1.580 2.045 1.780 2.245
+paint via1
+box values 6.860 2.825 7.060 3.025
+paint via1
+box values 29.420 2.435 29.620 2.635
+paint via1
+box values 25.100 2.045 25.300 2.245
+paint via1
 
 # PORTS
-box values 36.575 2.040 36.865 2.640
+box values 33.695 2.040 33.985 2.640
 label D c metal1
 port make 1
 port use signal
 port class input
-box values 37.055 2.040 37.345 2.640
+box values 34.175 2.040 34.465 2.640
 label GATE c metal1
 port make 2
 port use signal
 port class input
-box values 36.095 2.040 36.385 2.640
+box values 33.215 2.040 33.505 2.640
 label Q c metal1
 port make 3
 port use signal
 port class output
-box values 0.000 5.660 37.440 6.100
+box values 0.000 5.660 34.560 6.100
 label VDD c metal1
 port make 4
 port use power
 port class inout
-box values 0.000 -0.220 37.440 0.220
+box values 0.000 -0.220 34.560 0.220
 label VSS c metal1
 port make 5
 port use ground
@@ -1982,23 +1950,23 @@ box values 19.785 0.550 19.945 0.710
 label G3 c metal1
 box values 20.805 0.550 20.965 0.710
 label DI3 c metal1
-box values 23.710 0.550 23.870 0.710
+box values 22.665 0.550 22.825 0.710
 label DB3 c metal1
-box values 25.065 0.550 25.225 0.710
+box values 23.710 0.550 23.870 0.710
 label NQ3 c metal1
-box values 26.985 0.550 27.145 0.710
+box values 25.545 0.550 25.705 0.710
 label X4 c metal1
-box values 27.495 0.550 27.655 0.710
+box values 26.055 0.550 26.215 0.710
 label GB4 c metal1
-box values 30.390 0.550 30.550 0.710
+box values 27.945 0.550 28.105 0.710
 label G4 c metal1
-box values 31.410 0.550 31.570 0.710
+box values 30.345 0.550 30.505 0.710
 label DI4 c metal1
-box values 33.225 0.550 33.385 0.710
+box values 31.365 0.550 31.525 0.710
 label NQ c metal1
 
 # OUTLINE AND OUTPUT
-property FIXED_BBOX "0.000 0.000 37.440 5.880"
+property FIXED_BBOX "0.000 0.000 34.560 5.880"
 select clear
 box values 0 0 0 0
 gds write build/gds/ek_dice_dlhq_1.gds
