@@ -6,7 +6,8 @@ R13). The change that ties the middle strips to their rails was read by one
 more reviewer (T1 to T3), and a second reading of the plan raised five cases
 (S1 to S5). A review of the first landing found five faults in what had been
 built (L1 to L5), and the domino cells five more (D1 to D5), which one more
-reviewer then read (V1 to V9). Each row gives the failing case, its severity, the fix or the
+reviewer then read (V1 to V9). The node-group change (G1 to G4) and the drawn
+latch (K1) close the list. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -262,9 +263,14 @@ ngspice runs). Its figures belong to the schematics, not to drawn cells.
      - high
      - Each storage node gets its own local clock and reset buffers from the
        pin, four per DICE stage, and the outputs of those buffers join the
-       sensitive pairs. Not built yet. The rule stands in ``cells.toml`` and
-       ``tech/hardening.toml``.
-     - ``unbuilt:review:S1``. The upset benches must hit every buffer net.
+       sensitive pairs. The latch has a clock pair and a data path per node
+       (``schematics/ek_dice_dlhq_1.cdl``), and its four groups stand in
+       ``tech/hardening.toml``. The flip-flop is not drawn yet.
+     - ``tests/test_dice_schematic.py`` (the groups of the schematic), the
+       chained single-node runs of doc/dice_latch.rst (every buffer net hit,
+       0 flips at 30 and 300 fC on the schematic), and the ``spacing`` bench
+       of ``signoff run`` on the layout; ``unbuilt:review:S1`` for the
+       flip-flop
    * - S2
      - Middle-strip pads are not joined to the supplies
      - Held. A 35-site strip with floating pads passed the kit's ``LU.d`` and
@@ -298,8 +304,14 @@ ngspice runs). Its figures belong to the schematics, not to drawn cells.
        single node flipped at 1000 fC.
      - high
      - All six pairs of a stage's four nodes are sensitive pairs, in the
-       spacing list and the pair critical charge runs. Not built yet.
-     - ``unbuilt:review:S4``
+       spacing list and the pair critical charge runs. In the latch every net
+       of one group pairs with every net of another (121 pairs), and the
+       least measured spacing is 2.000 um. The pair critical charge runs come
+       with the study, and the flip-flop is not drawn yet.
+     - row ``pair_spacing_dlhq`` of ``signoff run`` (the ``spacing`` bench),
+       ``tests/test_spacing.py``, and
+       ``tests/test_dice_layout.py::test_spacing_by_hand_equals_the_measured_one``;
+       ``unbuilt:review:S4`` for the flip-flop
    * - S5
      - Reset with ``CLK`` low and ``D`` high draws static current
      - Held, at less current than claimed. The master stage drew 251 uA (47
@@ -579,3 +591,69 @@ The reviewer also suspected, without a run, that the domino Verilog had no
 delay for ``CLK`` to ``X`` with two or more inputs high. It had none, so the
 Verilog writer now adds an ``ifnone`` path with the slowest delay of each edge
 wherever every path of a pin pair has a condition (``tests/test_verilog.py``).
+
+Node groups and the drawn latch
+-------------------------------
+
+The node-group change of the plan was read by one reviewer before the latch
+was built (G1 to G4 in the plan's review). Drawing the latch decided T1 and
+turned up one more finding (K1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The upset benches no longer fit the CI budget
+     - One schematic run per hit made 30 minutes on two cores for the clean
+       test alone.
+     - high
+     - Hits of one state, charge and corner are chained in one run with a
+       fresh write after any flip. Timed on the schematic and on the
+       extracted latch (doc/dice_latch.rst, chained single-node run). The
+       upset bench itself is not written yet.
+     - ``python -m emberkeep.benches.upset``; ``ember_keep:spec:upset_dlhq``
+       in ``signoff/pending``
+   * - G2
+     - A datasheet with every net pair cannot fit one page
+     - The latch has 121 cross-group net pairs with a group per node and the
+       buffer middle nets.
+     - medium
+     - The spacing command writes the least pair of each two groups in a short
+       report and every net pair in ``doc/hardening.rst``, which ``make views``
+       commits and the ``rebuilt`` check compares with a fresh run.
+     - ``tests/test_spacing.py`` (report and pair files), ``rebuilt`` of
+       ``signoff run``
+   * - G3
+     - Nothing checks the domino input constraint
+     - ``signoff`` does not simulate non-sequential constraints.
+     - medium
+     - Not built yet.
+     - ``unbuilt:review:S3``
+   * - G4
+     - The latch data path gives all four nodes the same polarity
+     - One inverter from ``D`` per node writes ``!D`` into ``X1`` and ``X3``,
+       which need ``D``.
+     - low
+     - ``X2`` and ``X4`` take one inverter, ``X1`` and ``X3`` a buffer whose
+       middle net ``DBn`` is in the node's group. The layout places ``DB1`` and
+       ``DB3`` inside their groups, and the spacing bench measures them.
+     - ``tests/test_dice_schematic.py`` (``X1`` fed by one inverter fails),
+       the write check of ``python -m emberkeep.benches.dice_sizing``, and
+       ``tests/test_dice_layout.py::test_groups_must_match_the_hardening_rules``
+   * - K1
+     - The latch is 6.6 times the kit's latch
+     - 72 sites (203.21 um2) against ``sg13g2_dlhq_1`` (30.8 um2); the plan
+       expected 40 to 50 sites. Every device is at its least width.
+     - medium
+     - None yet. The 2.0 um between groups, one drain per Metal2 track and the
+       wider gaps next to foreign pad stubs set the width (doc/dice_latch.rst,
+       area). Two gate columns per drain track or shared runs within a group
+       would shrink it; neither was tried.
+     - README area table

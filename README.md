@@ -19,7 +19,7 @@ make test     # make, then pytest, the kit's KLayout LVS, signoff and the pendin
 |---|---|---|
 | `ek_inv_2` | `Y = !A` | drawn, DRC, LVS, abutment and LEF clean; Liberty and Verilog at tt and ss pass logic, liberty and arcs; routed in the hit-OR block |
 | `ek_tap_1` | none, one site of solid tie diffusion | drawn, DRC, LVS, abutment and LEF clean; area-only Liberty; row `supply_tap` met with 0 pA at tt and ss in `signoff run signoff/ember_keep.toml`; ends the rows and fills the gaps of the hit-OR block |
-| `ek_dice_dlhq_1` | latch, transparent while `GATE` is high | not built |
+| `ek_dice_dlhq_1` | latch, transparent while `GATE` is high, DICE storage with a group of nets per node | drawn, DRC, LVS, KLayout LVS, abutment, LEF and PEX clean; least pair spacing 2.000 um against 2.0 um (row `pair_spacing_dlhq` met); not characterised yet, so no Liberty or Verilog and not yet in the hit-OR block (doc/dice_latch.rst) |
 | `ek_dice_dfrq_1` | flip-flop on the rising `CLK` edge, reset by `RESET_B` low | not built |
 | `ek_dor4_foot_1` | `X = CLK & (A \| B \| C \| D)`, footed domino | drawn, DRC, LVS, KLayout LVS, abutment and LEF clean; Liberty and Verilog at tt and ss pass logic, liberty and arcs; routed in the hit-OR block; its noise, hold and spread rows wait for the domino benches |
 | `ek_dor4_fdst_1` | `X = CLK & (A \| B \| C \| D)`, FDSTDL domino, stack from `DYN` to `VSS` | as `ek_dor4_foot_1` |
@@ -34,8 +34,9 @@ cells.toml holds the whole catalogue, and `signoff/pending` lists what is not bu
 | `ek_tap_1` | 1 | 2.822 | | | |
 | `ek_dor4_foot_1` | 12 | 33.869 | `sg13g2_or4_1` | 14.515 | 2.33 |
 | `ek_dor4_fdst_1` | 13 | 36.691 | `sg13g2_or4_1` | 14.515 | 2.53 |
+| `ek_dice_dlhq_1` | 72 | 203.213 | `sg13g2_dlhq_1` | 30.845 | 6.59 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/ember_keep.toml`. The taller row and the tie rings cost the difference. The last site of `ek_dor4_fdst_1` holds only the straps of reserved column 12 (doc/domino.rst).
+The areas are the figures `CELL.area_um2` of `signoff run signoff/ember_keep.toml`. The taller row and the tie rings cost the difference, and in the latch the 2.0 um between its four node groups and its routing (doc/dice_latch.rst). The last site of `ek_dor4_fdst_1` holds no devices, because its diffusion keeps clear of the right edge strip (doc/domino.rst).
 
 ## Timing
 
