@@ -115,10 +115,6 @@ box values 0.090 -0.220 0.390 2.300
 paint metal1
 box values 0.090 2.780 0.390 6.100
 paint metal1
-box values 5.850 -0.220 6.150 2.300
-paint metal1
-box values 5.850 2.780 6.150 6.100
-paint metal1
 box values 0.575 0.440 3.030 0.650
 paint metal1
 box values 0.570 0.440 0.830 0.855
@@ -291,8 +287,6 @@ box values 5.920 -0.080 6.080 0.080
 paint psc
 box values 0.160 2.070 0.320 2.230
 paint psc
-box values 5.920 2.070 6.080 2.230
-paint psc
 
 # NSC
 box values 0.160 5.800 0.320 5.960
@@ -322,8 +316,6 @@ paint nsc
 box values 5.920 5.800 6.080 5.960
 paint nsc
 box values 0.160 2.850 0.320 3.010
-paint nsc
-box values 5.920 2.850 6.080 3.010
 paint nsc
 
 # VIA1

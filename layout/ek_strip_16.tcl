@@ -17,6 +17,8 @@ box values -0.150 -0.150 0.150 2.300
 paint psd
 box values 7.530 -0.150 7.830 2.300
 paint psd
+box values 5.850 -0.150 6.150 2.300
+paint psd
 
 # NSD
 box values 0.000 5.730 7.680 6.030
@@ -27,6 +29,8 @@ box values -0.150 2.780 0.150 6.030
 paint nsd
 box values 7.530 2.780 7.830 6.030
 paint nsd
+box values 5.850 2.780 6.150 6.030
+paint nsd
 
 # METAL1
 box values 0.000 -0.220 7.680 0.220
@@ -36,10 +40,6 @@ paint metal1
 box values 0.090 -0.220 0.390 2.300
 paint metal1
 box values 0.090 2.780 0.390 6.100
-paint metal1
-box values 5.850 -0.220 6.150 2.300
-paint metal1
-box values 5.850 2.780 6.150 6.100
 paint metal1
 
 # PSC
@@ -77,8 +77,6 @@ box values 7.360 -0.080 7.520 0.080
 paint psc
 box values 0.160 2.070 0.320 2.230
 paint psc
-box values 5.920 2.070 6.080 2.230
-paint psc
 
 # NSC
 box values 0.160 5.800 0.320 5.960
@@ -114,8 +112,6 @@ paint nsc
 box values 7.360 5.800 7.520 5.960
 paint nsc
 box values 0.160 2.850 0.320 3.010
-paint nsc
-box values 5.920 2.850 6.080 3.010
 paint nsc
 
 # PORTS

@@ -12,17 +12,17 @@ module ek_dor4_fdst_1 (A, B, C, D, CLK, X);
   assign X = CLK & (A | B | C | D);
 
   specify
-    if (CLK) (A => X) = (0.2927);
-    if (CLK) (B => X) = (0.2927);
-    if (CLK) (C => X) = (0.2927);
-    if (CLK) (D => X) = (0.2927);
-    if ((A & ~B & ~C & ~D) | (~A & B & ~C & ~D) | (~A & ~B & C & ~D) | (~A & ~B & ~C & D)) (CLK => X) = (0.2462);
-    if (A & B & C & D) (CLK => X) = (0.6217);
-    ifnone (A => X) = (0.2927);
-    ifnone (B => X) = (0.2927);
-    ifnone (C => X) = (0.2927);
-    ifnone (D => X) = (0.2927);
-    ifnone (CLK => X) = (0.2462, 0.6217);
+    if (CLK) (A => X) = (0.2915);
+    if (CLK) (B => X) = (0.2915);
+    if (CLK) (C => X) = (0.2915);
+    if (CLK) (D => X) = (0.2915);
+    if ((A & ~B & ~C & ~D) | (~A & B & ~C & ~D) | (~A & ~B & C & ~D) | (~A & ~B & ~C & D)) (CLK => X) = (0.2450);
+    if (A & B & C & D) (CLK => X) = (0.6185);
+    ifnone (A => X) = (0.2915);
+    ifnone (B => X) = (0.2915);
+    ifnone (C => X) = (0.2915);
+    ifnone (D => X) = (0.2915);
+    ifnone (CLK => X) = (0.2450, 0.6185);
   endspecify
 endmodule
 `endcelldefine

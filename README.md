@@ -35,7 +35,7 @@ cells.toml holds the whole catalogue, and `signoff/pending` lists what is not bu
 | `ek_dor4_foot_1` | 12 | 33.869 | `sg13g2_or4_1` | 14.515 | 2.33 |
 | `ek_dor4_fdst_1` | 13 | 36.691 | `sg13g2_or4_1` | 14.515 | 2.53 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/ember_keep.toml`. The taller row and the tie rings cost the difference. The last site of `ek_dor4_fdst_1` holds only the straps of reserved column 12 (doc/domino.rst).
+The areas are the figures `CELL.area_um2` of `signoff run signoff/ember_keep.toml`. The taller row and the tie rings cost the difference. Reserved column 12 falls in the last site of `ek_dor4_fdst_1`, where the right edge strip serves it, and that site holds only the rail, middle and edge strips (doc/template.rst).
 
 ## Timing
 
@@ -48,8 +48,8 @@ The areas are the figures `CELL.area_um2` of `signoff run signoff/ember_keep.tom
 |---|---|---|---|---|---|---|---|---|
 | `ek_dor4_foot_1` | tt, 1.20 V, 25 C | 288.1 | 239.8 | 578.9 | 170.3 | 401.9 | 1.20, 4.78 | 169 |
 | `ek_dor4_foot_1` | ss, 1.08 V, 125 C | 411.4 | 367.2 | 869.9 | 263.3 | 676.1 | 1.17, 4.59 | 738 |
-| `ek_dor4_fdst_1` | tt, 1.20 V, 25 C | 292.7 | 246.2 | 621.7 | 174.0 | 430.7 | 1.20, 5.01 | 171 |
-| `ek_dor4_fdst_1` | ss, 1.08 V, 125 C | 418.2 | 376.6 | 922.1 | 269.1 | 712.9 | 1.18, 4.82 | 748 |
+| `ek_dor4_fdst_1` | tt, 1.20 V, 25 C | 291.5 | 245.0 | 618.5 | 172.5 | 426.9 | 1.20, 5.01 | 171 |
+| `ek_dor4_fdst_1` | ss, 1.08 V, 125 C | 416.3 | 374.8 | 917.0 | 266.7 | 706.6 | 1.18, 4.82 | 748 |
 
 Delays and 20-80% slews are read from `lib/ember_keep_tt_1p20V_25C.lib` and `lib/ember_keep_ss_1p08V_125C.lib` at the middle of the grid (0.3294 ns input slew, 64.8 fF load), as `make lib` wrote them. Leakage is the mean over every input state. A domino gate's `X` rises through an input while `CLK` is high, or through `CLK` with one input high, and falls only in precharge, with every input held high (doc/domino.rst).
 
