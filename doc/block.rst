@@ -48,7 +48,7 @@ in ``build/gds/``.
   1.2 um wide every 14.4 um and Metal5 straps 1.2 um wide every 11.76 um. The
   Metal5 straps are the block's ``VDD`` and ``VSS`` pins.
 - Signals route on Metal2 to Metal5. Metal1 is left out, because the supply straps
-  of every cell's reserved columns cut it.
+  of every cell's reserved column 0 cut it.
 - Global placement, detailed placement, global routing with 50 congestion
   iterations, and detailed routing with 20 iterations and seed 42. The detailed
   router's count of violations must be zero or the step fails.
@@ -122,8 +122,9 @@ per cell. The rows are then filled and routed as usual.
        ``build/test_block/gap`` and runs ``signoff run signoff/ember_keep.toml
        --only routed -D block=test_block/gap``. DRC and LVS must pass.
    * - ``tests/cases/template/strips.v`` and ``strips_place.tcl``
-     - the strip cells of 16 and 2 sites in the same pattern, filled with
-       ``ek_strip_1``
+     - the strip cells of 16 and 2 sites in the same pattern, and in row 3 (FS)
+       ``ek_strip_48`` (FS) with its inner reserved columns and an
+       ``ek_strip_2`` (S) one site after it, filled with ``ek_strip_1``
      - ``make block`` builds it into ``build/block_template``, the ``routed``
        check of ``signoff/template.toml`` signs it off
        (``SIGNOFF PASS template`` in the same run)

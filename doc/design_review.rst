@@ -66,10 +66,12 @@ Plan review
      - Uncontacted middle strips break ``LU.d`` and ``LU.d1``
      - Strip cells of 7.68 um and wider failed the kit's latch-up rules.
      - high
-     - The middle strips are contacted in reserved columns 0, 12, 24 and so on
-       (and strapped to the rails, see S2).
-     - ``signoff run signoff/template.toml``: drc passes on ``ek_strip_16``,
-       whose run of the kit's deck includes ``LU.d`` and ``LU.d1``
+     - The middle strips are contacted in reserved column 0 and strapped to
+       the rails (S2), and tied through vertical strips to the rail strips in
+       reserved columns 12, 24 and so on (T1).
+     - ``signoff run signoff/template.toml``: drc passes on ``ek_strip_16``
+       and ``ek_strip_48``, whose run of the kit's deck includes ``LU.d`` and
+       ``LU.d1``
    * - R5
      - A hit on a local clock or reset net flips a DICE cell
      - A 20 fC hit on a shared ``GATE_B`` flipped a schematic latch whenever
@@ -122,8 +124,8 @@ Plan review
        ``when : "A&B&C&D"``, and ``python -m emberkeep.characterise.domino
        --r9 CELL`` checks once that it is the slowest (doc/domino.rst). On the
        extracted ``ek_dor4_foot_1`` at tt it gives 299.3 ps held, 289.4 ps
-       with ``A`` alone and 273.4 ps with the inputs falling, and 325.0, 309.0
-       and 282.7 ps for ``ek_dor4_fdst_1``. The held state is 3.1% to 5.2%
+       with ``A`` alone and 273.4 ps with the inputs falling, and 321.9, 305.9
+       and 279.8 ps for ``ek_dor4_fdst_1``. The held state is 3.1% to 5.2%
        slower than one input high, so signoff's 5% tolerance would miss a
        table taken with one input high at most points, and this check stands
        in.
@@ -198,11 +200,31 @@ abutted and mirrored pairs, and a 35-site strip with floating pads.
        (about 35 sites) needs at least six nets across column 12, so it may
        need one or two more sites a column. This was argued, not run.
      - high
-     - Open. Before the flip-flop is drawn its placement is sketched, and the
-       straps of interior columns are weighed against a Metal2 strap on the
-       column's own track or a vertical tie strip in the column. Cells of up
-       to 12 sites have only column 0, at their edge, and pay nothing.
-     - ``unbuilt:review:T1`` in ``signoff/pending``
+     - Fixed by a vertical tie strip in the column. Column 0 keeps its
+       contacts, pads and straps. Every inner reserved column with at least
+       one site right of it carries an uncontacted ptap strip from the bottom
+       strip to the middle ptap strip and an ntap strip from the middle ntap
+       strip to the top strip, 0.30 um wide and centred on the column like the
+       edge strips, and no contact, pad or Metal1. The strips tie the middle
+       strips to the rail strips, which are contacted at every site, and
+       split the rings. Signal Metal1 crosses the column on every track. A
+       column in a cell's last site gets nothing, because the right edge
+       strip serves it. ``ek_dor4_fdst_1`` lost the straps of its column 12
+       and kept 13 sites. Every generator keeps diffusion 0.21 um, gates
+       0.33 um and poly 0.07 um from each tie strip (doc/template.rst).
+     - ``tests/test_generators.py`` (Metal1 across column 12 on every track;
+       diffusion, gates and poly at and 0.005 um inside each space on both
+       sides of a vertical strip), ``tests/test_domino_layout.py`` (an FDSTDL
+       cell pushed across column 12 stops), ``tests/test_ties.py`` (the strips
+       of ``ek_strip_48`` cut by one grid step, without pSD or under it, an
+       unstrapped contact in column 12, rail-strip contacts missing or off
+       their rail), ``tests/test_rings.py`` (one ring per section),
+       ``tests/test_wells.py``, ``tests/test_template.py``.
+       ``signoff run signoff/template.toml`` passes with ``LU.d`` and
+       ``LU.d1`` clean on ``ek_strip_48``, and ``signoff run
+       signoff/ember_keep.toml --only drc,abutment,lvs,lef,pex`` passes on
+       the library cells. ``make klvs`` matches ``ek_inv_2`` and both OR4
+       cells, with ``ek_tap_1`` its listed miss
    * - T2
      - A source merged with a strap is wide Metal1 at the side
      - In ``ek_inv_2`` the ``VDD`` source and strap made one shape 0.73 um
@@ -273,7 +295,9 @@ ngspice runs). Its figures belong to the schematics, not to drawn cells.
      - high
      - Fixed. A Metal1 strap in every reserved column joins each middle-strip
        pad to its rail (doc/template.rst). T1 to T3 above are the review of
-       this change.
+       this change. Since T1 only column 0 has pads and straps, and the inner
+       reserved columns tie the middle strips through vertical strips to the
+       contacted rail strips.
      - ``tests/test_ties.py`` (connectivity without tie diffusion, every built
        cell, straps cut in copies), and the ``strap_cut`` fault of
        ``signoff/ember_keep.toml``
@@ -448,12 +472,12 @@ test that now covers it.
        chosen sizes need at least 13 sites for that cell.
      - high
      - The NMOS devices share one chain, and the FDSTDL cell keeps its
-       devices and Metal1 left of column 12, so its outline is 13 sites and
-       its last site holds only the column's straps. The inverter and domino
-       generators refuse Metal1 in an inner reserved column. T1 itself stays
-       open for the DICE cells.
-     - ``tests/test_domino_layout.py`` (Metal1 across column 12, and legs too
-       narrow for the FDSTDL cell to fit left of it)
+       devices and Metal1 left of column 12, so its outline is 13 sites. Since
+       T1 its last site holds no strap, and the generators refuse device
+       diffusion, gates or poly near the vertical strips of an inner column
+       instead of Metal1 in it.
+     - ``tests/test_domino_layout.py`` (legs too narrow for the FDSTDL cell
+       to fit left of column 12)
    * - D4
      - The keeper is not the weakest that meets the rows
      - A 0.15 um keeper of 2.0 um length also meets every row (0.308 V DC

@@ -345,8 +345,8 @@ sizes are given here with figures. The choices are:
   sets tpHH. The output NMOS (0.4 um) only precharges ``X``.
 - The precharge PMOS is 0.5 um, so that on the schematic ``X`` falls within
   0.3 ns (tt) and 0.45 ns (ss) of ``CLK`` falling with an input held high. The
-  extracted cells miss that target by up to 6%: with ``A`` alone held high they
-  take 289.4 ps (footed) and 309.0 ps (FDSTDL) at tt, and 449.6 ps and 476.7 ps
+  extracted cells miss that target by up to 5%: with ``A`` alone held high they
+  take 289.4 ps (footed) and 305.9 ps (FDSTDL) at tt, and 449.6 ps and 471.6 ps
   at ss (the R9 table below).
 
 Keeper sweep
@@ -472,8 +472,8 @@ points at W = 0.15 um, L = 0.5 um. Standby power is from
 
 On the schematics both cells evaluate 26% to 28% faster than
 ``sg13g2_or4_1`` at both corners. The committed Liberty of the extracted cells
-gives ``A`` to ``X`` at the same point as 139.7 ps (footed) and 143.6 ps
-(FDSTDL) at tt and 202.0 ps and 208.3 ps at ss, 20% to 23% faster than the
+gives ``A`` to ``X`` at the same point as 139.7 ps (footed) and 142.4 ps
+(FDSTDL) at tt and 202.0 ps and 206.5 ps at ss, 21% to 23% faster than the
 kit's cell.
 ``make sizing`` runs both scripts, in 327 s on this machine.
 
@@ -545,13 +545,13 @@ are labelled on their runs in the top cell.
 
 The areas are the figures ``CELL.area_um2`` of ``signoff run
 signoff/ember_keep.toml``, and the kit's area is the one in its Liberty. The
-FDSTDL cell is 13 sites wide, so its outline holds reserved column 12, whose
-straps leave no room for a Metal1 wire to cross (finding T1). Its devices and
-Metal1 end left of that column, and its last site holds only the column's
-straps and the edge strips. The inverter and domino generators refuse Metal1
-in an inner reserved column, and the legs must be at least 0.58 um wide for
-the FDSTDL cell to fit left of it (narrower legs need a contact tab, which
-widens the chain). Both cells are clean in the kit's DRC, abutment, netgen LVS and LEF
+FDSTDL cell is 13 sites wide, so reserved column 12 falls in its last site,
+where the right edge strip serves it and no vertical strip is drawn (finding
+T1, doc/template.rst). Its devices and Metal1 end left of that column, and the
+last site holds only the rail, middle and edge strips. The generators refuse
+device diffusion, gates and poly near the vertical strips of an inner column,
+and the legs must be at least 0.58 um wide for the FDSTDL cell to fit left of
+column 12 (narrower legs need a contact tab, which widens the chain). Both cells are clean in the kit's DRC, abutment, netgen LVS and LEF
 checks of signoff, and the kit's KLayout LVS matches them
 (``python -m emberkeep.checks.klvs``).
 
@@ -644,20 +644,20 @@ It reads the extracted netlist ``build/extracted/CELL.spice``::
      - 425.8
    * - ``ek_dor4_fdst_1``
      - tt
-     - 325.0
-     - 309.0
-     - 282.7
+     - 321.9
+     - 305.9
+     - 279.8
    * - ``ek_dor4_fdst_1``
      - ss
-     - 497.8
-     - 476.7
-     - 441.4
+     - 492.6
+     - 471.6
+     - 436.5
 
 The held state is 3.1% to 5.2% slower than one input high at this point, and on a hand-written test
 netlist it was up to 10.3% slower elsewhere on the tt grid. signoff's tolerance is 5% or 2 ps, so its
 arcs check alone would miss a precharge table built with one input high at most points, and this check
 stands in for it. The domino study's tpLL lets the inputs fall with ``CLK`` and is never compared with the
-Liberty arc. The FDSTDL cell precharges 7% to 9% slower than the footed one, because its stack holds
+Liberty arc. The FDSTDL cell precharges 6% to 8% slower than the footed one, because its stack holds
 ``DYN`` down until ``X`` falls.
 
 Leakage and pin capacitance

@@ -60,7 +60,8 @@ and holds pSD to these rules:
   the strip edges grown by the tie rim, with no hole in a cell one site wide;
 - each PMOS (Activ in NWell that GatPoly crosses) lies in a pSD piece that
   encloses its Activ by ``pSD.c``, keeps to the bottom and top limits above and
-  stays half a strip plus the tie rim inside each cell side;
+  stays half a strip plus the tie rim inside each cell side and away from each
+  inner ntap strip;
 - no pSD lies over NMOS Activ or the ntap strips, and a pSD piece over neither
   the ptap strips nor a PMOS is an error.
 
@@ -71,13 +72,15 @@ Tie strips are 0.30 um wide (``psd`` with ``psc``, ``nsd`` with ``nsc``):
 - a ptap strip under ``VSS`` and an ntap strip under ``VDD``, centred on the
   cell edge and contacted at every site;
 - a middle ptap strip at y = 2.00 to 2.30 um and a middle ntap strip at
-  y = 2.78 to 3.08 um, contacted in the reserved site columns;
+  y = 2.78 to 3.08 um, contacted in site column 0;
 - uncontacted vertical strips centred on the left and right cell edges, ptap
-  below the NWell edge and ntap above it.
+  below the NWell edge and ntap above it;
+- the same vertical strips centred on the inner reserved columns (below).
 
-The bottom strip, the middle ptap strip and both edge strips close a ring around
-the NMOS group, and the other four strips one around the PMOS group. Abutted
-cells share their edge strips. A cell one site wide draws each ring as one solid
+The bottom strip, the middle ptap strip and two neighbouring vertical strips
+close a ring around an NMOS group, and the ntap strips one around a PMOS group.
+A cell of up to 13 sites has one ring of each kind. Abutted cells share their
+edge strips. A cell one site wide draws each ring as one solid
 band across its width, because two edge strips 0.18 um apart would break
 ``Act.b`` and ``pSD.b``.
 
@@ -87,33 +90,103 @@ Activ under pSD outside NWell and n+ tie as Activ in NWell without pSD, because
 the GDS has no nSD layer. Each NMOS channel, with the whole Activ piece that
 holds it, must lie in a hole of the p+ tie, and each PMOS channel in a hole of
 the n+ tie. In cells of more than one site the NMOS and PMOS bands, between the
-inner edges of the edge strips, must do the same. A one-site cell may hold no
-device.
+inner edges of each two neighbouring vertical strips, must do the same. A
+one-site cell may hold no device.
 
-Reserved columns and supply straps
-----------------------------------
+Reserved columns
+----------------
 
-Site columns 0, 12, 24 and so on are reserved. In each, the middle strips are
-contacted under a 0.30 by 0.30 um Metal1 pad, and a Metal1 strap 0.30 um wide,
+Site columns 0, 12, 24 and so on are reserved. Column 0 contacts both middle
+strips under a 0.30 by 0.30 um Metal1 pad, and a Metal1 strap 0.30 um wide,
 centred on the column, joins the ptap pad to the ``VSS`` rail and the ntap pad to
-the ``VDD`` rail. Without the straps the pads float, and the middle strips are
-tied only through the diffusion of the edge strips, which in a wide cell is far
-more than the 6 um that ``LU.d`` and ``LU.d1`` allow.
+the ``VDD`` rail. Without the straps the pads would float (finding S2 of
+doc/design_review.rst). The straps belong to the ``VDD`` and ``VSS`` pins in the
+LEF.
 
-Devices keep their Metal1 out of a reserved column, except that a supply source
-contact may join its strap. Gate-joining Metal1 crosses the middle strips in
-any other column. The straps belong to the ``VDD`` and ``VSS`` pins in the LEF.
+Each inner reserved column c with c <= sites - 2 carries two uncontacted
+vertical tie strips instead, 0.30 um wide and centred on the column at
+x = 0.48 c + 0.24 um, exactly like the edge strips:
+
+- ptap (``psd``) from the bottom strip to the top of the middle ptap strip,
+  y = -0.15 to 2.30 um;
+- ntap (``nsd``) from the bottom of the middle ntap strip to the top strip,
+  y = 2.78 to 6.03 um.
+
+They join the middle strips to the rail strips, which are contacted at every
+site, so that every point of a middle strip stays within the 6 um of tie
+diffusion from a contact that ``LU.d`` and ``LU.d1`` allow. They also split the
+rings, so each device group between two vertical strips lies in a closed ring of
+its own. An inner column holds no contact, pad or Metal1, and signal Metal1
+crosses it on every track. A reserved column in a cell's last site
+(c = sites - 1) gets nothing, because the right edge strip lies 0.24 um away.
+Column 12 of the 13-site ``ek_dor4_fdst_1`` is such a column. The rule is kept in
+``tech/template.toml`` as ``reserved_column_step`` and
+``inner_strip_sites_right``.
+
+A 48-site cell (``ek_strip_48``), not to scale::
+
+    x (um)  0 0.24        6.00        11.76       17.52       23.04
+    VDD     =======================================================  top ntap strip, contact every site
+            #  S           #           #           #           #
+            #  S           #           #           #           #
+    ntap    #--X-----------#-----------#-----------#-----------#    middle ntap strip
+    ptap    #--X-----------#-----------#-----------#-----------#    middle ptap strip
+            #  S           #           #           #           #
+            #  S           #           #           #           #
+    VSS     =======================================================  bottom ptap strip, contact every site
+          edge col 0     col 12      col 24      col 36       edge
+
+    #  vertical tie strip, ntap above the NWell edge and ptap below it
+    X  middle-strip contact under its Metal1 pad
+    S  Metal1 strap from the pad to the rail
+
+Devices keep their Metal1 out of column 0, except that a supply source contact
+may join its strap. Gate-joining Metal1 crosses the middle strips in any other
+column. Each generator checks, before it writes anything, that its diffusion,
+gates and poly keep these spaces from every tie strip of the frame:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shape
+     - Space from the tie strip
+     - Rules
+   * - NMOS diffusion to ptap
+     - 0.21 um
+     - ``Act.b``, and the 0.03 um tie rim of the derived pSD plus ``pSD.d``
+   * - PMOS diffusion to ntap
+     - 0.21 um
+     - ``Act.b``, and ``pSD.c`` plus ``pSD.d1``
+   * - Diffusion to a tie of the other kind
+     - 0.21 um
+     - ``Act.b``
+   * - NMOS gate to ptap
+     - 0.33 um
+     - the tie rim plus ``pSD.j``
+   * - PMOS gate to ntap
+     - 0.33 um
+     - ``pSD.d1`` plus ``pSD.i``
+   * - Poly to any tie
+     - 0.07 um
+     - ``Gat.d``
+
+From the centre of a vertical strip that is 0.36 um to device diffusion and
+0.48 um to a gate, the same as at the edge strips, so a device cannot be placed
+across an inner column. A generator that would do so stops with the cell, the
+shape and both rectangles (``emberkeep.cells.intent.check_tie_clearance``,
+``tests/test_generators.py``).
+
 ``tests/test_ties.py`` builds Metal1 and contact connectivity from each GDS, with
-tie diffusion left out, and requires every middle-strip contact to reach its
-rail.
+tie diffusion left out. It requires the middle-strip contacts of column 0 and a
+contact on each rail strip in every site, each joined to its rail in Metal1, and
+in each inner column a p+ and an n+ tie strip over the whole of its window.
 
-The straps leave 0.48 um between them, less than a Metal1 wire needs, so signal
-Metal1 cannot cross a reserved column. Cells of up to 12 sites have only column
-0, at their left side. The block routes signals from Metal2 up, because the
-kit's technology LEF makes Metal1 a routing layer and every cell's straps cut
-it. No Metal1 comes within 0.09 um of the cell side, and no Metal1 wider than
-0.30 um within 0.22 um of it (``M1.e``), so that any neighbour keeps its
-spacing. Each generator checks both before it writes anything.
+Cells of up to 13 sites have no vertical strip inside. The block routes
+signals from Metal2 up, because the kit's technology LEF makes Metal1 a routing
+layer and the straps of column 0 cut it in every cell. No Metal1 comes within 0.09 um of the
+cell side, and no Metal1 wider than 0.30 um within 0.22 um of it (``M1.e``), so
+that any neighbour keeps its spacing. Each generator checks both before it
+writes anything.
 
 Height budget
 -------------
@@ -179,13 +252,58 @@ between two edge strips would leave 0.18 um of Activ space.
 Sign-off of the template
 ------------------------
 
-Strip-only cells of 1, 2 and 16 sites (``ek_strip_1``, ``ek_strip_2``,
-``ek_strip_16``) are drawn by the same row code as the library and signed off
-in ``signoff/template.toml``: the kit's DRC on each cell, abutted in every pair
-and flip and in flipped rows, and LEF. A block of strip cells placed by hand in
-flipped rows with one-site gaps passes its ``routed`` check (doc/block.rst). The 16-site cell (7.68 um) is wider than the 7.2 um at which
+Strip-only cells of 1, 2, 16 and 48 sites (``ek_strip_1``, ``ek_strip_2``,
+``ek_strip_16``, ``ek_strip_48``) are drawn by the same row code as the library
+and signed off in ``signoff/template.toml``: the kit's DRC on each cell, abutted
+in every pair and flip and in flipped rows, LVS and LEF. A block of strip cells
+placed by hand in flipped rows with one-site gaps passes its ``routed`` check
+(doc/block.rst). The 16-site cell (7.68 um) is wider than the 7.2 um at which
 uncontacted middle strips begin to fail ``LU.d`` (finding R4 of
-doc/design_review.rst).
+doc/design_review.rst), and holds the vertical strips of column 12.
+``ek_strip_48`` holds those of columns 12, 24 and 36 and sits in the block's
+flipped row ahead of a one-site gap.
+
+``signoff run signoff/template.toml`` ends in ``SIGNOFF PASS``. Its drc, abutment
+and routed checks each run the kit's ``sg13g2_maximal.drc`` with the latch-up
+rules, and ``LU.d`` and ``LU.d1`` found 0 errors in each, ``ek_strip_48``
+included. To see how much room ``LU.d`` leaves, ``ek_strip_48`` was drawn with
+other values of ``reserved_column_step`` and run through the same deck alone
+(``klayout -b -r
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc
+-rd input=ek_strip_48.gds -rd topcell=ek_strip_48 -rd run_mode=flat``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (sites)
+     - Pitch of the vertical strips (um)
+     - ``LU.d``
+     - ``LU.d1``
+   * - 12 (the template)
+     - 5.76
+     - 0
+     - 0
+   * - 14
+     - 6.72
+     - 0
+     - 0
+   * - 15
+     - 7.20
+     - 0
+     - 0
+   * - 16
+     - 7.68
+     - 1, the middle ntap strip at x = 11.64 to 11.88 um
+     - 0
+   * - no inner strips
+     -
+     - 1
+     - 1
+
+The ntap path is the longer one. From the top strip's contacts down to the
+middle ntap strip is 2.72 um of diffusion, and from the bottom strip's contacts
+up to the middle ptap strip 1.92 um, so ``LU.d`` fails first as the strips move
+apart.
 
 Placing and routing
 -------------------
@@ -213,7 +331,7 @@ the flow relies on:
   at a site centre. The router enters every pin with a ``Via1`` on that track and
   drew no Metal1 wire in the hit-OR block.
 - Routing layers. ``set_routing_layers -signal Metal2-Metal5``, because the
-  straps of the reserved columns cut Metal1 in every cell.
+  straps of reserved column 0 cut Metal1 in every cell.
 - Taps. ``ek_tap_1`` (``CLASS CORE WELLTAP``) serves as the row-end cell of
   ``place_endcaps`` and as the filler of ``filler_placement``.
 
@@ -239,8 +357,8 @@ for it:
    * - ``supply.CELL_leak_pa``
      - DC current drawn from VDD (operating point)
      - at most 10 pA (``supply_tap`` in the locked specification, and
-       ``supply_strip_1``, ``supply_strip_2``, ``supply_strip_16`` in
-       ``signoff/template.toml``)
+       ``supply_strip_1``, ``supply_strip_2``, ``supply_strip_16``,
+       ``supply_strip_48`` in ``signoff/template.toml``)
    * - ``supply.CELL_decap_ff``
      - VDD to VSS capacitance, the imaginary part of the current drawn by a
        1 V AC source at 1 MHz over 2 pi f
@@ -254,13 +372,13 @@ capacitance, so the current is 0 pA at tt and ss. The well junction leaks in
 silicon, but Magic's extraction does not model it, and signoff simulates the
 extracted netlist. ``signoff run signoff/ember_keep.toml`` gave 0 pA for
 ``supply_tap`` at tt and ss. ``signoff sim signoff/template.toml supply`` gave
-0.222, 0.222 and 0.550 fF for the strips of 1, 2 and 16 sites, and
+0.222, 0.222, 0.512 and 1.301 fF for the strips of 1, 2, 16 and 48 sites, and
 ``signoff sim signoff/ember_keep.toml supply`` gave 0.222 fF for ``ek_tap_1``,
 at both corners.
 
 ``tests/test_supply.py`` runs both decks with our own runner
 (``emberkeep.benches.deck``). Each capacitance equals the sum of the VDD to VSS
-capacitors in the cell's extracted netlist within 5%, and the three strips
+capacitors in the cell's extracted netlist within 5%, and the four strips
 differ, so a figure printed under the wrong name fails. A copy of
 ``ek_strip_1`` with 1 Mohm from VDD to VSS (``tests/cases/supply``) draws
 1.2 uA at tt and 1.08 uA at ss, far above the limit.
