@@ -126,16 +126,17 @@ Column 12 of the 13-site ``ek_dor4_fdst_1`` is such a column. The rule is kept i
 A 48-site cell (``ek_strip_48``), not to scale::
 
     x (um)  0 0.24        6.00        11.76       17.52       23.04
-    VDD     =======================================================  top ntap strip, contact every site
+    VDD     =======================================================  top ntap strip
             #  S           #           #           #           #
             #  S           #           #           #           #
     ntap    #--X-----------#-----------#-----------#-----------#    middle ntap strip
     ptap    #--X-----------#-----------#-----------#-----------#    middle ptap strip
             #  S           #           #           #           #
             #  S           #           #           #           #
-    VSS     =======================================================  bottom ptap strip, contact every site
+    VSS     =======================================================  bottom ptap strip
           edge col 0     col 12      col 24      col 36       edge
 
+    =  rail over a rail strip, contacted in every site
     #  vertical tie strip, ntap above the NWell edge and ptap below it
     X  middle-strip contact under its Metal1 pad
     S  Metal1 strap from the pad to the rail
@@ -183,10 +184,10 @@ in each inner column a p+ and an n+ tie strip over the whole of its window.
 
 Cells of up to 13 sites have no vertical strip inside. The block routes
 signals from Metal2 up, because the kit's technology LEF makes Metal1 a routing
-layer and the straps of column 0 cut it in every cell. No Metal1 comes within 0.09 um of the
-cell side, and no Metal1 wider than 0.30 um within 0.22 um of it (``M1.e``), so
-that any neighbour keeps its spacing. Each generator checks both before it
-writes anything.
+layer and the straps of column 0 cut it in every cell. No Metal1 comes within
+0.09 um of the cell side, and no Metal1 wider than 0.30 um within 0.22 um of it
+(``M1.e``), so that any neighbour keeps its spacing. Each generator checks both
+before it writes anything.
 
 Height budget
 -------------
