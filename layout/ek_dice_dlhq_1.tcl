@@ -547,6 +547,30 @@ box values 33.695 2.040 33.985 2.250
 paint metal1
 box values 33.695 2.430 33.985 2.640
 paint metal1
+box values 8.735 2.820 9.025 3.030
+paint metal1
+box values 33.695 2.820 33.985 3.030
+paint metal1
+box values 0.575 3.560 33.985 3.770
+paint metal1
+box values 1.535 2.040 2.055 2.250
+paint metal1
+box values 1.055 2.820 2.055 3.030
+paint metal1
+box values 21.060 2.040 21.505 2.250
+paint metal1
+box values 21.060 2.820 22.945 3.030
+paint metal1
+box values 2.760 2.040 3.745 2.250
+paint metal1
+box values 9.480 2.040 10.465 2.250
+paint metal1
+box values 19.775 2.040 20.710 2.250
+paint metal1
+box values 27.935 2.040 29.885 2.250
+paint metal1
+box values 4.895 1.305 34.465 1.515
+paint metal1
 box values 4.895 2.040 5.185 2.250
 paint metal1
 box values 34.175 2.040 34.465 2.250
@@ -554,10 +578,6 @@ paint metal1
 box values 24.575 2.430 25.825 2.640
 paint metal1
 box values 34.175 2.430 34.465 2.640
-paint metal1
-box values 33.215 2.040 33.505 2.250
-paint metal1
-box values 33.215 2.430 33.505 2.640
 paint metal1
 box values 4.895 2.820 5.185 3.030
 paint metal1
@@ -567,65 +587,9 @@ box values 18.205 2.820 18.625 3.030
 paint metal1
 box values 25.535 2.820 26.470 3.030
 paint metal1
-box values 4.895 1.305 34.465 1.515
-paint metal1
-box values 0.575 3.560 33.985 3.770
-paint metal1
-box values 8.735 2.820 9.025 3.030
-paint metal1
-box values 33.695 2.820 33.985 3.030
-paint metal1
-box values 1.055 2.820 2.055 3.030
-paint metal1
-box values 1.535 2.040 2.055 2.250
-paint metal1
-box values 26.015 2.430 28.705 2.640
-paint metal1
-box values 27.230 2.820 29.885 3.030
-paint metal1
-box values 27.230 2.040 27.745 2.250
-paint metal1
-box values 2.975 2.430 4.225 2.640
-paint metal1
-box values 3.935 3.950 32.065 4.160
-paint metal1
-box values 5.855 2.820 6.625 3.030
-paint metal1
-box values 14.015 2.820 14.305 3.030
-paint metal1
-box values 31.775 2.820 32.065 3.030
-paint metal1
-box values 24.985 2.040 25.345 2.250
-paint metal1
-box values 31.775 2.040 32.065 2.250
-paint metal1
-box values 15.905 2.040 16.225 2.250
-paint metal1
-box values 25.535 2.040 26.785 2.250
-paint metal1
-box values 6.815 0.915 29.185 1.125
-paint metal1
-box values 28.895 2.430 29.665 2.640
-paint metal1
-box values 6.815 2.820 7.105 3.030
-paint metal1
-box values 7.295 2.430 14.785 2.640
-paint metal1
-box values 6.890 2.040 7.585 2.250
-paint metal1
-box values 14.495 2.820 16.065 3.030
-paint metal1
-box values 14.975 2.430 23.425 2.640
-paint metal1
-box values 14.015 2.040 15.265 2.250
-paint metal1
-box values 23.135 2.040 24.125 2.250
-paint metal1
-box values 23.135 2.820 25.145 3.030
+box values 3.935 2.040 4.705 2.250
 paint metal1
 box values 4.415 2.430 5.665 2.640
-paint metal1
-box values 3.935 2.040 4.705 2.250
 paint metal1
 box values 2.760 2.820 4.705 3.030
 paint metal1
@@ -633,27 +597,63 @@ box values 10.655 2.040 13.345 2.250
 paint metal1
 box values 9.480 2.820 10.945 3.030
 paint metal1
-box values 21.060 2.820 22.945 3.030
-paint metal1
-box values 21.060 2.040 21.505 2.250
-paint metal1
-box values 27.935 2.040 29.885 2.250
-paint metal1
-box values 2.760 2.040 3.745 2.250
-paint metal1
-box values 9.480 2.040 10.465 2.250
-paint metal1
 box values 17.855 2.040 19.285 2.250
 paint metal1
 box values 18.815 2.820 20.710 3.030
 paint metal1
-box values 19.775 2.040 20.710 2.250
+box values 27.230 2.040 27.745 2.250
 paint metal1
-box values 31.295 2.430 32.545 2.640
+box values 26.015 2.430 28.705 2.640
+paint metal1
+box values 27.230 2.820 29.885 3.030
 paint metal1
 box values 32.255 2.040 33.025 2.250
 paint metal1
+box values 31.295 2.430 32.545 2.640
+paint metal1
 box values 32.255 2.820 33.025 3.030
+paint metal1
+box values 33.215 2.040 33.505 2.250
+paint metal1
+box values 33.215 2.430 33.505 2.640
+paint metal1
+box values 24.985 2.040 25.345 2.250
+paint metal1
+box values 31.775 2.040 32.065 2.250
+paint metal1
+box values 2.975 2.430 4.225 2.640
+paint metal1
+box values 5.855 2.820 6.625 3.030
+paint metal1
+box values 14.015 2.820 14.305 3.030
+paint metal1
+box values 31.775 2.820 32.065 3.030
+paint metal1
+box values 3.935 3.950 32.065 4.160
+paint metal1
+box values 6.890 2.040 7.585 2.250
+paint metal1
+box values 7.295 2.430 14.785 2.640
+paint metal1
+box values 14.495 2.820 16.065 3.030
+paint metal1
+box values 14.015 2.040 15.265 2.250
+paint metal1
+box values 23.135 2.040 24.125 2.250
+paint metal1
+box values 14.975 2.430 23.425 2.640
+paint metal1
+box values 23.135 2.820 25.145 3.030
+paint metal1
+box values 6.815 0.915 29.185 1.125
+paint metal1
+box values 15.905 2.040 16.225 2.250
+paint metal1
+box values 25.535 2.040 26.785 2.250
+paint metal1
+box values 28.895 2.430 29.665 2.640
+paint metal1
+box values 6.815 2.820 7.105 3.030
 paint metal1
 box values 0.825 1.700 1.085 1.860
 paint metal1
@@ -755,295 +755,277 @@ box values 32.795 1.700 33.055 1.860
 paint metal1
 box values 32.795 3.220 33.055 3.380
 paint metal1
-box values 32.845 1.700 33.005 2.250
+box values 0.875 1.700 1.035 2.250
 paint metal1
-box values 29.725 1.700 29.885 2.250
+box values 8.760 1.700 8.920 2.250
 paint metal1
-box values 32.845 2.820 33.005 3.380
+box values 22.080 1.700 22.240 2.250
 paint metal1
-box values 15.905 2.820 16.065 3.380
-paint metal1
-box values 23.965 2.820 24.125 3.380
-paint metal1
-box values 22.080 3.220 22.240 3.770
-paint metal1
-box values 18.205 1.305 18.365 1.860
-paint metal1
-box values 20.550 2.820 20.710 3.380
-paint metal1
-box values 12.650 2.820 12.810 3.380
-paint metal1
-box values 6.890 2.820 7.050 3.380
-paint metal1
-box values 23.965 1.700 24.125 2.250
-paint metal1
-box values 2.760 1.700 2.920 2.250
+box values 30.600 1.700 30.760 2.250
 paint metal1
 box values 0.875 3.220 1.035 3.770
 paint metal1
+box values 8.760 2.820 8.920 3.380
+paint metal1
+box values 8.760 3.220 8.920 3.770
+paint metal1
+box values 22.080 3.220 22.240 3.770
+paint metal1
+box values 30.600 3.220 30.760 3.770
+paint metal1
 box values 1.895 1.700 2.055 2.250
 paint metal1
-box values 10.705 2.820 10.865 3.380
+box values 1.895 2.820 2.055 3.380
+paint metal1
+box values 21.060 1.700 21.220 2.250
+paint metal1
+box values 21.060 2.820 21.220 3.380
+paint metal1
+box values 2.760 1.700 2.920 2.250
 paint metal1
 box values 9.480 1.700 9.640 2.250
 paint metal1
 box values 20.550 1.700 20.710 2.250
 paint metal1
-box values 1.895 2.820 2.055 3.380
-paint metal1
-box values 14.035 1.700 14.195 2.250
-paint metal1
-box values 10.705 1.700 10.865 2.250
-paint metal1
-box values 30.600 3.220 30.760 3.770
-paint metal1
-box values 4.905 1.700 5.065 2.250
-paint metal1
-box values 22.080 1.700 22.240 2.250
-paint metal1
-box values 29.725 2.820 29.885 3.380
-paint metal1
-box values 4.905 2.820 5.065 3.380
-paint metal1
-box values 19.125 2.820 19.285 3.380
-paint metal1
-box values 26.310 2.820 26.470 3.380
-paint metal1
-box values 15.905 1.700 16.065 2.250
-paint metal1
-box values 3.985 1.700 4.145 2.250
-paint metal1
-box values 12.650 1.305 12.810 1.860
-paint metal1
-box values 19.125 1.700 19.285 2.250
-paint metal1
-box values 14.035 2.820 14.195 3.380
-paint metal1
-box values 24.985 2.820 25.145 3.380
-paint metal1
-box values 0.875 1.700 1.035 2.250
-paint metal1
-box values 8.760 3.220 8.920 3.770
-paint metal1
-box values 30.600 1.700 30.760 2.250
-paint metal1
-box values 3.985 2.820 4.145 3.380
+box values 29.725 1.700 29.885 2.250
 paint metal1
 box values 4.905 1.305 5.065 1.860
 paint metal1
-box values 18.205 2.820 18.365 3.380
+box values 4.905 1.700 5.065 2.250
 paint metal1
-box values 31.825 1.700 31.985 2.250
+box values 12.650 1.305 12.810 1.860
 paint metal1
-box values 6.890 1.700 7.050 2.250
-paint metal1
-box values 31.825 2.820 31.985 3.380
-paint metal1
-box values 21.060 1.700 21.220 2.250
-paint metal1
-box values 27.230 1.700 27.390 2.250
-paint metal1
-box values 21.060 2.820 21.220 3.380
-paint metal1
-box values 27.230 2.820 27.390 3.380
-paint metal1
-box values 8.760 1.700 8.920 2.250
+box values 18.205 1.305 18.365 1.860
 paint metal1
 box values 26.310 1.305 26.470 1.860
 paint metal1
-box values 9.480 2.820 9.640 3.380
+box values 4.905 2.820 5.065 3.380
+paint metal1
+box values 12.650 2.820 12.810 3.380
+paint metal1
+box values 18.205 2.820 18.365 3.380
+paint metal1
+box values 26.310 2.820 26.470 3.380
+paint metal1
+box values 3.985 1.700 4.145 2.250
 paint metal1
 box values 2.760 2.820 2.920 3.380
 paint metal1
-box values 8.760 2.820 8.920 3.380
+box values 3.985 2.820 4.145 3.380
+paint metal1
+box values 10.705 1.700 10.865 2.250
+paint metal1
+box values 9.480 2.820 9.640 3.380
+paint metal1
+box values 10.705 2.820 10.865 3.380
+paint metal1
+box values 19.125 1.700 19.285 2.250
+paint metal1
+box values 19.125 2.820 19.285 3.380
+paint metal1
+box values 20.550 2.820 20.710 3.380
+paint metal1
+box values 27.230 1.700 27.390 2.250
+paint metal1
+box values 27.230 2.820 27.390 3.380
+paint metal1
+box values 29.725 2.820 29.885 3.380
+paint metal1
+box values 32.845 1.700 33.005 2.250
+paint metal1
+box values 32.845 2.820 33.005 3.380
 paint metal1
 box values 24.985 1.700 25.145 2.250
 paint metal1
-box values 25.600 2.535 25.760 2.925
+box values 31.825 1.700 31.985 2.250
 paint metal1
-box values 33.215 2.145 33.505 2.535
+box values 14.035 2.820 14.195 3.380
 paint metal1
-box values 33.695 2.535 33.985 2.925
+box values 31.825 2.820 31.985 3.380
 paint metal1
-box values 4.480 2.145 4.640 2.535
+box values 6.890 1.700 7.050 2.250
 paint metal1
-box values 32.320 2.535 32.480 2.925
+box values 15.905 2.820 16.065 3.380
+paint metal1
+box values 14.035 1.700 14.195 2.250
+paint metal1
+box values 23.965 1.700 24.125 2.250
+paint metal1
+box values 23.965 2.820 24.125 3.380
+paint metal1
+box values 24.985 2.820 25.145 3.380
+paint metal1
+box values 15.905 1.700 16.065 2.250
+paint metal1
+box values 6.890 2.820 7.050 3.380
 paint metal1
 box values 33.695 2.145 33.985 2.535
 paint metal1
-box values 15.040 2.145 15.200 2.535
-paint metal1
-box values 28.480 2.535 28.640 2.925
-paint metal1
-box values 23.200 2.145 23.360 2.535
-paint metal1
-box values 34.175 1.410 34.465 2.145
-paint metal1
-box values 23.200 2.535 23.360 2.925
-paint metal1
-box values 4.480 2.535 4.640 2.925
-paint metal1
-box values 34.175 2.145 34.465 2.535
-paint metal1
-box values 32.320 2.145 32.480 2.535
-paint metal1
-box values 14.560 2.535 14.720 2.925
+box values 33.695 2.535 33.985 2.925
 paint metal1
 box values 33.695 2.925 33.985 3.665
 paint metal1
+box values 34.175 1.410 34.465 2.145
+paint metal1
+box values 34.175 2.145 34.465 2.535
+paint metal1
+box values 25.600 2.535 25.760 2.925
+paint metal1
+box values 4.480 2.145 4.640 2.535
+paint metal1
+box values 4.480 2.535 4.640 2.925
+paint metal1
+box values 28.480 2.535 28.640 2.925
+paint metal1
+box values 32.320 2.145 32.480 2.535
+paint metal1
+box values 32.320 2.535 32.480 2.925
+paint metal1
+box values 33.215 2.145 33.505 2.535
+paint metal1
 box values 7.360 2.145 7.520 2.535
 paint metal1
-box values 25.535 0.400 25.825 0.735
+box values 14.560 2.535 14.720 2.925
 paint metal1
-box values 13.535 4.345 13.825 4.695
+box values 15.040 2.145 15.200 2.535
 paint metal1
-box values 17.855 0.400 18.145 0.735
+box values 23.200 2.145 23.360 2.535
 paint metal1
-box values 23.615 0.400 23.905 0.735
+box values 23.200 2.535 23.360 2.925
 paint metal1
-box values 20.735 4.345 21.025 4.695
+box values 1.055 0.400 1.345 0.735
 paint metal1
-box values 27.935 0.400 28.225 0.735
+box values 1.055 4.345 1.345 4.695
+paint metal1
+box values 22.655 0.400 22.945 0.735
+paint metal1
+box values 22.655 4.345 22.945 4.695
+paint metal1
+box values 2.495 0.400 2.785 0.735
+paint metal1
+box values 2.495 4.345 2.785 4.695
+paint metal1
+box values 9.215 0.400 9.505 0.735
 paint metal1
 box values 9.215 4.345 9.505 4.695
 paint metal1
-box values 2.975 4.345 3.265 4.695
+box values 20.735 0.400 21.025 0.735
 paint metal1
-box values 17.855 4.345 18.145 4.695
+box values 20.735 4.345 21.025 4.695
 paint metal1
-box values 9.695 4.345 9.985 4.695
+box values 30.335 0.400 30.625 0.735
 paint metal1
-box values 13.535 0.400 13.825 0.735
-paint metal1
-box values 33.215 0.400 33.505 0.735
+box values 30.335 4.345 30.625 4.695
 paint metal1
 box values 3.455 0.400 3.745 0.735
 paint metal1
-box values 16.415 4.345 16.705 4.695
+box values 3.455 4.345 3.745 4.695
 paint metal1
-box values 13.055 0.400 13.345 0.735
+box values 10.175 0.400 10.465 0.735
+paint metal1
+box values 10.175 4.345 10.465 4.695
+paint metal1
+box values 19.775 0.400 20.065 0.735
 paint metal1
 box values 19.775 4.345 20.065 4.695
 paint metal1
+box values 27.935 0.400 28.225 0.735
+paint metal1
+box values 27.935 4.345 28.225 4.695
+paint metal1
 box values 5.375 0.400 5.665 0.735
 paint metal1
-box values 20.255 4.345 20.545 4.695
+box values 5.375 4.345 5.665 4.695
+paint metal1
+box values 13.055 0.400 13.345 0.735
+paint metal1
+box values 13.055 4.345 13.345 4.695
+paint metal1
+box values 17.855 0.400 18.145 0.735
+paint metal1
+box values 17.855 4.345 18.145 4.695
+paint metal1
+box values 26.015 0.400 26.305 0.735
+paint metal1
+box values 26.015 4.345 26.305 4.695
+paint metal1
+box values 31.295 0.400 31.585 0.735
+paint metal1
+box values 31.295 4.345 31.585 4.695
+paint metal1
+box values 23.615 0.400 23.905 0.735
+paint metal1
+box values 23.615 4.345 23.905 4.695
+paint metal1
+box values 33.215 0.400 33.505 0.735
+paint metal1
+box values 33.215 4.345 33.505 4.695
+paint metal1
+box values 2.975 0.400 3.265 0.735
+paint metal1
+box values 6.335 0.400 6.625 0.735
+paint metal1
+box values 2.975 4.345 3.265 4.695
 paint metal1
 box values 6.335 4.345 6.625 4.695
 paint metal1
 box values 9.695 0.400 9.985 0.735
 paint metal1
-box values 2.495 4.345 2.785 4.695
+box values 13.535 0.400 13.825 0.735
 paint metal1
-box values 1.055 4.345 1.345 4.695
+box values 9.695 4.345 9.985 4.695
 paint metal1
-box values 30.335 4.345 30.625 4.695
+box values 13.535 4.345 13.825 4.695
 paint metal1
 box values 16.415 0.400 16.705 0.735
 paint metal1
-box values 5.375 4.345 5.665 4.695
-paint metal1
-box values 20.735 0.400 21.025 0.735
-paint metal1
-box values 10.175 4.345 10.465 4.695
-paint metal1
-box values 31.295 4.345 31.585 4.695
-paint metal1
 box values 20.255 0.400 20.545 0.735
 paint metal1
-box values 2.495 0.400 2.785 0.735
+box values 16.415 4.345 16.705 4.695
 paint metal1
-box values 9.215 0.400 9.505 0.735
+box values 20.255 4.345 20.545 4.695
 paint metal1
-box values 1.055 0.400 1.345 0.735
-paint metal1
-box values 2.975 0.400 3.265 0.735
-paint metal1
-box values 22.655 4.345 22.945 4.695
-paint metal1
-box values 30.335 0.400 30.625 0.735
-paint metal1
-box values 31.295 0.400 31.585 0.735
-paint metal1
-box values 25.535 4.345 25.825 4.695
-paint metal1
-box values 26.015 4.345 26.305 4.695
-paint metal1
-box values 10.175 0.400 10.465 0.735
-paint metal1
-box values 29.375 4.345 29.665 4.695
-paint metal1
-box values 27.935 4.345 28.225 4.695
-paint metal1
-box values 6.335 0.400 6.625 0.735
-paint metal1
-box values 19.775 0.400 20.065 0.735
-paint metal1
-box values 22.655 0.400 22.945 0.735
-paint metal1
-box values 26.015 0.400 26.305 0.735
+box values 25.535 0.400 25.825 0.735
 paint metal1
 box values 29.375 0.400 29.665 0.735
 paint metal1
-box values 33.215 4.345 33.505 4.695
+box values 25.535 4.345 25.825 4.695
 paint metal1
-box values 3.455 4.345 3.745 4.695
-paint metal1
-box values 23.615 4.345 23.905 4.695
-paint metal1
-box values 13.055 4.345 13.345 4.695
+box values 29.375 4.345 29.665 4.695
 paint metal1
 
 # METAL2
+box values 0.620 2.000 0.820 3.810
+paint metal2
+box values 8.780 2.000 8.980 3.070
+paint metal2
+box values 22.220 2.000 22.420 3.810
+paint metal2
+box values 30.860 2.000 31.060 3.810
+paint metal2
 box values 1.100 0.485 1.300 4.595
 paint metal2
-box values 2.540 0.485 2.740 4.595
+box values 1.580 2.000 1.780 3.070
 paint metal2
-box values 3.020 0.485 3.220 4.595
-paint metal2
-box values 3.500 0.485 3.700 4.595
-paint metal2
-box values 5.420 0.485 5.620 4.595
-paint metal2
-box values 6.380 0.485 6.580 4.595
-paint metal2
-box values 9.260 0.485 9.460 4.595
-paint metal2
-box values 9.740 0.485 9.940 4.595
-paint metal2
-box values 10.220 0.485 10.420 4.595
-paint metal2
-box values 13.100 0.485 13.300 4.595
-paint metal2
-box values 13.580 0.485 13.780 4.595
-paint metal2
-box values 16.460 0.485 16.660 4.595
-paint metal2
-box values 17.900 0.485 18.100 4.595
-paint metal2
-box values 19.820 0.485 20.020 4.595
-paint metal2
-box values 20.300 0.485 20.500 4.595
-paint metal2
-box values 20.780 0.485 20.980 4.595
+box values 21.260 2.000 21.460 3.070
 paint metal2
 box values 22.700 0.485 22.900 4.595
 paint metal2
-box values 23.660 0.485 23.860 4.595
+box values 2.540 0.485 2.740 4.595
 paint metal2
-box values 25.580 0.485 25.780 4.595
+box values 9.260 0.485 9.460 4.595
 paint metal2
-box values 26.060 0.485 26.260 4.595
-paint metal2
-box values 27.980 0.485 28.180 4.595
-paint metal2
-box values 29.420 0.485 29.620 4.595
+box values 20.780 0.485 20.980 4.595
 paint metal2
 box values 30.380 0.485 30.580 4.595
 paint metal2
-box values 31.340 0.485 31.540 4.595
+box values 3.500 0.485 3.700 4.595
 paint metal2
-box values 33.260 0.485 33.460 4.595
+box values 10.220 0.485 10.420 4.595
+paint metal2
+box values 19.820 0.485 20.020 4.595
+paint metal2
+box values 27.980 0.485 28.180 4.595
 paint metal2
 box values 4.940 2.000 5.140 3.070
 paint metal2
@@ -1053,21 +1035,33 @@ box values 18.380 1.265 18.580 3.070
 paint metal2
 box values 24.620 1.265 24.820 2.680
 paint metal2
-box values 0.620 2.000 0.820 3.810
+box values 5.420 0.485 5.620 4.595
 paint metal2
-box values 8.780 2.000 8.980 3.070
+box values 10.700 2.000 10.900 3.070
 paint metal2
-box values 22.220 2.000 22.420 3.810
+box values 13.100 0.485 13.300 4.595
 paint metal2
-box values 30.860 2.000 31.060 3.810
+box values 17.900 0.485 18.100 4.595
 paint metal2
-box values 1.580 2.000 1.780 3.070
+box values 18.860 2.000 19.060 3.070
+paint metal2
+box values 26.060 0.485 26.260 4.595
 paint metal2
 box values 27.500 2.000 27.700 3.070
+paint metal2
+box values 31.340 0.485 31.540 4.595
+paint metal2
+box values 23.660 0.485 23.860 4.595
+paint metal2
+box values 33.260 0.485 33.460 4.595
+paint metal2
+box values 3.020 0.485 3.220 4.595
 paint metal2
 box values 3.980 2.390 4.180 4.200
 paint metal2
 box values 5.900 2.780 6.100 4.200
+paint metal2
+box values 6.380 0.485 6.580 4.595
 paint metal2
 box values 14.060 2.780 14.260 4.200
 paint metal2
@@ -1075,19 +1069,25 @@ box values 25.100 2.000 25.300 4.200
 paint metal2
 box values 31.820 2.000 32.020 4.200
 paint metal2
+box values 9.740 0.485 9.940 4.595
+paint metal2
+box values 13.580 0.485 13.780 4.595
+paint metal2
+box values 16.460 0.485 16.660 4.595
+paint metal2
+box values 20.300 0.485 20.500 4.595
+paint metal2
+box values 6.860 0.875 7.060 3.070
+paint metal2
+box values 15.980 0.875 16.180 2.290
+paint metal2
+box values 25.580 0.485 25.780 4.595
+paint metal2
 box values 26.540 0.875 26.740 2.290
 paint metal2
 box values 28.940 0.875 29.140 2.680
 paint metal2
-box values 15.980 0.875 16.180 2.290
-paint metal2
-box values 6.860 0.875 7.060 3.070
-paint metal2
-box values 10.700 2.000 10.900 3.070
-paint metal2
-box values 21.260 2.000 21.460 3.070
-paint metal2
-box values 18.860 2.000 19.060 3.070
+box values 29.420 0.485 29.620 4.595
 paint metal2
 
 # NDC
@@ -1665,179 +1665,79 @@ box values 0.160 2.850 0.320 3.010
 paint nsc
 
 # VIA1
-box values 25.100 3.955 25.300 4.155
-paint via1
-box values 26.540 0.920 26.740 1.120
-paint via1
-box values 25.580 0.530 25.780 0.730
-paint via1
-box values 31.820 2.045 32.020 2.245
-paint via1
-box values 33.260 2.435 33.460 2.635
-paint via1
-box values 13.580 4.350 13.780 4.550
-paint via1
-box values 10.220 2.045 10.420 2.245
-paint via1
-box values 17.900 0.530 18.100 0.730
-paint via1
-box values 31.820 3.955 32.020 4.155
-paint via1
-box values 23.660 0.530 23.860 0.730
-paint via1
-box values 28.940 0.920 29.140 1.120
-paint via1
-box values 15.980 0.920 16.180 1.120
-paint via1
-box values 20.780 4.350 20.980 4.550
-paint via1
-box values 15.980 2.045 16.180 2.245
-paint via1
-box values 27.980 0.530 28.180 0.730
+box values 0.620 2.045 0.820 2.245
 paint via1
 box values 8.780 2.045 8.980 2.245
-paint via1
-box values 5.420 2.435 5.620 2.635
-paint via1
-box values 9.260 4.350 9.460 4.550
-paint via1
-box values 4.940 2.045 5.140 2.245
-paint via1
-box values 21.260 2.045 21.460 2.245
-paint via1
-box values 25.580 2.045 25.780 2.245
-paint via1
-box values 27.500 2.045 27.700 2.245
-paint via1
-box values 3.020 4.350 3.220 4.550
-paint via1
-box values 17.900 4.350 18.100 4.550
-paint via1
-box values 9.740 4.350 9.940 4.550
-paint via1
-box values 13.580 0.530 13.780 0.730
-paint via1
-box values 4.940 2.825 5.140 3.025
-paint via1
-box values 22.700 2.825 22.900 3.025
-paint via1
-box values 21.260 2.825 21.460 3.025
-paint via1
-box values 33.260 0.530 33.460 0.730
-paint via1
-box values 3.500 0.530 3.700 0.730
-paint via1
-box values 27.500 2.825 27.700 3.025
-paint via1
-box values 13.580 2.435 13.780 2.635
-paint via1
-box values 26.540 2.045 26.740 2.245
-paint via1
-box values 16.460 4.350 16.660 4.550
-paint via1
-box values 27.980 2.045 28.180 2.245
-paint via1
-box values 13.100 0.530 13.300 0.730
-paint via1
-box values 0.620 2.045 0.820 2.245
 paint via1
 box values 22.220 2.045 22.420 2.245
 paint via1
 box values 30.860 2.045 31.060 2.245
 paint via1
-box values 19.820 4.350 20.020 4.550
-paint via1
-box values 5.420 0.530 5.620 0.730
-paint via1
-box values 18.860 2.825 19.060 3.025
-paint via1
-box values 20.300 4.350 20.500 4.550
-paint via1
-box values 6.380 4.350 6.580 4.550
-paint via1
-box values 9.740 0.530 9.940 0.730
-paint via1
-box values 12.620 2.825 12.820 3.025
-paint via1
-box values 18.380 2.825 18.580 3.025
-paint via1
-box values 3.020 2.435 3.220 2.635
-paint via1
-box values 3.500 2.045 3.700 2.245
-paint via1
-box values 9.740 2.435 9.940 2.635
-paint via1
-box values 2.540 4.350 2.740 4.550
-paint via1
-box values 1.100 4.350 1.300 4.550
+box values 8.780 2.825 8.980 3.025
 paint via1
 box values 0.620 3.565 0.820 3.765
 paint via1
-box values 30.380 4.350 30.580 4.550
-paint via1
-box values 19.820 2.045 20.020 2.245
-paint via1
-box values 16.460 0.530 16.660 0.730
-paint via1
-box values 5.420 4.350 5.620 4.550
-paint via1
-box values 16.460 2.435 16.660 2.635
-paint via1
-box values 20.780 0.530 20.980 0.730
-paint via1
-box values 10.220 4.350 10.420 4.550
-paint via1
-box values 3.980 2.435 4.180 2.635
-paint via1
-box values 31.340 4.350 31.540 4.550
-paint via1
-box values 5.900 2.825 6.100 3.025
-paint via1
-box values 20.300 0.530 20.500 0.730
-paint via1
-box values 2.540 0.530 2.740 0.730
-paint via1
-box values 9.260 0.530 9.460 0.730
-paint via1
-box values 20.300 2.435 20.500 2.635
-paint via1
-box values 1.100 0.530 1.300 0.730
-paint via1
-box values 3.020 0.530 3.220 0.730
-paint via1
-box values 18.860 2.045 19.060 2.245
-paint via1
-box values 22.700 4.350 22.900 4.550
-paint via1
-box values 30.380 0.530 30.580 0.730
-paint via1
-box values 31.340 0.530 31.540 0.730
-paint via1
-box values 14.060 2.825 14.260 3.025
-paint via1
-box values 25.580 4.350 25.780 4.550
-paint via1
-box values 26.060 4.350 26.260 4.550
-paint via1
-box values 24.620 1.310 24.820 1.510
-paint via1
-box values 10.700 2.825 10.900 3.025
-paint via1
-box values 10.700 2.045 10.900 2.245
-paint via1
-box values 1.580 2.825 1.780 3.025
-paint via1
-box values 10.220 0.530 10.420 0.730
-paint via1
-box values 31.340 2.435 31.540 2.635
+box values 22.220 3.565 22.420 3.765
 paint via1
 box values 30.860 3.565 31.060 3.765
 paint via1
-box values 22.220 3.565 22.420 3.765
+box values 1.100 0.530 1.300 0.730
 paint via1
-box values 6.380 2.825 6.580 3.025
+box values 1.580 2.045 1.780 2.245
 paint via1
-box values 29.420 4.350 29.620 4.550
+box values 1.100 2.825 1.300 3.025
+paint via1
+box values 1.580 2.825 1.780 3.025
+paint via1
+box values 1.100 4.350 1.300 4.550
+paint via1
+box values 22.700 0.530 22.900 0.730
+paint via1
+box values 21.260 2.045 21.460 2.245
+paint via1
+box values 21.260 2.825 21.460 3.025
+paint via1
+box values 22.700 2.825 22.900 3.025
+paint via1
+box values 22.700 4.350 22.900 4.550
+paint via1
+box values 2.540 0.530 2.740 0.730
+paint via1
+box values 2.540 4.350 2.740 4.550
+paint via1
+box values 9.260 0.530 9.460 0.730
+paint via1
+box values 9.260 4.350 9.460 4.550
+paint via1
+box values 20.780 0.530 20.980 0.730
+paint via1
+box values 20.780 4.350 20.980 4.550
+paint via1
+box values 30.380 0.530 30.580 0.730
+paint via1
+box values 30.380 4.350 30.580 4.550
+paint via1
+box values 3.500 0.530 3.700 0.730
+paint via1
+box values 3.500 2.045 3.700 2.245
+paint via1
+box values 3.500 4.350 3.700 4.550
+paint via1
+box values 10.220 0.530 10.420 0.730
+paint via1
+box values 10.220 2.045 10.420 2.245
+paint via1
+box values 10.220 4.350 10.420 4.550
+paint via1
+box values 19.820 0.530 20.020 0.730
+paint via1
+box values 19.820 2.045 20.020 2.245
+paint via1
+box values 19.820 4.350 20.020 4.550
+paint via1
+box values 27.980 0.530 28.180 0.730
+paint via1
+box values 27.980 2.045 28.180 2.245
 paint via1
 box values 27.980 4.350 28.180 4.550
 paint via1
@@ -1845,55 +1745,155 @@ box values 12.620 1.310 12.820 1.510
 paint via1
 box values 18.380 1.310 18.580 1.510
 paint via1
-box values 28.940 2.435 29.140 2.635
+box values 24.620 1.310 24.820 1.510
 paint via1
-box values 13.100 2.045 13.300 2.245
-paint via1
-box values 1.100 2.825 1.300 3.025
-paint via1
-box values 6.380 0.530 6.580 0.730
-paint via1
-box values 19.820 0.530 20.020 0.730
-paint via1
-box values 17.900 2.045 18.100 2.245
-paint via1
-box values 22.700 0.530 22.900 0.730
-paint via1
-box values 5.900 3.955 6.100 4.155
-paint via1
-box values 31.820 2.825 32.020 3.025
-paint via1
-box values 26.060 0.530 26.260 0.730
-paint via1
-box values 26.060 2.435 26.260 2.635
-paint via1
-box values 29.420 0.530 29.620 0.730
-paint via1
-box values 33.260 4.350 33.460 4.550
-paint via1
-box values 3.500 4.350 3.700 4.550
-paint via1
-box values 3.980 3.955 4.180 4.155
-paint via1
-box values 14.060 3.955 14.260 4.155
-paint via1
-box values 23.660 4.350 23.860 4.550
-paint via1
-box values 6.860 0.920 7.060 1.120
-paint via1
-box values 8.780 2.825 8.980 3.025
+box values 4.940 2.045 5.140 2.245
 paint via1
 box values 24.620 2.435 24.820 2.635
 paint via1
+box values 4.940 2.825 5.140 3.025
+paint via1
+box values 12.620 2.825 12.820 3.025
+paint via1
+box values 18.380 2.825 18.580 3.025
+paint via1
+box values 5.420 0.530 5.620 0.730
+paint via1
+box values 5.420 2.435 5.620 2.635
+paint via1
+box values 5.420 4.350 5.620 4.550
+paint via1
+box values 13.100 0.530 13.300 0.730
+paint via1
+box values 10.700 2.045 10.900 2.245
+paint via1
+box values 13.100 2.045 13.300 2.245
+paint via1
+box values 10.700 2.825 10.900 3.025
+paint via1
 box values 13.100 4.350 13.300 4.550
 paint via1
-box values 1.580 2.045 1.780 2.245
+box values 17.900 0.530 18.100 0.730
 paint via1
-box values 6.860 2.825 7.060 3.025
+box values 17.900 2.045 18.100 2.245
+paint via1
+box values 18.860 2.045 19.060 2.245
+paint via1
+box values 18.860 2.825 19.060 3.025
+paint via1
+box values 17.900 4.350 18.100 4.550
+paint via1
+box values 26.060 0.530 26.260 0.730
+paint via1
+box values 27.500 2.045 27.700 2.245
+paint via1
+box values 26.060 2.435 26.260 2.635
+paint via1
+box values 27.500 2.825 27.700 3.025
+paint via1
+box values 26.060 4.350 26.260 4.550
+paint via1
+box values 31.340 0.530 31.540 0.730
+paint via1
+box values 31.340 2.435 31.540 2.635
+paint via1
+box values 31.340 4.350 31.540 4.550
+paint via1
+box values 23.660 0.530 23.860 0.730
+paint via1
+box values 23.660 4.350 23.860 4.550
+paint via1
+box values 33.260 0.530 33.460 0.730
+paint via1
+box values 33.260 2.435 33.460 2.635
+paint via1
+box values 33.260 4.350 33.460 4.550
+paint via1
+box values 3.020 0.530 3.220 0.730
+paint via1
+box values 6.380 0.530 6.580 0.730
+paint via1
+box values 25.100 2.045 25.300 2.245
+paint via1
+box values 31.820 2.045 32.020 2.245
+paint via1
+box values 3.020 2.435 3.220 2.635
+paint via1
+box values 3.980 2.435 4.180 2.635
+paint via1
+box values 5.900 2.825 6.100 3.025
+paint via1
+box values 6.380 2.825 6.580 3.025
+paint via1
+box values 14.060 2.825 14.260 3.025
+paint via1
+box values 31.820 2.825 32.020 3.025
+paint via1
+box values 3.980 3.955 4.180 4.155
+paint via1
+box values 5.900 3.955 6.100 4.155
+paint via1
+box values 14.060 3.955 14.260 4.155
+paint via1
+box values 25.100 3.955 25.300 4.155
+paint via1
+box values 31.820 3.955 32.020 4.155
+paint via1
+box values 3.020 4.350 3.220 4.550
+paint via1
+box values 6.380 4.350 6.580 4.550
+paint via1
+box values 9.740 0.530 9.940 0.730
+paint via1
+box values 13.580 0.530 13.780 0.730
+paint via1
+box values 9.740 2.435 9.940 2.635
+paint via1
+box values 13.580 2.435 13.780 2.635
+paint via1
+box values 9.740 4.350 9.940 4.550
+paint via1
+box values 13.580 4.350 13.780 4.550
+paint via1
+box values 16.460 0.530 16.660 0.730
+paint via1
+box values 20.300 0.530 20.500 0.730
+paint via1
+box values 16.460 2.435 16.660 2.635
+paint via1
+box values 20.300 2.435 20.500 2.635
+paint via1
+box values 16.460 4.350 16.660 4.550
+paint via1
+box values 20.300 4.350 20.500 4.550
+paint via1
+box values 25.580 0.530 25.780 0.730
+paint via1
+box values 29.420 0.530 29.620 0.730
+paint via1
+box values 6.860 0.920 7.060 1.120
+paint via1
+box values 15.980 0.920 16.180 1.120
+paint via1
+box values 26.540 0.920 26.740 1.120
+paint via1
+box values 28.940 0.920 29.140 1.120
+paint via1
+box values 15.980 2.045 16.180 2.245
+paint via1
+box values 25.580 2.045 25.780 2.245
+paint via1
+box values 26.540 2.045 26.740 2.245
+paint via1
+box values 28.940 2.435 29.140 2.635
 paint via1
 box values 29.420 2.435 29.620 2.635
 paint via1
-box values 25.100 2.045 25.300 2.245
+box values 6.860 2.825 7.060 3.025
+paint via1
+box values 25.580 4.350 25.780 4.550
+paint via1
+box values 29.420 4.350 29.620 4.550
 paint via1
 
 # PORTS

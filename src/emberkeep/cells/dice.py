@@ -2,13 +2,13 @@ import itertools
 from dataclasses import dataclass, field
 
 from .. import BuildError
+from ..checks.spacing import load_rules
 from ..geometry import CellLayout, Rect
 from ..tech import nm, rule_nm, template
-from .intent import check_device, check_metal1, check_metal2, check_pins, check_tie_clearance
-from .route import (BAR_HALF, DRN, DRP, MA, MB, RN1, RN2, RP1, RP2, NPAD_M1, PAD_HALF, PPAD_M1, RUN_END, Pad, Router, LEVEL_SPAN,
-                    middle)
-from ..checks.spacing import load_rules
 from .dice_sizes import DiceSizes
+from .intent import check_device, check_metal1, check_metal2, check_pins, check_tie_clearance
+from .route import (BAR_HALF, DRN, DRP, LEVEL_SPAN, MA, MB, NPAD_M1, PAD_HALF, PPAD_M1, RN1, RN2, RP1, RP2, RUN_END,
+                    Pad, Router, middle)
 from .row import frame, supply_ports
 
 # DEVICE ROWS (nm)
@@ -253,13 +253,12 @@ def split_at_strip(item: Chain, start: int, placed: list[Chain], strips: list[in
 
 @dataclass
 class Plan:
-    """A DICE cell: chains in row order, nets to route in order, and pins."""
+    """A DICE cell: node groups in row order, nets to route in order, and pins."""
     name: str
-    groups: list[tuple]      # group, alternative chain sets, anchor (gate, "left" or "right") or None
+    groups: list[tuple]      # group, alternative chain sets, anchor ("fixed", (gate, side) or None)
     route_order: list[str]
     pins: dict[str, str]                  # pin -> direction
     preferred: dict[str, int] = field(default_factory=dict)   # net -> run level
-    pin_gap: tuple[str, str] | None = None   # pins without a drain stand between these groups, or at the end
     spacing: int = 0         # least distance between drains of different groups, nm
     chains: list[Chain] = field(default_factory=list)   # as placed
 
@@ -289,13 +288,11 @@ def place_from(plan: Plan, start: int) -> int:
         plan.chains = place_row(plan.groups, strips, tracks, plan.spacing, start)
         right = max(item.activ()[1] for item in plan.chains)
         needed = -(-(right + t.strip_width // 2 + rule_nm("Act_b")) // t.site_width)
-        if plan.pin_gap is None:
-            # Pins without a drain stand on their own tracks after the last device.
-            loose = [pin for pin in plan.pins if not any(c.net == pin for item in plan.chains for c in item.columns)]
-            first = right + PIN_CLEAR
-            bars = [x for x in t.m2_tracks(400) if x >= first][:len(loose)]
-            if bars:
-                needed = max(needed, -(-(bars[-1] + RUN_END + t.side_clearance) // t.site_width))
+        # Pins without a drain stand on their own tracks after the last device.
+        loose = [pin for pin in plan.pins if not any(c.net == pin for item in plan.chains for c in item.columns)]
+        bars = [x for x in t.m2_tracks(400) if x >= right + PIN_CLEAR][:len(loose)]
+        if bars:
+            needed = max(needed, -(-(bars[-1] + RUN_END + t.side_clearance) // t.site_width))
         if needed == sites:
             return sites
         sites = needed
@@ -366,16 +363,11 @@ def route_cell(plan: Plan, gates: list[Gate], tracks: list[int], width: int, ord
     for index, pad in enumerate(pads):
         terminals.setdefault(pad.net, []).append([("pad", index, pad.x)])
     bars: dict[str, int] = {}
-    if plan.pin_gap is None:
-        left, right = max(item.activ()[1] for item in plan.chains) + PIN_CLEAR - 1, width
-    else:
-        left = max(item.activ()[1] for item in plan.chains if item.group == plan.pin_gap[0])
-        right = min(item.activ()[0] for item in plan.chains if item.group == plan.pin_gap[1])
-    free = [x for x in tracks if left < x < right]
+    last = max(item.activ()[1] for item in plan.chains)
+    free = [x for x in tracks if x >= last + PIN_CLEAR]
     loose = [pin for pin in plan.pins if pin not in drains]
     if len(free) < len(loose):
-        raise BuildError(f"{name}: {len(free)} tracks between {plan.pin_gap[0]} and {plan.pin_gap[1]} "
-                         f"for pins {', '.join(loose)}")
+        raise BuildError(f"{name}: {len(free)} tracks after the last device for pins {', '.join(loose)}")
     pin_tracks = dict(zip(loose, free))
     for pin in plan.pins:
         if pin in drains:
@@ -445,15 +437,13 @@ def draw_devices(cell: CellLayout, chains: list[Chain]) -> None:
 
 
 def draw_routes(cell: CellLayout, router: Router, gates: list[Gate], bars: dict[str, int]) -> None:
-    t = template()
-
     m1, m2, vias, verticals, stubs = router.shapes()
 
     # RUNS
     by_run: dict[tuple[str, int], list[int]] = {}
     for (level, x), net in m1.items():
         by_run.setdefault((net, level), []).append(x)
-    for (net, level), xs in by_run.items():
+    for (net, level), xs in sorted(by_run.items()):
         xs.sort()
         low, high = LEVEL_SPAN[level]
         pieces = [[xs[0], xs[0]]]
@@ -472,12 +462,12 @@ def draw_routes(cell: CellLayout, router: Router, gates: list[Gate], bars: dict[
     for g in gates:
         for span in (NPAD_M1, PPAD_M1):
             cell.add("metal1", Rect(g.centre - PAD_HALF, span[0], g.centre + PAD_HALF, span[1]))
-    for net, index, level in stubs:
+    for net, index, level in sorted(stubs):
         pad = router.pads[index]
         span = NPAD_M1 if pad.band == "n" else PPAD_M1
         run = LEVEL_SPAN[level]
         cell.add("metal1", Rect(pad.x - BAR_HALF, min(span[0], run[0]), pad.x + BAR_HALF, max(span[1], run[1])))
-    for net, low, high, x in verticals:
+    for net, low, high, x in sorted(verticals):
         half = RUN_END if bars.get(net) == x else BAR_HALF
         cell.add("metal1", Rect(x - half, middle(low), x + half, middle(high)))
 
@@ -485,7 +475,7 @@ def draw_routes(cell: CellLayout, router: Router, gates: list[Gate], bars: dict[
     by_track: dict[tuple[str, int], list[int]] = {}
     for (level, x), net in m2.items():
         by_track.setdefault((net, x), []).append(level)
-    for (net, x), levels in by_track.items():
+    for (net, x), levels in sorted(by_track.items()):
         levels.sort()
         runs = [[levels[0], levels[0]]]
         for level in levels[1:]:
@@ -500,14 +490,13 @@ def draw_routes(cell: CellLayout, router: Router, gates: list[Gate], bars: dict[
                 y1 -= grow // 2
                 y2 += grow - grow // 2
             cell.add("metal2", Rect(x - M2_HALF, y1, x + M2_HALF, y2))
-    for net, level, x in vias:
+    for net, level, x in sorted(vias):
         y = middle(level)
         cell.add("via1", Rect(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF))
         if level == DRN:
             cell.add("metal1", Rect(x - RUN_END, DRAIN_N_M1[0], x + RUN_END, LEVEL_SPAN[DRN][1]))
         elif level == DRP:
             cell.add("metal1", Rect(x - RUN_END, LEVEL_SPAN[DRP][0], x + RUN_END, DRAIN_P_TOP))
-    del t
 
 
 def adjacent(router: Router, x1: int, x2: int) -> bool:

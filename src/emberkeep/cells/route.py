@@ -1,4 +1,4 @@
-"""Channel-free maze routing for wide cells: horizontal Metal1 runs, vertical Metal2 on site tracks."""
+"""Negotiated routing of wide cells on horizontal Metal1 runs and vertical Metal2 site tracks."""
 
 import bisect
 import heapq
@@ -38,7 +38,7 @@ RUN_END = 145        # Metal1 past a via centre along a run
 M1_SPACE = 180
 BAR_HALF = 80        # vertical Metal1 of a stub or a gate join
 PAD_HALF = 130       # Metal1 over a poly contact, with its end caps across
-PAD_CLEAR = PAD_HALF + 180 + BAR_HALF
+PAD_CLEAR = PAD_HALF + M1_SPACE + BAR_HALF
 M2_CLEAR = 560       # least distance between via centres of two nets on one track
 VIA_COST = 700
 BEND_COST = 200
