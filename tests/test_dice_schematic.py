@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from emberkeep import BuildError
-from emberkeep.benches import dice_sizing, domino, upset
+from emberkeep.benches import dice_sizing, domino, latch, upset
 from emberkeep.cells.dice_sizes import LATCH, ROLES, DiceSizes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -235,3 +236,79 @@ def test_schematic_writes_at_ss_and_meets_the_skew(tmp_path):
     for value in (0, 1):
         assert dice_sizing.write(LATCH_CDL, SS, tmp_path / f"write{value}", value).written
     assert dice_sizing.clock_to_q(LATCH_CDL, SS, tmp_path / "clkq").skew <= dice_sizing.SKEW_MAX
+
+
+# EXTRACTED NETLIST
+GROUP_PORTS = "D GATE Q VDD VSS X1 GB1 G1 DB1 DI1 X2 GB2 G2 DI2 X3 GB3 G3 DB3 DI3 X4 GB4 G4 DI4"
+
+
+def magic_netlist(root: Path, rename: dict[str, str] | None = None) -> Path:
+    """The schematic as Magic writes it: devices X0 onwards, internal nets in lower case, wire capacitors."""
+    schematic = domino.read_schematic(LATCH_CDL)
+    pins = schematic.ports
+    rename = rename or {}
+    name = lambda net: net if net in pins else rename.get(net.lower(), net.lower())
+    lines = ["* ek_dice_dlhq_1, extracted by Magic", f".subckt ek_dice_dlhq_1 {' '.join(pins)}"]
+    for index, device in enumerate(schematic.devices.values()):
+        lines.append(f"X{index} {' '.join(name(net) for net in device.nets)} {device.model} "
+                     f"w={device.params['w']} l={device.params['l']} pre_layout=0")
+    lines += [f"Cw0 D {name('x1')} 6.9e-15", f"Cw1 {name('gb1')} VSS 2.6e-16", ".ends ek_dice_dlhq_1"]
+    path = root / "build" / "extracted" / "ek_dice_dlhq_1.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_lower_case_extracted_latch_is_found_and_its_ports_extended(tmp_path):
+    path = magic_netlist(tmp_path)
+    assert latch.latch_netlist("extracted", tmp_path) == path
+    chain = upset.chained_deck(latch.latch_netlist("extracted", tmp_path), TT, 1, 30e-15, tmp_path / "run")
+    subckt = (tmp_path / "run" / "ek_dice_dlhq_1_hit.sp").read_text()
+    assert f".subckt ek_dice_dlhq_1 {GROUP_PORTS}\n" in subckt
+    assert "Cw0 D x1 6.9e-15" in subckt and "X49 " in subckt
+    assert len(exp_sources(chain.deck)) == 32
+    assert "XDUT d gate q vdd vss hit_x1 hit_gb1 hit_g1 hit_db1 hit_di1 hit_x2 " in chain.deck
+
+
+@pytest.mark.parametrize("net", ["di4", "x3"])
+def test_extracted_latch_without_a_group_net_raises(tmp_path, net):
+    path = magic_netlist(tmp_path, {net: "a_n120_340#"})
+    with pytest.raises(BuildError, match=f"has no net {net.upper()}$"):
+        upset.chained_deck(path, SS, 0, 300e-15, tmp_path / "run")
+
+
+def test_missing_or_stale_extracted_latch_raises(tmp_path):
+    with pytest.raises(BuildError, match="no extracted netlist"):
+        latch.latch_netlist("extracted", tmp_path)
+    path = magic_netlist(tmp_path)
+    layout = tmp_path / "build" / "gds" / "ek_dice_dlhq_1.gds"
+    layout.parent.mkdir(parents=True)
+    layout.write_bytes(b"")
+    os.utime(path, (1e9, 1e9))
+    with pytest.raises(BuildError, match="older than"):
+        latch.latch_netlist("extracted", tmp_path)
+    with pytest.raises(BuildError, match="not found"):
+        latch.latch_netlist(str(tmp_path / "nokit.spice"), tmp_path)
+
+
+def netlist_check(tt: tuple[float, float], ss: tuple[float, float], written: bool = True) -> dice_sizing.Check:
+    delays = {"tt": dice_sizing.ClockToQ(tt[0] * 1e-12, tt[1] * 1e-12),
+              "ss": dice_sizing.ClockToQ(ss[0] * 1e-12, ss[1] * 1e-12)}
+    levels = {node: SS.vdd * level for node, level in dice_sizing.expected(1).items()}
+    if not written:
+        levels["X4"] = SS.vdd
+    return dice_sizing.Check(LATCH_CDL, delays, {1: dice_sizing.Write(1e-9, 1, levels, SS.vdd),
+                                                 0: dice_sizing.Write(1e-9, 1, dict(levels), SS.vdd)})
+
+
+# 110.5 ps against 100 ps is a skew of 9.98%, 110.6 ps one of 10.07%.
+@pytest.mark.parametrize("inside, past", [((110.5, 100.0), (110.6, 100.0)), ((100.0, 110.5), (100.0, 110.6))])
+def test_netlist_check_misses_on_either_corner_just_past_the_skew(inside, past):
+    level = (100.0, 101.0)
+    assert netlist_check(inside, level).meets and netlist_check(level, inside).meets
+    for tt, ss in ((past, level), (level, past)):
+        result = netlist_check(tt, ss)
+        assert not result.meets
+        report = dice_sizing.check_report(result, 1.0, 3)
+        assert "misses a target" in report and report.count(" no\n") == 1
+    assert not netlist_check(level, level, written=False).meets

@@ -11,9 +11,9 @@ from ..characterise.model import Corner
 from ..characterise.sweep import Progress
 from ..spice import run_deck
 from . import domino
-from .latch import deck_header, instance, read_latch, subckt_copy
+from .latch import (CELL, NETLIST_CHOICES, deck_header, instance, latch_netlist, netlist_label, read_latch,
+                    subckt_copy)
 
-CELL = "ek_dice_dlhq_1"
 FOLDER = "build/study/dice_sizing"
 
 # BENCH CONDITIONS
@@ -285,6 +285,56 @@ def report(points: list[Point], chosen: Point | None, setups: dict[tuple[str, in
     return "\n".join(lines) + "\n"
 
 
+# ONE NETLIST
+@dataclass(frozen=True)
+class Check:
+    netlist: Path
+    clock_to_q: dict[str, ClockToQ]
+    writes: dict[int, Write]
+
+    @property
+    def meets(self) -> bool:
+        return (all(delay.skew <= SKEW_MAX for delay in self.clock_to_q.values())
+                and all(entry.written for entry in self.writes.values()))
+
+
+def check(netlist: Path, folder: Path, jobs: int) -> Check:
+    """The write at ss and GATE to Q at tt and ss of one netlist at its own sizes."""
+    progress = Progress(4, "dice checks", every=1)
+    corners = domino.corners()
+    runs = [("clkq", "tt"), ("clkq", "ss"), ("write", 1), ("write", 0)]
+
+    def one(job):
+        kind, key = job
+        if kind == "clkq":
+            return clock_to_q(netlist, corners[key], folder / f"clkq_{key}", progress)
+        return write(netlist, corners["ss"], folder / f"write{key}", key, progress=progress)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(runs, pool.map(one, runs)))
+    return Check(netlist, {corner: results[("clkq", corner)] for corner in ("tt", "ss")},
+                 {value: results[("write", value)] for value in (1, 0)})
+
+
+def check_report(result: Check, seconds: float, jobs: int) -> str:
+    lines = [f"{CELL} from {result.netlist} at {LOAD_F * 1e15:.1f} fF and {SLEW_S * 1e12:.1f} ps; "
+             f"write with D {WRITE_SETUP_S * 1e9:g} ns before GATE falls, checked at ss", ""]
+    rows = []
+    for corner, delay in result.clock_to_q.items():
+        rows.append([corner, f"{delay.rise_s * 1e12:.1f}", f"{delay.fall_s * 1e12:.1f}", f"{delay.skew * 100:.1f}",
+                     "yes" if delay.skew <= SKEW_MAX else "no"])
+    lines += [table(["corner", "tr ps", "tf ps", "skew %", f"within {SKEW_MAX * 100:g}%"], rows), ""]
+    rows = []
+    for value, entry in result.writes.items():
+        rows.append([str(value), *(f"{entry.levels[node]:.3f}" for node in NODES),
+                     "yes" if entry.written else ",".join(entry.wrong)])
+    lines += [table(["ss write", *(f"{node} V" for node in NODES), "written"], rows), ""]
+    lines.append("meets both targets" if result.meets else "misses a target")
+    runs = len(result.clock_to_q) + len(result.writes)
+    lines.append(f"{runs} ngspice runs in {seconds:.0f} s on {jobs} workers")
+    return "\n".join(lines) + "\n"
+
+
 def table(headers: list[str], rows: list[list[str]]) -> str:
     widths = [max(len(cell) for cell in column) for column in zip(headers, *rows)]
     line = lambda cells: "  ".join(cell.rjust(width) for cell, width in zip(cells, widths))
@@ -293,6 +343,8 @@ def table(headers: list[str], rows: list[list[str]]) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=f"Sizing of {CELL} from its schematic at tt and ss")
+    parser.add_argument("--netlist", help="no sweep: the write and GATE to Q checks of this netlist at its own "
+                        f"sizes, {' or '.join(NETLIST_CHOICES)} (build/extracted/{CELL}.spice) or a file")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 3:
@@ -300,6 +352,16 @@ def main(argv: list[str] | None = None) -> int:
 
     start = time.monotonic()
     root = project_root()
+    if args.netlist:
+        label = netlist_label(args.netlist)
+        result = check(latch_netlist(args.netlist, root), root / FOLDER / label, args.jobs)
+        text = check_report(result, time.monotonic() - start, args.jobs)
+        out = root / "build" / "study" / f"dice_checks_{label}.txt"
+        out.write_text(text)
+        print(text, end="")
+        print(f"written {out.relative_to(root)}")
+        return 0 if result.meets else 1
+
     folder = root / FOLDER
     plan = candidates()
     progress = Progress(len(plan) * 4, "dice sizing", every=20)

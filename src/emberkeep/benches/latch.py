@@ -1,12 +1,32 @@
 from pathlib import Path
 
 from .. import BuildError
+from ..characterise import library
 from ..characterise.model import Corner
 from ..spice import model_lib
 from .domino import Schematic, device_name, read_schematic
 
+CELL = "ek_dice_dlhq_1"
 PORTS = ("D", "GATE", "Q", "VDD", "VSS")
 ELEMENTS_WITH_TWO_NETS = "CRLD"
+NETLIST_CHOICES = ("schematic", "extracted")
+
+
+def latch_netlist(choice: str, root: Path) -> Path:
+    """The schematic, the netlist of make extract, or any other file by its path."""
+    if choice == "schematic":
+        return root / "schematics" / f"{CELL}.cdl"
+    if choice == "extracted":
+        return library.netlist(CELL, root)
+    path = Path(choice)
+    if not path.is_file():
+        raise BuildError(f"netlist {path} not found; give schematic, extracted or a file")
+    return path
+
+
+def netlist_label(choice: str) -> str:
+    """Run folder name of a netlist choice."""
+    return choice if choice in NETLIST_CHOICES else Path(choice).stem
 
 
 def read_latch(netlist: Path) -> Schematic:
@@ -19,7 +39,11 @@ def read_latch(netlist: Path) -> Schematic:
 
 
 def nets(schematic: Schematic) -> set[str]:
-    """Every net named inside the subcircuit body, in capitals."""
+    """Every net named inside the subcircuit body, in capitals.
+
+    Magic writes internal nets in lower case (x1, gb1), so every name is
+    compared in capitals.
+    """
     found = set(schematic.ports)
     for line in schematic.lines:
         words = line.split()
@@ -46,7 +70,7 @@ def subckt_copy(schematic: Schematic, exposed: tuple[str, ...] = (), writer: str
     known = nets(schematic)
     missing = [net for net in exposed if net.upper() not in known]
     if missing:
-        raise BuildError(f"{schematic.name}: {schematic.path.name} has no net {', '.join(missing)}")
+        raise BuildError(f"{schematic.name}: {schematic.path} has no net {', '.join(missing)}")
     doubled = [net for net in exposed if net.upper() in schematic.ports]
     if doubled:
         raise BuildError(f"{schematic.name}: {', '.join(doubled)} is a pin already")

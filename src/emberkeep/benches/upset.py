@@ -9,9 +9,9 @@ from .. import BuildError, project_root
 from ..characterise.model import Corner
 from ..spice import run_deck
 from . import domino
-from .latch import deck_header, instance, read_latch, subckt_copy
+from .latch import (CELL, NETLIST_CHOICES, deck_header, instance, latch_netlist, netlist_label, read_latch,
+                    subckt_copy)
 
-CELL = "ek_dice_dlhq_1"
 FOLDER = "build/study/upset"
 STORAGE = ("X1", "X2", "X3", "X4")
 
@@ -217,23 +217,25 @@ def run_chain(netlist: Path, corner: Corner, value: int, charge_c: float, run_di
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=f"Chained single-node hits on {CELL}")
-    parser.add_argument("--netlist", type=Path, help="the schematic unless given")
+    parser.add_argument("--netlist", default="schematic",
+                        help=f"{' or '.join(NETLIST_CHOICES)} (build/extracted/{CELL}.spice) or a file")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 3:
         raise BuildError(f"--jobs must be 1 to 3, not {args.jobs}")
     root = project_root()
-    netlist = args.netlist or root / "schematics" / f"{CELL}.cdl"
+    netlist = latch_netlist(args.netlist, root)
     plan = [(corner, value, charge) for corner in ("tt", "ss") for value in (0, 1) for charge in (30e-15, 300e-15)]
 
     def one(job):
         corner, value, charge = job
-        folder = root / FOLDER / f"{corner}_q{value}_{charge * 1e15:g}fC"
+        folder = root / FOLDER / netlist_label(args.netlist) / f"{corner}_q{value}_{charge * 1e15:g}fC"
         return run_chain(netlist, domino.corners()[corner], value, charge, folder)
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         outcomes = list(pool.map(one, plan))
+    print(f"{CELL} from {netlist}")
     print(f"{'corner':>6}  {'Q':>1}  {'charge fC':>9}  {'hits':>4}  {'flips':>5}  {'wall s':>6}  flipped nets")
     for outcome in outcomes:
         nets = ", ".join(f"{hit.net}{'+' if hit.sign > 0 else '-'}" for hit in outcome.flipped)
