@@ -5,9 +5,9 @@ DICE latch
 ``Q = D``. Its state is held in four nodes ``X1`` to ``X4`` in the interlocked
 loop of Calin, Nicolaidis and Velazco (Upset hardened memory design for
 submicron CMOS technology, 1996). The schematic is written by hand in
-``schematics/ek_dice_dlhq_1.cdl``. Every figure in this note comes from that
-schematic at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), the corners of the
-locked specification.
+``schematics/ek_dice_dlhq_1.cdl``. The figures in this note come from that
+schematic, except those of the extracted latch near the end, at tt (1.20 V,
+25 C) and ss (1.08 V, 125 C), the corners of the locked specification.
 
 Circuit
 -------
@@ -326,6 +326,135 @@ hits at 30 fC with ``Q`` at 0, and on the four storage hits and the positive
 hits on ``DI2`` and ``DI4`` at 300 fC with ``Q`` at 1, and every other hit of
 those runs found the cell rewritten.
 
+Extracted latch
+---------------
+
+The netlist of ``make extract`` (``build/extracted/ek_dice_dlhq_1.spice``)
+holds the 50 devices of the drawn latch and 155 wire capacitors, with no
+wire resistance. Both benches take it with ``--netlist extracted``, which
+stops with a request to run ``make extract`` when the netlist is missing or
+older than the GDS. Magic writes internal nets in lower case (``x1``,
+``gb1``), so the benches compare net names in capitals, and a group net that
+the netlist does not hold stops the run with the name of that net. The sizes
+are those of ``LATCH``.
+
+The two sizing checks were run on both netlists with
+``python -m emberkeep.benches.dice_sizing --netlist extracted`` (4 runs in
+10 s on two workers) and ``--netlist schematic``, whose figures repeat the
+chosen row of the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic tr / tf (ps)
+     - Schematic skew
+     - Extracted tr / tf (ps)
+     - Extracted skew
+   * - tt
+     - 307.7 / 313.3
+     - 1.8%
+     - 490.3 / 490.6
+     - 0.1%
+   * - ss
+     - 469.7 / 487.7
+     - 3.8%
+     - 782.0 / 792.3
+     - 1.3%
+
+The extracted latch meets both targets. It writes both values at ss with
+``D`` changing 1 ns before ``GATE`` falls, every node ending at its rail
+(0.000 V or 1.080 V). ``GATE`` to ``Q`` is 57 to 59% slower than in the
+schematic at tt and 62 to 67% slower at ss, by nearly the same amount on both
+edges, so the skew is smaller. The storage nodes carry uneven wire
+capacitance, summed below from the ``Cw`` lines of the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wire capacitance (fF)
+     - Largest part (fF)
+   * - ``X1``
+     - 16.84
+     - 6.92 to ``D``
+   * - ``X2``
+     - 6.80
+     - 1.80 to ``GB2``
+   * - ``X3``
+     - 7.60
+     - 1.07 to ``G3``
+   * - ``X4``
+     - 14.28
+     - 5.48 to ``GATE``
+
+The chained single-node run was made on the extracted latch with
+``python -m emberkeep.benches.upset --netlist extracted``, eight runs on three
+workers in 82 s. No hit flipped it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q
+     - Charge (fC)
+     - Hits
+     - Flips
+     - Wall time (s)
+   * - tt
+     - 0
+     - 30
+     - 32
+     - 0
+     - 32.2
+   * - tt
+     - 0
+     - 300
+     - 32
+     - 0
+     - 31.5
+   * - tt
+     - 1
+     - 30
+     - 32
+     - 0
+     - 39.1
+   * - tt
+     - 1
+     - 300
+     - 32
+     - 0
+     - 29.2
+   * - ss
+     - 0
+     - 30
+     - 32
+     - 0
+     - 27.9
+   * - ss
+     - 0
+     - 300
+     - 32
+     - 0
+     - 25.6
+   * - ss
+     - 1
+     - 30
+     - 32
+     - 0
+     - 21.7
+   * - ss
+     - 1
+     - 300
+     - 32
+     - 0
+     - 21.1
+
+A run costs 21 to 39 s with three runs in parallel, or 0.7 to 1.2 s a hit,
+about what the schematic cost. The 128 hits of one corner took 132 s of
+single-thread ngspice time at tt and 96 s at ss. These are the timings from
+which the upset budget is to be set.
+
 Tests
 -----
 
@@ -336,8 +465,14 @@ unequal values in both orders, the setup bracket and both output-edge
 directions with stand-ins for ngspice, and the chained deck: 32 hits in the
 right directions, the charge from the integral of each pulse within 2% of Q,
 and garbled netlists (a missing group net, pin, ``.ENDS`` or device net, an
-unknown element) that must stop the build. One test marked ``tools`` runs the
-write at ss and the skew at ss on the schematic.
+unknown element) that must stop the build. A netlist written the way Magic
+writes it, with devices ``X0`` to ``X49`` and nets in lower case, must be
+found as the extracted latch and give the chained subcircuit its 18 group
+ports, and the same netlist without ``DI4`` or ``X3`` must stop the build, as
+must a missing or stale extracted netlist. The check of one netlist is held
+to the skew limit on either corner and either edge, and to the write. One
+test marked ``tools`` runs the write at ss and the skew at ss on the
+schematic.
 
 Layout
 ------
