@@ -7,7 +7,7 @@ more reviewer (T1 to T3), and a second reading of the plan raised five cases
 (S1 to S5). A review of the first landing found five faults in what had been
 built (L1 to L5), and the domino cells five more (D1 to D5), which one more
 reviewer then read (V1 to V9). The node-group change (G1 to G4) and the drawn
-latch (K1) close the list. Each row gives the failing case, its severity, the fix or the
+latch (K1, K2) close the list. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -681,3 +681,18 @@ turned up one more finding (K1).
        area). Two gate columns per drain track or shared runs within a group
        would shrink it; neither was tried.
      - README area table
+   * - K2
+     - The drawn latch is 60% slower than its schematic
+     - ``GATE`` to ``Q`` at 23.4 fF and 96.6 ps: 490 ps on the extracted
+       latch against 308 to 313 ps on the schematic at tt, 782 to 792 ps
+       against 470 to 488 ps at ss. ``X1`` carries 16.8 fF of wire, 6.9 fF of
+       it to ``D``, and ``X4`` 14.3 fF, 5.5 fF of it to ``GATE``, because the
+       node nets and the pins share the length of the cell on neighbouring
+       runs.
+     - low
+     - None yet. The skew (0.1% at tt, 1.3% at ss) and the write at ss hold on
+       the extracted latch, and no hit of the chained runs flips it. A shorter
+       cell (K1) or runs that keep ``D`` and ``GATE`` away from ``X1`` and
+       ``X4`` would shorten the delay.
+     - ``python -m emberkeep.benches.dice_sizing --netlist extracted``
+       (doc/dice_latch.rst, extracted latch)

@@ -225,6 +225,155 @@ for the setup tables that characterisation will make.
      - 192.6
      - 141.8
 
+Layout
+------
+
+The generator is ``src/emberkeep/cells/dice.py`` (``dice_latch``), with its
+router in ``src/emberkeep/cells/route.py``. It writes ``layout/ek_dice_dlhq_1.tcl``
+like every other cell, and the cell is 72 sites wide (34.56 um by 5.88 um,
+203.21 um2), 6.6 times ``sg13g2_dlhq_1`` (30.8 um2). The figures come from
+``make layout`` and ``signoff run signoff/ember_keep.toml``.
+
+Reserved columns
+~~~~~~~~~~~~~~~~
+
+A cell this wide has inner reserved columns at sites 12, 24, 36, 48 and 60,
+whose Metal1 straps would have cut every horizontal wire (finding T1). Those
+columns now carry uncontacted vertical tie strips in place of contacts and
+straps (``doc/template.rst``), so that Metal1 crosses them on every track.
+A strip costs about 0.72 um of diffusion-free row, and the placement puts it
+where the row needs a gap anyway, between node groups or between the chains
+of one group.
+
+Placement
+~~~~~~~~~
+
+Every device is one finger, and the NMOS and PMOS of one gate column share an
+x. Devices that share a source or drain share diffusion in a chain, and the
+chains of a node group stand side by side. Drains lie on Metal2 tracks, so
+that each drain net joins its NMOS and PMOS drains by a straight Metal2
+column. The groups stand along the row in the order ``X1``, ``X2``, ``X3``,
+``X4``, each at least 2.0 um of drain diffusion from the next
+(``tech/hardening.toml``), and the output inverters, whose nets belong to no
+group, fill the rest. ``Xn'`` is a second drain column of node ``Xn``, where
+its loop devices stand apart from its transmission gate.
+
+.. code-block:: text
+
+   x (um)   0.55 ........ 7.38   8.44 ...... 14.52   15.58 ...... 22.90  23.64  24.66 ...... 31.09  31.30 .. 33.54
+   group    X1                   X2                  X3                  (out)  X4                   (out)
+   chains   DB1 | DI1 X1 |       DI2 X2 | G2 |       X3' | GB3 G3 |      NQ3    X4' | GB4 G4 |       NQ | Q
+            G1 GB1 | X1'         GB2 | X2'           X3 DI3 | DB3               X4 DI4
+   strips         col 12 at 6.00        col 24 at 11.76  col 36 at 17.52   col 48 at 23.28   col 60 at 29.04
+
+The groups ``X1`` and ``X2`` end on their loop devices at the right, ``X3``
+and ``X4`` mirror them and start with theirs. So node ``X2`` crosses group
+``X2`` on its way to ``X1``'s loop NMOS, and ``X3`` crosses group ``X3``,
+and no other node net crosses a group. The inverter ``X3`` to ``NQ3`` stands
+between groups ``X3`` and ``X4``, so that ``X3`` does not cross group ``X4``.
+
+Routing
+~~~~~~~
+
+Wires run on seven horizontal Metal1 runs, two over the NMOS contacts, three
+between the gate pad rows and two under the PMOS contacts, and on vertical
+Metal2 on the site tracks. The NMOS devices have one contact row at the
+bottom of their band and the PMOS devices one row from 4.37 um up, which is
+why the PMOS are at least 1.10 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - y (um)
+     - Use
+   * - RN1
+     - 0.915 to 1.125
+     - ``X4``, the whole row
+   * - RN2
+     - 1.305 to 1.515
+     - ``GATE``, whose NMOS pads drop onto it
+   * - MA
+     - 2.040 to 2.250
+     - local nets, NMOS pad stubs
+   * - MB
+     - 2.430 to 2.640
+     - ``X2`` through group ``X2`` and ``X3`` through ``X3``, local nets elsewhere
+   * - MC
+     - 2.820 to 3.030
+     - local nets, PMOS pad stubs
+   * - RP1
+     - 3.560 to 3.770
+     - ``D``, whose PMOS pads rise onto it
+   * - RP2
+     - 3.950 to 4.160
+     - ``X1``, the whole row
+
+A run given to one net is that net's alone. The router is a negotiated one: it
+routes every net in turn by least cost, prices space that two nets share and
+raises that price on each pass, and stops after 40 passes with an error that
+names the nets still sharing. The latch routes in 3 passes. Metal2 always
+spans at least two runs between its vias, because vias on neighbouring runs
+are 0.20 um apart (``V1.b`` 0.22 um). A drain column or pad that meets a
+foreign pad stub is given a wider gap to its gate (0.315 um in place of
+0.11 um).
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/ember_keep.toml`` passes drc, abutment, lvs, pex, lef,
+original and rebuilt for ``ek_dice_dlhq_1``, and the kit's KLayout LVS matches
+(``make klvs``). Its logic, liberty and arcs items stand in
+``signoff/pending``, because the latch is not characterised yet, and so does
+the block's use of it, because ``block/hit_or16.v`` still captures hits with
+``ek_inv_2``. The planted faults ``dice_cross_cut_layout`` (the gate of
+``X1``'s loop NMOS on a net of its own, so the router leaves that wire out)
+and ``dice_pair_close`` (groups placed 1.9 um apart, which measures 1.900 um)
+fail ``lvs`` and ``spec:pair_spacing_dlhq``.
+
+Pair spacing
+~~~~~~~~~~~~
+
+``python -m emberkeep.checks.spacing`` measures every sensitive pair from the
+GDS (``make spacing``). The least pair of each two groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Groups
+     - Spacing (um)
+     - Nets
+   * - X1, X2
+     - 2.000
+     - X1, DI2
+   * - X2, X3
+     - 2.000
+     - X2, X3
+   * - X3, X4
+     - 2.235
+     - DB3, X4
+
+The other three pairs of groups are more than 9 um apart. Every one of the 121
+net pairs is listed in ``doc/hardening.rst``.
+
+Area
+~~~~
+
+The latch is far wider than the 40 to 50 sites the plan expected. The
+widths are the least the layout takes, so the area is all placement and
+wiring:
+
+- Four groups of 10 to 12 devices with 2.0 um between their drains, and a
+  group takes three or four chains, since each local clock pair, data path and
+  loop device ends on its own drain.
+- Every drain sits on a Metal2 track, within 0.055 um, and drains and sources
+  next to a foreign pad stub keep 0.315 um from their gates.
+- Five tie strips, each costing up to a chain's length where it falls inside a
+  group.
+
+Placing two gate columns per drain track, or sharing a run between the clock
+and data nets of one group, would shrink it. Neither was tried.
+
 Chained single-node run
 -----------------------
 
@@ -473,152 +622,3 @@ must a missing or stale extracted netlist. The check of one netlist is held
 to the skew limit on either corner and either edge, and to the write. One
 test marked ``tools`` runs the write at ss and the skew at ss on the
 schematic.
-
-Layout
-------
-
-The generator is ``src/emberkeep/cells/dice.py`` (``dice_latch``), with its
-router in ``src/emberkeep/cells/route.py``. It writes ``layout/ek_dice_dlhq_1.tcl``
-like every other cell, and the cell is 72 sites wide (34.56 um by 5.88 um,
-203.21 um2), 6.6 times ``sg13g2_dlhq_1`` (30.8 um2). The figures come from
-``make layout`` and ``signoff run signoff/ember_keep.toml``.
-
-Reserved columns
-~~~~~~~~~~~~~~~~
-
-A cell this wide has inner reserved columns at sites 12, 24, 36, 48 and 60,
-whose Metal1 straps would have cut every horizontal wire (finding T1). Those
-columns now carry uncontacted vertical tie strips in place of contacts and
-straps (``doc/template.rst``), so that Metal1 crosses them on every track.
-A strip costs about 0.72 um of diffusion-free row, and the placement puts it
-where the row needs a gap anyway, between node groups or between the chains
-of one group.
-
-Placement
-~~~~~~~~~
-
-Every device is one finger, and the NMOS and PMOS of one gate column share an
-x. Devices that share a source or drain share diffusion in a chain, and the
-chains of a node group stand side by side. Drains lie on Metal2 tracks, so
-that each drain net joins its NMOS and PMOS drains by a straight Metal2
-column. The groups stand along the row in the order ``X1``, ``X2``, ``X3``,
-``X4``, each at least 2.0 um of drain diffusion from the next
-(``tech/hardening.toml``), and the output inverters, whose nets belong to no
-group, fill the rest. ``Xn'`` is a second drain column of node ``Xn``, where
-its loop devices stand apart from its transmission gate.
-
-.. code-block:: text
-
-   x (um)   0.55 ........ 7.38   8.44 ...... 14.52   15.58 ...... 22.90  23.64  24.66 ...... 31.09  31.30 .. 33.54
-   group    X1                   X2                  X3                  (out)  X4                   (out)
-   chains   DB1 | DI1 X1 |       DI2 X2 | G2 |       X3' | GB3 G3 |      NQ3    X4' | GB4 G4 |       NQ | Q
-            G1 GB1 | X1'         GB2 | X2'           X3 DI3 | DB3               X4 DI4
-   strips         col 12 at 6.00        col 24 at 11.76  col 36 at 17.52   col 48 at 23.28   col 60 at 29.04
-
-The groups ``X1`` and ``X2`` end on their loop devices at the right, ``X3``
-and ``X4`` mirror them and start with theirs. So node ``X2`` crosses group
-``X2`` on its way to ``X1``'s loop NMOS, and ``X3`` crosses group ``X3``,
-and no other node net crosses a group. The inverter ``X3`` to ``NQ3`` stands
-between groups ``X3`` and ``X4``, so that ``X3`` does not cross group ``X4``.
-
-Routing
-~~~~~~~
-
-Wires run on seven horizontal Metal1 runs, two over the NMOS contacts, three
-between the gate pad rows and two under the PMOS contacts, and on vertical
-Metal2 on the site tracks. The NMOS devices have one contact row at the
-bottom of their band and the PMOS devices one row from 4.37 um up, which is
-why the PMOS are at least 1.10 um wide.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - y (um)
-     - Use
-   * - RN1
-     - 0.915 to 1.125
-     - ``X4``, the whole row
-   * - RN2
-     - 1.305 to 1.515
-     - ``GATE``, whose NMOS pads drop onto it
-   * - MA
-     - 2.040 to 2.250
-     - local nets, NMOS pad stubs
-   * - MB
-     - 2.430 to 2.640
-     - ``X2`` through group ``X2`` and ``X3`` through ``X3``, local nets elsewhere
-   * - MC
-     - 2.820 to 3.030
-     - local nets, PMOS pad stubs
-   * - RP1
-     - 3.560 to 3.770
-     - ``D``, whose PMOS pads rise onto it
-   * - RP2
-     - 3.950 to 4.160
-     - ``X1``, the whole row
-
-A run given to one net is that net's alone. The router is a negotiated one: it
-routes every net in turn by least cost, prices space that two nets share and
-raises that price on each pass, and stops after 40 passes with an error that
-names the nets still sharing. The latch routes in 3 passes. Metal2 always
-spans at least two runs between its vias, because vias on neighbouring runs
-are 0.20 um apart (``V1.b`` 0.22 um). A drain column or pad that meets a
-foreign pad stub is given a wider gap to its gate (0.315 um in place of
-0.11 um).
-
-Sign-off
-~~~~~~~~
-
-``signoff run signoff/ember_keep.toml`` passes drc, abutment, lvs, pex, lef,
-original and rebuilt for ``ek_dice_dlhq_1``, and the kit's KLayout LVS matches
-(``make klvs``). Its logic, liberty and arcs items stand in
-``signoff/pending``, because the latch is not characterised yet, and so does
-the block's use of it, because ``block/hit_or16.v`` still captures hits with
-``ek_inv_2``. The planted faults ``dice_cross_cut_layout`` (the gate of
-``X1``'s loop NMOS on a net of its own, so the router leaves that wire out)
-and ``dice_pair_close`` (groups placed 1.9 um apart, which measures 1.900 um)
-fail ``lvs`` and ``spec:pair_spacing_dlhq``.
-
-Pair spacing
-~~~~~~~~~~~~
-
-``python -m emberkeep.checks.spacing`` measures every sensitive pair from the
-GDS (``make spacing``). The least pair of each two groups:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Groups
-     - Spacing (um)
-     - Nets
-   * - X1, X2
-     - 2.000
-     - X1, DI2
-   * - X2, X3
-     - 2.000
-     - X2, X3
-   * - X3, X4
-     - 2.235
-     - DB3, X4
-
-The other three pairs of groups are more than 9 um apart. Every one of the 121
-net pairs is listed in ``doc/hardening.rst``.
-
-Area
-~~~~
-
-The latch is far wider than the 40 to 50 sites the plan expected. The
-widths are the least the layout takes, so the area is all placement and
-wiring:
-
-- Four groups of 10 to 12 devices with 2.0 um between their drains, and a
-  group takes three or four chains, since each local clock pair, data path and
-  loop device ends on its own drain.
-- Every drain sits on a Metal2 track, within 0.055 um, and drains and sources
-  next to a foreign pad stub keep 0.315 um from their gates.
-- Five tie strips, each costing up to a chain's length where it falls inside a
-  group.
-
-Placing two gate columns per drain track, or sharing a run between the clock
-and data nets of one group, would shrink it. Neither was tried.

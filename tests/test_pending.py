@@ -39,8 +39,8 @@ def test_unbuilt_cell_without_row_is_found(tmp_path):
     root = scratch(tmp_path)
     path = root / "signoff" / "pending"
     path.write_text("\n".join(line for line in path.read_text().splitlines()
-                              if not line.startswith("unbuilt:cell:ek_dice_dlhq_1")) + "\n")
-    assert pending.problems(root) == ["ek_dice_dlhq_1 is not built and has no unbuilt:cell:ek_dice_dlhq_1 row"]
+                              if not line.startswith("unbuilt:cell:ek_dice_dfrq_1")) + "\n")
+    assert pending.problems(root) == ["ek_dice_dfrq_1 is not built and has no unbuilt:cell:ek_dice_dfrq_1 row"]
 
 
 def test_built_cell_with_row_is_found(tmp_path):
@@ -60,7 +60,7 @@ def test_built_cell_with_row_is_found(tmp_path):
     ("unbuilt:widget:ek_inv_2", "unbuilt:widget:ek_inv_2 is not unbuilt:KIND:NAME"),
     ("unbuilt:cell", "unbuilt:cell is not unbuilt:KIND:NAME"),
     ("klvs:ek_no_such_cell", "klvs:ek_no_such_cell names a cell that is not in [library] of signoff/ember_keep.toml"),
-    ("klvs:ek_dice_dlhq_1", "klvs:ek_dice_dlhq_1 names a cell that is not in [library] of signoff/ember_keep.toml"),
+    ("klvs:ek_dice_dfrq_1", "klvs:ek_dice_dfrq_1 names a cell that is not in [library] of signoff/ember_keep.toml"),
     ("template:spec:no_such_row", "template:spec:no_such_row names no [[spec]] row of signoff/template.toml"),
 ])
 def test_row_naming_nothing_is_found(tmp_path, row, problem):
@@ -87,7 +87,7 @@ def test_unbuilt_spec_row_without_its_signoff_row_is_found(tmp_path):
 
 
 @pytest.mark.parametrize("cell, problem", [
-    ("ek_dice_dlhq_1", "ek_dice_dlhq_1 is not built in cells.toml but stands in [library] of signoff/ember_keep.toml"),
+    ("ek_dice_dfrq_1", "ek_dice_dfrq_1 is not built in cells.toml but stands in [library] of signoff/ember_keep.toml"),
     ("ek_no_such_cell", "ek_no_such_cell stands in [library] of signoff/ember_keep.toml but not in cells.toml"),
 ])
 def test_library_cell_the_catalogue_does_not_build_is_found(tmp_path, cell, problem):
@@ -99,10 +99,10 @@ def test_library_cell_the_catalogue_does_not_build_is_found(tmp_path, cell, prob
 
 def test_planned_fault_without_row_is_found(tmp_path):
     root = scratch(tmp_path)
-    edit(root, "signoff/pending", "unbuilt:fault:dice_pair_close ", "# unbuilt:fault:dice_pair_close ")
+    edit(root, "signoff/pending", "unbuilt:fault:dice_cross_cut_upset ", "# unbuilt:fault:dice_cross_cut_upset ")
     assert pending.problems(root) == [
-        "fault dice_pair_close is planned in cells.toml but has neither a [[fault]] nor an "
-        "unbuilt:fault:dice_pair_close row"]
+        "fault dice_cross_cut_upset is planned in cells.toml but has neither a [[fault]] nor an "
+        "unbuilt:fault:dice_cross_cut_upset row"]
 
 
 def test_missing_review_raises(tmp_path):
