@@ -57,6 +57,13 @@ def latch_deck(netlist: Path, corner: Corner, folder: Path, title: str, sources:
     return "\n".join(lines)
 
 
+def simulate(deck: str, run_dir: Path, name: str, progress: Progress | None) -> dict[str, float]:
+    values = run_deck(deck, run_dir, name)
+    if progress is not None:
+        progress.tick()
+    return values
+
+
 # GATE TO Q
 @dataclass(frozen=True)
 class ClockToQ:
@@ -94,7 +101,7 @@ def clock_to_q(netlist: Path, corner: Corner, run_dir: Path, progress: Progress 
         ]
     name = f"clkq_{corner.name}"
     title = f"{CELL} GATE to Q at {corner.name}, {LOAD_F * 1e15:.1f} fF, {SLEW_S * 1e12:.1f} ps"
-    values = domino.simulate(latch_deck(netlist, corner, run_dir, title, {"D": data, "GATE": gate}, 9e-9, measures),
+    values = simulate(latch_deck(netlist, corner, run_dir, title, {"D": data, "GATE": gate}, 9e-9, measures),
                       run_dir, name, progress)
     get = lambda key: domino.figure(values, key, f"{CELL} {name}")
     low, high = RAIL_MARGIN * vdd, (1 - RAIL_MARGIN) * vdd
@@ -162,7 +169,7 @@ def write(netlist: Path, corner: Corner, run_dir: Path, value: int, setup_s: flo
                 f"at={check:.6g}" for node in NODES]
     name = name or f"write{value}_{corner.name}"
     title = f"{CELL} write of {value} with D {setup_s * 1e12:.1f} ps before GATE falls at {corner.name}"
-    values = domino.simulate(latch_deck(netlist, corner, run_dir, title, {"D": data, "GATE": gate}, check + 0.1e-9,
+    values = simulate(latch_deck(netlist, corner, run_dir, title, {"D": data, "GATE": gate}, check + 0.1e-9,
                                  measures), run_dir, name, progress)
     levels = {node: domino.figure(values, f"{node.lower()}_end", f"{CELL} {name}") for node in NODES}
     return Write(setup_s, value, levels, vdd)
