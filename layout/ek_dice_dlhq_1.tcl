@@ -5,7 +5,7 @@ snap internal
 units microns
 
 # NWELL
-box values -0.390 2.540 34.950 6.270
+box values -0.390 2.540 35.430 6.270
 paint nwell
 
 # NDIFF
@@ -113,13 +113,13 @@ box values 32.520 3.520 33.535 4.620
 paint pdiff
 
 # PSD
-box values 0.000 -0.150 34.560 0.150
+box values 0.000 -0.150 35.040 0.150
 paint psd
-box values 0.000 2.000 34.560 2.300
+box values 0.000 2.000 35.040 2.300
 paint psd
 box values -0.150 -0.150 0.150 2.300
 paint psd
-box values 34.410 -0.150 34.710 2.300
+box values 34.890 -0.150 35.190 2.300
 paint psd
 box values 5.850 -0.150 6.150 2.300
 paint psd
@@ -133,13 +133,13 @@ box values 28.890 -0.150 29.190 2.300
 paint psd
 
 # NSD
-box values 0.000 5.730 34.560 6.030
+box values 0.000 5.730 35.040 6.030
 paint nsd
-box values 0.000 2.780 34.560 3.080
+box values 0.000 2.780 35.040 3.080
 paint nsd
 box values -0.150 2.780 0.150 6.030
 paint nsd
-box values 34.410 2.780 34.710 6.030
+box values 34.890 2.780 35.190 6.030
 paint nsd
 box values 5.850 2.780 6.150 6.030
 paint nsd
@@ -355,9 +355,9 @@ box values 32.775 3.150 33.075 3.450
 paint poly
 
 # METAL1
-box values 0.000 -0.220 34.560 0.220
+box values 0.000 -0.220 35.040 0.220
 paint metal1
-box values 0.000 5.660 34.560 6.100
+box values 0.000 5.660 35.040 6.100
 paint metal1
 box values 0.090 -0.220 0.390 2.300
 paint metal1
@@ -545,13 +545,11 @@ box values 30.600 2.040 31.105 2.250
 paint metal1
 box values 33.695 2.040 33.985 2.250
 paint metal1
-box values 33.695 2.430 33.985 2.640
+box values 32.735 2.430 33.985 2.640
 paint metal1
 box values 8.735 2.820 9.025 3.030
 paint metal1
-box values 33.695 2.820 33.985 3.030
-paint metal1
-box values 0.575 3.560 33.985 3.770
+box values 0.575 3.560 33.025 3.770
 paint metal1
 box values 1.535 2.040 2.055 2.250
 paint metal1
@@ -613,9 +611,11 @@ box values 31.295 2.430 32.545 2.640
 paint metal1
 box values 32.255 2.820 33.025 3.030
 paint metal1
-box values 33.215 2.040 33.505 2.250
+box values 34.655 2.040 34.945 2.250
 paint metal1
-box values 33.215 2.430 33.505 2.640
+box values 34.655 2.430 34.945 2.640
+paint metal1
+box values 33.215 2.820 34.945 3.030
 paint metal1
 box values 24.985 2.040 25.345 2.250
 paint metal1
@@ -861,10 +861,6 @@ box values 6.890 2.820 7.050 3.380
 paint metal1
 box values 33.695 2.145 33.985 2.535
 paint metal1
-box values 33.695 2.535 33.985 2.925
-paint metal1
-box values 33.695 2.925 33.985 3.665
-paint metal1
 box values 34.175 1.410 34.465 2.145
 paint metal1
 box values 34.175 2.145 34.465 2.535
@@ -881,7 +877,9 @@ box values 32.320 2.145 32.480 2.535
 paint metal1
 box values 32.320 2.535 32.480 2.925
 paint metal1
-box values 33.215 2.145 33.505 2.535
+box values 34.655 2.145 34.945 2.535
+paint metal1
+box values 34.655 2.535 34.945 2.925
 paint metal1
 box values 7.360 2.145 7.520 2.535
 paint metal1
@@ -1002,6 +1000,8 @@ paint metal2
 box values 22.220 2.000 22.420 3.810
 paint metal2
 box values 30.860 2.000 31.060 3.810
+paint metal2
+box values 32.780 2.390 32.980 3.810
 paint metal2
 box values 1.100 0.485 1.300 4.595
 paint metal2
@@ -1513,6 +1513,8 @@ box values 33.760 -0.080 33.920 0.080
 paint psc
 box values 34.240 -0.080 34.400 0.080
 paint psc
+box values 34.720 -0.080 34.880 0.080
+paint psc
 box values 0.160 2.070 0.320 2.230
 paint psc
 
@@ -1661,6 +1663,8 @@ box values 33.760 5.800 33.920 5.960
 paint nsc
 box values 34.240 5.800 34.400 5.960
 paint nsc
+box values 34.720 5.800 34.880 5.960
+paint nsc
 box values 0.160 2.850 0.320 3.010
 paint nsc
 
@@ -1673,6 +1677,8 @@ box values 22.220 2.045 22.420 2.245
 paint via1
 box values 30.860 2.045 31.060 2.245
 paint via1
+box values 32.780 2.435 32.980 2.635
+paint via1
 box values 8.780 2.825 8.980 3.025
 paint via1
 box values 0.620 3.565 0.820 3.765
@@ -1680,6 +1686,8 @@ paint via1
 box values 22.220 3.565 22.420 3.765
 paint via1
 box values 30.860 3.565 31.060 3.765
+paint via1
+box values 32.780 3.565 32.980 3.765
 paint via1
 box values 1.100 0.530 1.300 0.730
 paint via1
@@ -1805,7 +1813,7 @@ box values 23.660 4.350 23.860 4.550
 paint via1
 box values 33.260 0.530 33.460 0.730
 paint via1
-box values 33.260 2.435 33.460 2.635
+box values 33.260 2.825 33.460 3.025
 paint via1
 box values 33.260 4.350 33.460 4.550
 paint via1
@@ -1907,17 +1915,17 @@ label GATE c metal1
 port make 2
 port use signal
 port class input
-box values 33.215 2.040 33.505 2.640
+box values 34.655 2.040 34.945 2.640
 label Q c metal1
 port make 3
 port use signal
 port class output
-box values 0.000 5.660 34.560 6.100
+box values 0.000 5.660 35.040 6.100
 label VDD c metal1
 port make 4
 port use power
 port class inout
-box values 0.000 -0.220 34.560 0.220
+box values 0.000 -0.220 35.040 0.220
 label VSS c metal1
 port make 5
 port use ground
@@ -1966,7 +1974,7 @@ box values 31.365 0.550 31.525 0.710
 label NQ c metal1
 
 # OUTLINE AND OUTPUT
-property FIXED_BBOX "0.000 0.000 34.560 5.880"
+property FIXED_BBOX "0.000 0.000 35.040 5.880"
 select clear
 box values 0 0 0 0
 gds write build/gds/ek_dice_dlhq_1.gds

@@ -8,7 +8,9 @@ from emberkeep.cells import dice
 from emberkeep.cells.dice import Gate, check_groups, chain, latch_plan, place, place_chain
 from emberkeep.cells.dice_sizes import LATCH
 from emberkeep.cells.route import MA, MB, MC, RN1, RN2, Pad, Router, path_vias
+from emberkeep.cells.intent import check_pins
 from emberkeep.checks import spacing
+from emberkeep.geometry import Rect
 from emberkeep.tech import template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -132,3 +134,22 @@ def test_spacing_by_hand_equals_the_measured_one(placed):
                   for _, high_a, _ in a.drains() for low_b, _, _ in b.drains() if low_b >= high_a)
     measured = spacing.measure(gds, "ek_dice_dlhq_1", spacing.load_rules("ek_dice_dlhq_1"))
     assert measured.least().spacing == by_hand[0]
+
+
+# PIN ACCESS
+@pytest.mark.parametrize("space, fails", [(210, False), (205, True)])
+def test_pin_under_a_metal2_blockage_is_refused(space, fails):
+    """A pin whose only track crossing lies under the cell's own Metal2 cannot take the block router's via."""
+    t = template()
+    cell = dice.frame("ek_case", 4)
+    x = t.m2_tracks(4)[1]
+    cell.port("A", "signal", "input", Rect(x - 145, 2040, x + 145, 2640))
+    # The pin holds the crossings at y = 2.10 and 2.52 um. A router's via reaches 0.145 um
+    # along the track from each, and the cell's Metal2 stands `space` beyond below and above.
+    cell.add("metal2", Rect(x - 100, 2100 - 145 - space - 720, x + 100, 2100 - 145 - space))
+    cell.add("metal2", Rect(x - 100, 2520 + 145 + space, x + 100, 2520 + 145 + space + 720))
+    if fails:
+        with pytest.raises(BuildError, match="pin A has no track crossing whose Via1 keeps Mn.b"):
+            check_pins(cell)
+    else:
+        check_pins(cell)

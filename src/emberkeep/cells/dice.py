@@ -28,6 +28,7 @@ M2_END = 145
 M2_LENGTH = 720         # Mn.d over the 0.20 um width
 START_STEP = 120        # step of the row start tried against the tie strips
 PIN_CLEAR = 305         # last diffusion edge to a pin bar's centre, M1.b from the source Metal1
+PIN_ACCESS = "(pin access)"   # holder of the Metal2 tracks kept free over the pins
 
 
 @dataclass
@@ -288,9 +289,9 @@ def place_from(plan: Plan, start: int) -> int:
         plan.chains = place_row(plan.groups, strips, tracks, plan.spacing, start)
         right = max(item.activ()[1] for item in plan.chains)
         needed = -(-(right + t.strip_width // 2 + rule_nm("Act_b")) // t.site_width)
-        # Pins without a drain stand on their own tracks after the last device.
-        loose = [pin for pin in plan.pins if not any(c.net == pin for item in plan.chains for c in item.columns)]
-        bars = [x for x in t.m2_tracks(400) if x >= right + PIN_CLEAR][:len(loose)]
+        # Every pin stands on its own track after the last device, clear of the
+        # drain columns' Metal2, which the LEF makes a blockage.
+        bars = [x for x in t.m2_tracks(400) if x >= right + PIN_CLEAR][:len(plan.pins)]
         if bars:
             needed = max(needed, -(-(bars[-1] + RUN_END + t.side_clearance) // t.site_width))
         if needed == sites:
@@ -365,19 +366,12 @@ def route_cell(plan: Plan, gates: list[Gate], tracks: list[int], width: int, ord
     bars: dict[str, int] = {}
     last = max(item.activ()[1] for item in plan.chains)
     free = [x for x in tracks if x >= last + PIN_CLEAR]
-    loose = [pin for pin in plan.pins if pin not in drains]
-    if len(free) < len(loose):
-        raise BuildError(f"{name}: {len(free)} tracks after the last device for pins {', '.join(loose)}")
-    pin_tracks = dict(zip(loose, free))
-    for pin in plan.pins:
-        if pin in drains:
-            x = drains[pin][0].track
-            nodes = router.fix_bar(pin, x, MA, MB)
-            router.fixed_vias.add((pin, MB, x))
-            terminals[pin][0] += nodes
-        else:
-            x = pin_tracks[pin]
-            terminals.setdefault(pin, []).append(router.fix_bar(pin, x, MA, MB))
+    if len(free) < len(plan.pins):
+        raise BuildError(f"{name}: {len(free)} tracks after the last device for pins {', '.join(plan.pins)}")
+    for pin, x in zip(plan.pins, free):
+        terminals.setdefault(pin, []).append(router.fix_bar(pin, x, MA, MB))
+        # The pin's track stays free of Metal2, where the block's router lands its via.
+        router.fix_m2_column(PIN_ACCESS, x, DRN, DRP)
         bars[pin] = x
     missing = [net for net, groups in terminals.items() if len(groups) > 1 and net not in order]
     if missing:
@@ -474,7 +468,8 @@ def draw_routes(cell: CellLayout, router: Router, gates: list[Gate], bars: dict[
     # METAL2 AND VIAS
     by_track: dict[tuple[str, int], list[int]] = {}
     for (level, x), net in m2.items():
-        by_track.setdefault((net, x), []).append(level)
+        if net != PIN_ACCESS:
+            by_track.setdefault((net, x), []).append(level)
     for (net, x), levels in sorted(by_track.items()):
         levels.sort()
         runs = [[levels[0], levels[0]]]

@@ -27,6 +27,18 @@ def check_pins(cell: CellLayout) -> None:
                      if port.rect.contains_point(x, y)]
         if not crossings:
             raise BuildError(f"{cell.name}: pin {port.name} covers no Metal1 and Metal2 track crossing")
+        if not any(reachable(cell, x, y) for x, y in crossings):
+            raise BuildError(f"{cell.name}: pin {port.name} has no track crossing whose Via1 keeps Mn.b from the "
+                             f"cell's Metal2, which the LEF gives as a blockage")
+
+
+def reachable(cell: CellLayout, x: int, y: int) -> bool:
+    """A router's Via1 on a track crossing: its Metal2 end caps along the track keep Mn.b from every Metal2 of the cell."""
+    half = rule_nm("V1_a") // 2
+    end_cap = 50  # Metal2 past a Via1 at a wire's end, as the kit's Via1 cells draw it
+    landing = Rect(x - half - rule_nm("Mn_c"), y - half - end_cap, x + half + rule_nm("Mn_c"), y + half + end_cap)
+    space = rule_nm("Mn_b")
+    return all(gap(landing, rect) >= space for rect in cell.shapes("metal2"))
 
 
 def check_metal1(cell: CellLayout) -> None:
