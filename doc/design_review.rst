@@ -672,8 +672,8 @@ turned up one more finding (K1).
        the write check of ``python -m emberkeep.benches.dice_sizing``, and
        ``tests/test_dice_layout.py::test_groups_must_match_the_hardening_rules``
    * - K1
-     - The latch is 6.6 times the kit's latch
-     - 72 sites (203.21 um2) against ``sg13g2_dlhq_1`` (30.8 um2); the plan
+     - The latch is 6.7 times the kit's latch
+     - 73 sites (206.04 um2) against ``sg13g2_dlhq_1`` (30.8 um2); the plan
        expected 40 to 50 sites. Every device is at its least width.
      - medium
      - None yet. The 2.0 um between groups, one drain per Metal2 track and the

@@ -230,8 +230,8 @@ Layout
 
 The generator is ``src/emberkeep/cells/dice.py`` (``dice_latch``), with its
 router in ``src/emberkeep/cells/route.py``. It writes ``layout/ek_dice_dlhq_1.tcl``
-like every other cell, and the cell is 72 sites wide (34.56 um by 5.88 um,
-203.21 um2), 6.6 times ``sg13g2_dlhq_1`` (30.8 um2). The figures come from
+like every other cell, and the cell is 73 sites wide (35.04 um by 5.88 um,
+206.04 um2), 6.7 times ``sg13g2_dlhq_1`` (30.8 um2). The figures come from
 ``make layout`` and ``signoff run signoff/ember_keep.toml``.
 
 Reserved columns
@@ -309,7 +309,11 @@ why the PMOS are at least 1.10 um wide.
      - 3.950 to 4.160
      - ``X1``, the whole row
 
-A run given to one net is that net's alone. The router is a negotiated one: it
+The pins ``D``, ``GATE`` and ``Q`` are Metal1 bars from MA to MB on their
+own tracks after the last device, and those tracks carry no Metal2 of the
+cell. The LEF gives every Metal2 of a cell as a blockage, so a pin on a drain
+column's track could take no via from the block's router (review U1); the
+generators now refuse such a pin. A run given to one net is that net's alone. The router is a negotiated one: it
 routes every net in turn by least cost, prices space that two nets share and
 raises that price on each pass, and stops after 40 passes with an error that
 names the nets still sharing. The latch routes in 3 passes. Metal2 always
@@ -370,6 +374,7 @@ wiring:
   next to a foreign pad stub keep 0.315 um from their gates.
 - Five tie strips, each costing up to a chain's length where it falls inside a
   group.
+- Three pin tracks after the last device.
 
 Placing two gate columns per drain track, or sharing a run between the clock
 and data nets of one group, would shrink it. Neither was tried.

@@ -34,7 +34,7 @@ cells.toml holds the whole catalogue, and `signoff/pending` lists what is not bu
 | `ek_tap_1` | 1 | 2.822 | | | |
 | `ek_dor4_foot_1` | 12 | 33.869 | `sg13g2_or4_1` | 14.515 | 2.33 |
 | `ek_dor4_fdst_1` | 13 | 36.691 | `sg13g2_or4_1` | 14.515 | 2.53 |
-| `ek_dice_dlhq_1` | 72 | 203.213 | `sg13g2_dlhq_1` | 30.845 | 6.59 |
+| `ek_dice_dlhq_1` | 73 | 206.035 | `sg13g2_dlhq_1` | 30.845 | 6.68 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/ember_keep.toml`. The taller row and the tie rings cost the difference, and in the latch the 2.0 um between its four node groups and its routing (doc/dice_latch.rst). Reserved column 12 falls in the last site of `ek_dor4_fdst_1`, where the right edge strip serves it, and that site holds only the rail, middle and edge strips (doc/template.rst).
 
