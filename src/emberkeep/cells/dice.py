@@ -170,28 +170,14 @@ def place_chain_after(item: Chain, start: int, placed: list[Chain], strips: list
     raise BuildError(f"cannot place a chain of {item.group}")
 
 
-def arrangements(alternatives: list[list[list]], anchor: tuple | None = None):
-    """Every order and direction of the chains of each alternative. An anchor (gate, side)
-    keeps that gate's chain at the right or left end of the group, with the gate outermost;
-    the anchor "fixed" takes each alternative as it stands."""
-    if anchor == "fixed":
-        # The order stands; a chain of two devices or fewer may turn round.
-        for specs in alternatives:
-            short = [index for index, spec in enumerate(specs) if len(spec) <= 5]
-            for flips in itertools.product((False, True), repeat=len(short)):
-                turned = dict(zip(short, flips))
-                yield [spec[::-1] if turned.get(index) else spec for index, spec in enumerate(specs)]
-        return
+def arrangements(alternatives: list[list[list]]):
+    """Each alternative in its own order of chains, where a chain of one or two
+    devices may also turn round."""
     for specs in alternatives:
-        for order in itertools.permutations(range(len(specs))):
-            for flips in itertools.product((False, True), repeat=len(specs)):
-                result = [specs[i][::-1] if flip else specs[i] for i, flip in zip(order, flips)]
-                if anchor:
-                    gate, side = anchor
-                    end = result[-1][-2] if side == "right" else result[0][1]
-                    if end is not gate:
-                        continue
-                yield result
+        short = [index for index, spec in enumerate(specs) if len(spec) <= 5]
+        for flips in itertools.product((False, True), repeat=len(short)):
+            turned = dict(zip(short, flips))
+            yield [spec[::-1] if turned.get(index) else spec for index, spec in enumerate(specs)]
 
 
 def place_row(groups: list[tuple], strips: list[int], tracks: list[int],
@@ -204,9 +190,9 @@ def place_row(groups: list[tuple], strips: list[int], tracks: list[int],
     enclosure = rule_nm("Cnt_c")
     placed: list[Chain] = []
     end_charge = t.contact + rule_nm("Cnt_f") + t.gate_length + enclosure
-    for group, alternatives, anchor in groups:
+    for group, alternatives in groups:
         best = None
-        for specs in arrangements(alternatives, anchor):
+        for specs in arrangements(alternatives):
             chains = [chain(spec, group) for spec in specs]
             edge = start
             for item in chains:
@@ -216,7 +202,7 @@ def place_row(groups: list[tuple], strips: list[int], tracks: list[int],
             if best is None or score < best[0]:
                 best = (score, specs)
         if best is None:
-            raise BuildError(f"no arrangement of group {group} keeps its anchor")
+            raise BuildError(f"group {group} has no arrangement")
         chains = [chain(spec, group) for spec in best[1]]
         for item in chains:
             for part in split_at_strip(item, start, placed, strips, tracks, spacing):
@@ -256,7 +242,7 @@ def split_at_strip(item: Chain, start: int, placed: list[Chain], strips: list[in
 class Plan:
     """A DICE cell: node groups in row order, nets to route in order, and pins."""
     name: str
-    groups: list[tuple]      # group, alternative chain sets, anchor ("fixed", (gate, side) or None)
+    groups: list[tuple]      # group (None for the output), alternative chain sets in row order
     route_order: list[str]
     pins: dict[str, str]                  # pin -> direction
     preferred: dict[str, int] = field(default_factory=dict)   # net -> run level
@@ -530,13 +516,13 @@ def latch_plan(name: str, sizes: DiceSizes, order: tuple[int, ...] = (1, 2, 3, 4
             alternatives = [[["S", g4, di, g5, xn], clock, loop]]
         if position >= len(order) // 2:
             alternatives = [[spec[::-1] for spec in specs[::-1]] for specs in alternatives]
-        groups.append((xn, alternatives, "fixed"))
+        groups.append((xn, alternatives))
     out1 = gate("X1", "X1", "out1")
     out3 = gate("X3", "X3", "out1")
     out2 = gate("NQ", "NQ", "out2")
     # The load of X3 stands after the third group, so that X3 need not cross the fourth.
-    groups.insert(3, (None, [[["NQ3", out3, "S"]]], "fixed"))
-    groups.append((None, [[["S", out1, ("NQ", "wide")], ["S", out2, ("Q", "wide")]]], "fixed"))
+    groups.insert(3, (None, [[["NQ3", out3, "S"]]]))
+    groups.append((None, [[["S", out1, ("NQ", "wide")], ["S", out2, ("Q", "wide")]]]))
     route_order = ["X1", "X4", "GATE", "D", "X2", "X3"]
     for n in order:
         route_order += [f"GB{n}", f"G{n}"] + ([f"DB{n}"] if n % 2 else [])
@@ -552,7 +538,7 @@ def latch_plan(name: str, sizes: DiceSizes, order: tuple[int, ...] = (1, 2, 3, 4
 def check_groups(plan: Plan, groups: dict[str, list[str]]) -> None:
     """The drains of each group of the plan are exactly the nets of that node group in the hardening rules."""
     drawn: dict[str, set[str]] = {}
-    for group, alternatives, _ in plan.groups:
+    for group, alternatives in plan.groups:
         for specs in alternatives:
             for spec in specs:
                 for item in spec[0::2]:
