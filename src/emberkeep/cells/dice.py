@@ -486,13 +486,18 @@ def adjacent(router: Router, x1: int, x2: int) -> bool:
 
 
 # THE LATCH
-def latch_plan(name: str, sizes: DiceSizes, order: tuple[int, ...] = (1, 2, 3, 4)) -> Plan:
+def latch_plan(name: str, sizes: DiceSizes) -> Plan:
+    """The four node groups in the order X1 to X4, then the output stage.
+
+    The run given to each long net below, and the place of X3's load, hold for
+    this order only."""
     def gate(net_n: str, net_p: str, role: str) -> Gate:
         return Gate(net_n, net_p, nm(getattr(sizes, f"{role}_n")), nm(getattr(sizes, f"{role}_p")))
 
     def x(node: int) -> str:
         return f"X{(node - 1) % 4 + 1}"
 
+    order = (1, 2, 3, 4)
     groups = []
     for position, n in enumerate(order):
         gb, g, di, xn = f"GB{n}", f"G{n}", f"DI{n}", f"X{n}"
@@ -514,6 +519,8 @@ def latch_plan(name: str, sizes: DiceSizes, order: tuple[int, ...] = (1, 2, 3, 4
         else:
             g4 = gate("D", "D", "data")
             alternatives = [[["S", g4, di, g5, xn], clock, loop]]
+        # X3 and X4 mirror X1 and X2, so that every loop device stands at the end
+        # facing the neighbour whose node it takes through the gap.
         if position >= len(order) // 2:
             alternatives = [[spec[::-1] for spec in specs[::-1]] for specs in alternatives]
         groups.append((xn, alternatives))
