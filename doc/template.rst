@@ -337,8 +337,11 @@ the flow relies on:
   ``place_endcaps`` and as the filler of ``filler_placement``.
 
 OpenROAD warns that ``NOWIREEXTENSIONATPIN``, which Magic writes into every LEF,
-is obsolete in LEF 5.6 and later, and ignores it. The cells need no ``OBS``,
-because all their metal belongs to a pin.
+is obsolete in LEF 5.6 and later, and ignores it. Every Metal2 and Via1 of a
+cell goes into ``OBS``, even where it belongs to a pin net, so a pin must hold
+a track crossing where a router's Via1 keeps ``Mn.b`` from all the cell's
+Metal2. The generators refuse a pin that has none (``check_pins``), which the
+latch's ``Q`` on its own drain column once was (review U1).
 
 Cells with no logic
 -------------------
