@@ -124,7 +124,9 @@ per cell. The rows are then filled and routed as usual.
    * - ``tests/cases/template/strips.v`` and ``strips_place.tcl``
      - the strip cells of 16 and 2 sites in the same pattern, and in row 3 (FS)
        ``ek_strip_48`` (FS) with its inner reserved columns and an
-       ``ek_strip_2`` (S) one site after it, filled with ``ek_strip_1``
+       ``ek_strip_2`` (S) one site after it, filled with ``ek_strip_1``. Row 4
+       (N) holds ``ek_strip_25`` (N) abutted by ``ek_strip_26`` (FN), so that
+       their longest middle strips meet at the shared edge strip
      - ``make block`` builds it into ``build/block_template``, the ``routed``
        check of ``signoff/template.toml`` signs it off
        (``SIGNOFF PASS template`` in the same run)

@@ -53,6 +53,16 @@ The PMOS band is placed so that the derived pSD edge lies between y = 3.20 and
 3.34 um at the bottom, and at or below 5.70 um at the top. A PMOS narrower than
 the band starts at the band's bottom edge.
 
+Magic also fills small gaps in the pSD it writes. The kit's cifoutput section
+(``ihp-sg13g2-cifout.tech``, layer ``PSD`` of style ``gdsii``) applies
+``bridge 310 310`` to pieces that meet corner to corner, then ``grow 185`` and
+``shrink 185``, which fill every gap of 0.37 um or less, and ``close 250000``,
+which fills holes under 0.25 um2. Two ptap strips must therefore keep more than
+0.37 um of pSD between them (``closed_gap`` in ``tech/template.toml``), or the
+ring loses its hole there. ``tests/test_template.py`` draws two parallel ptap
+strips with Magic and finds a pSD gap of 0.370 um filled and one of 0.375 um
+open.
+
 ``checks/wells.py`` reads NWell, pSD, Activ and GatPoly from every built GDS
 and holds pSD to these rules:
 
@@ -79,7 +89,7 @@ Tie strips are 0.30 um wide (``psd`` with ``psc``, ``nsd`` with ``nsc``):
 
 The bottom strip, the middle ptap strip and two neighbouring vertical strips
 close a ring around an NMOS group, and the ntap strips one around a PMOS group.
-A cell of up to 13 sites has one ring of each kind. Abutted cells share their
+A cell of up to 14 sites has one ring of each kind. Abutted cells share their
 edge strips. A cell one site wide draws each ring as one solid
 band across its width, because two edge strips 0.18 um apart would break
 ``Act.b`` and ``pSD.b``.
@@ -103,9 +113,10 @@ the ``VDD`` rail. Without the straps the pads would float (finding S2 of
 doc/design_review.rst). The straps belong to the ``VDD`` and ``VSS`` pins in the
 LEF.
 
-Each inner reserved column c with c <= sites - 2 carries two uncontacted
-vertical tie strips instead, 0.30 um wide and centred on the column at
-x = 0.48 c + 0.24 um, exactly like the edge strips:
+Each inner reserved column with at least two sites right of it
+(c <= sites - 3) carries two uncontacted vertical tie strips instead, 0.30 um
+wide and centred on the column at x = 0.48 c + 0.24 um, exactly like the edge
+strips:
 
 - ptap (``psd``) from the bottom strip to the top of the middle ptap strip,
   y = -0.15 to 2.30 um;
@@ -117,11 +128,18 @@ site, so that every point of a middle strip stays within the 6 um of tie
 diffusion from a contact that ``LU.d`` and ``LU.d1`` allow. They also split the
 rings, so each device group between two vertical strips lies in a closed ring of
 its own. An inner column holds no contact, pad or Metal1, and signal Metal1
-crosses it on every track. A reserved column in a cell's last site
-(c = sites - 1) gets nothing, because the right edge strip lies 0.24 um away.
-Column 12 of the 13-site ``ek_dor4_fdst_1`` is such a column. The rule is kept in
-``tech/template.toml`` as ``reserved_column_step`` and
-``inner_strip_sites_right``.
+crosses it on every track.
+
+A reserved column in one of a cell's last two sites gets nothing, and the right
+edge strip serves it. In the last site (c = sites - 1) that strip lies 0.24 um
+away. In the second last (c = sites - 2) it would lie 0.72 um away, and the
+0.36 um of pSD between the two ptap strips is a gap that Magic fills, so the
+ptap ring would lose the hole between them. Column 12 of the 13-site
+``ek_dor4_fdst_1`` is such a column, and so is column 24 of ``ek_strip_26``. The
+rule is kept in ``tech/template.toml`` as ``reserved_column_step`` and
+``inner_strip_sites_right`` (2). ``emberkeep.tech`` refuses a value that leaves a
+pSD gap Magic fills, between an inner strip and the right edge strip or between
+two inner strips.
 
 A 48-site cell (``ek_strip_48``), not to scale::
 
@@ -182,7 +200,7 @@ tie diffusion left out. It requires the middle-strip contacts of column 0 and a
 contact on each rail strip in every site, each joined to its rail in Metal1, and
 in each inner column a p+ and an n+ tie strip over the whole of its window.
 
-Cells of up to 13 sites have no vertical strip inside. The block routes
+Cells of up to 14 sites have no vertical strip inside. The block routes
 signals from Metal2 up, because the kit's technology LEF makes Metal1 a routing
 layer and the straps of column 0 cut it in every cell. No Metal1 comes within
 0.09 um of the cell side, and no Metal1 wider than 0.30 um within 0.22 um of it
@@ -253,20 +271,61 @@ between two edge strips would leave 0.18 um of Activ space.
 Sign-off of the template
 ------------------------
 
-Strip-only cells of 1, 2, 16 and 48 sites (``ek_strip_1``, ``ek_strip_2``,
-``ek_strip_16``, ``ek_strip_48``) are drawn by the same row code as the library
-and signed off in ``signoff/template.toml``: the kit's DRC on each cell, abutted
-in every pair and flip and in flipped rows, LVS and LEF. A block of strip cells
-placed by hand in flipped rows with one-site gaps passes its ``routed`` check
-(doc/block.rst). The 16-site cell (7.68 um) is wider than the 7.2 um at which
-uncontacted middle strips begin to fail ``LU.d`` (finding R4 of
-doc/design_review.rst), and holds the vertical strips of column 12.
-``ek_strip_48`` holds those of columns 12, 24 and 36 and sits in the block's
-flipped row ahead of a one-site gap.
+Strip-only cells of 1, 2, 16, 25, 26 and 48 sites (``ek_strip_1``,
+``ek_strip_2``, ``ek_strip_16``, ``ek_strip_25``, ``ek_strip_26``,
+``ek_strip_48``) are drawn by the same row code as the library and signed off in
+``signoff/template.toml``: the kit's DRC on each cell, abutted in every pair and
+flip and in flipped rows, LVS and LEF. A block of strip cells placed by hand in
+flipped rows with one-site gaps passes its ``routed`` check (doc/block.rst). The
+16-site cell (7.68 um) is wider than the 7.2 um at which uncontacted middle
+strips begin to fail ``LU.d`` (finding R4 of doc/design_review.rst), and holds
+the vertical strips of column 12. ``ek_strip_48`` holds those of columns 12, 24
+and 36 and sits in the block's flipped row ahead of a one-site gap.
+``ek_strip_25`` and ``ek_strip_26`` hold the longest middle strips the rule
+allows. In a cell of 12k + 1 sites column 12k falls in the last site, and in
+one of 12k + 2 sites in the second last, so the middle strips run from the
+strip of column 12k - 12 to the right edge strip. They sit abutted in the
+block's row 4.
+
+Each cell was also run alone through the kit's deck (``klayout -b -r
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc
+-rd input=CELL.gds -rd topcell=CELL -rd run_mode=flat`` on ``build/gds``). The
+spans are between the centres of neighbouring vertical strips. The first span
+of every cell, from the left edge strip to column 12, is left out, because the
+middle strips are contacted in column 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inner strips (columns)
+     - Longest span (um)
+     - ``LU.d``
+     - ``LU.d1``
+   * - ``ek_strip_16``
+     - 12
+     - 1.68, column 12 to the right edge
+     - 0
+     - 0
+   * - ``ek_strip_25``
+     - 12
+     - 6.00, column 12 to the right edge
+     - 0
+     - 0
+   * - ``ek_strip_26``
+     - 12
+     - 6.48, column 12 to the right edge
+     - 0
+     - 0
+   * - ``ek_strip_48``
+     - 12, 24, 36
+     - 5.76, columns 12 to 24 and 24 to 36
+     - 0
+     - 0
 
 ``signoff run signoff/template.toml`` ends in ``SIGNOFF PASS``. Its drc, abutment
 and routed checks each run the kit's ``sg13g2_maximal.drc`` with the latch-up
-rules, and ``LU.d`` and ``LU.d1`` found 0 errors in each, ``ek_strip_48``
+rules, and ``LU.d`` and ``LU.d1`` found 0 errors in each, all six cells
 included. To see how much room ``LU.d`` leaves, ``ek_strip_48`` was drawn with
 other values of ``reserved_column_step`` and run through the same deck alone
 (``klayout -b -r
@@ -359,7 +418,8 @@ for it:
      - DC current drawn from VDD (operating point)
      - at most 10 pA (``supply_tap`` in the locked specification, and
        ``supply_strip_1``, ``supply_strip_2``, ``supply_strip_16``,
-       ``supply_strip_48`` in ``signoff/template.toml``)
+       ``supply_strip_25``, ``supply_strip_26``, ``supply_strip_48`` in
+       ``signoff/template.toml``)
    * - ``supply.CELL_decap_ff``
      - VDD to VSS capacitance, the imaginary part of the current drawn by a
        1 V AC source at 1 MHz over 2 pi f
@@ -373,13 +433,14 @@ capacitance, so the current is 0 pA at tt and ss. The well junction leaks in
 silicon, but Magic's extraction does not model it, and signoff simulates the
 extracted netlist. ``signoff run signoff/ember_keep.toml`` gave 0 pA for
 ``supply_tap`` at tt and ss. ``signoff sim signoff/template.toml supply`` gave
-0.222, 0.222, 0.512 and 1.301 fF for the strips of 1, 2, 16 and 48 sites, and
+0.222, 0.222, 0.512, 0.739, 0.764 and 1.301 fF for the strips of 1, 2, 16, 25,
+26 and 48 sites, and
 ``signoff sim signoff/ember_keep.toml supply`` gave 0.222 fF for ``ek_tap_1``,
 at both corners.
 
 ``tests/test_supply.py`` runs both decks with our own runner
 (``emberkeep.benches.deck``). Each capacitance equals the sum of the VDD to VSS
-capacitors in the cell's extracted netlist within 5%, and the four strips
+capacitors in the cell's extracted netlist within 5%, and the six strips
 differ, so a figure printed under the wrong name fails. A copy of
 ``ek_strip_1`` with 1 Mohm from VDD to VSS (``tests/cases/supply``) draws
 1.2 uA at tt and 1.08 uA at ss, far above the limit.

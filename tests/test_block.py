@@ -153,6 +153,10 @@ def test_strip_case_has_flipped_rows_and_one_site_gaps():
     gaps = one_site_gaps(cells, widths(ROOT / views.lef), views.tap)
     assert ("s0", "s1") in gaps and ("s2", "s3") in gaps and ("s6", "s7") in gaps
     assert flipped_rows_used(rows, cells, views.tap)
+    placed = {name: (x, y, orient) for name, _, x, y, orient in cells}
+    (left, row, left_orient), (right, right_row, right_orient) = placed["s8"], placed["s9"]
+    assert (left_orient, right_orient) == ("N", "FN") and row == right_row
+    assert right == left + widths(ROOT / views.lef)["ek_strip_25"]
 
 
 def test_one_site_gap_finder_needs_exactly_one_site():

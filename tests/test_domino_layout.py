@@ -7,6 +7,8 @@ from emberkeep import BuildError
 from emberkeep.cells import FDSTDL, FOOTED
 from emberkeep.cells.domino import DYN_RUN_N, FOOT_RUN, check_pad_row, domino_or4
 from emberkeep.cells.intent import check_metal2
+from emberkeep.checks import rings, ties, wells
+from emberkeep.flow import magic
 from emberkeep.geometry import CellLayout, Rect
 from emberkeep.tech import template
 
@@ -68,11 +70,24 @@ def test_fdstdl_is_wider_than_the_footed_gate():
     assert domino_or4("ek_a", FDSTDL, "dyn").sites > domino_or4("ek_b", FOOTED).sites
 
 
-def test_cell_that_needs_an_inner_reserved_column_stops():
-    # Legs of 0.50 um push the FDSTDL chain across the strips of column 12.
-    with pytest.raises(BuildError, match=r"ek_case: ndiff at .* lies 0\.000 um from the ptap strip at 5\.850 -0\.150 "
-                                         r"6\.150 2\.300 um"):
-        domino_or4("ek_case", replace(FDSTDL, leg=0.50), "dyn")
+def test_chain_across_column_12_of_a_14_site_cell_builds():
+    # Legs of 0.50 um push the FDSTDL chain across column 12, which in a cell of
+    # 14 sites lies in the second last site and carries no strips.
+    t = template()
+    cell = domino_or4("ek_case", replace(FDSTDL, leg=0.50), "dyn")
+    assert cell.sites == 14 and t.strip_columns(cell.sites) == []
+    centre = 12 * t.site_width + t.site_width // 2
+    assert any(shape.x1 < centre < shape.x2 for shape in cell.shapes("ndiff"))
+
+
+@pytest.mark.tools
+def test_chain_across_column_12_passes_the_well_ring_and_tie_checks(tmp_path):
+    cell = domino_or4("ek_case", replace(FDSTDL, leg=0.50), "dyn")
+    magic.write_tcl(cell, tmp_path)
+    magic.run_tcl(cell.name, tmp_path)
+    path = tmp_path / "build" / "gds" / "ek_case.gds"
+    for check in (wells, rings, ties):
+        assert check.check_gds(path) == [], check.__name__
 
 
 def metal2_cell(rect: Rect) -> CellLayout:

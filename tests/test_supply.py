@@ -13,7 +13,7 @@ from conftest import ROOT
 CASES = Path(__file__).parent / "cases" / "supply"
 LIBRARY_DECK = ROOT / "benches" / "supply.sp"
 TEMPLATE_DECK = ROOT / "benches" / "supply_template.sp"
-STRIPS = ["ek_strip_1", "ek_strip_2", "ek_strip_16", "ek_strip_48"]
+STRIPS = ["ek_strip_1", "ek_strip_2", "ek_strip_16", "ek_strip_25", "ek_strip_26", "ek_strip_48"]
 LEAK_OHM = 1e6
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

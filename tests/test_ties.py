@@ -77,6 +77,7 @@ def test_rail_strips_are_contacted_in_every_site(name):
 
 @pytest.mark.tools
 @pytest.mark.parametrize("name, columns", [("ek_strip_48", [12, 24, 36]), ("ek_strip_16", [12]),
+                                           ("ek_strip_25", [12]), ("ek_strip_26", [12]),
                                            ("ek_dor4_fdst_1", [])])
 def test_inner_columns_carry_strips(name, columns):
     t = template()
@@ -92,7 +93,7 @@ def test_inner_columns_carry_strips(name, columns):
             if column in columns:
                 assert (tie_diffusion(gds, in_nwell) & db.Region(box)).area() == box.area()
             else:
-                # In a cell's last site the right edge strip serves the column.
+                # In a cell's last two sites the right edge strip serves the column.
                 assert (gds.region(ACTIV) & db.Region(box)).is_empty()
 
 

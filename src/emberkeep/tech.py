@@ -69,6 +69,7 @@ class Template:
     psd_rim: int
     psd_pmos_bottom: tuple[int, int]
     psd_pmos_top: int
+    psd_closed_gap: int
     strip_width: int
     ptap_middle: tuple[int, int]
     ntap_middle: tuple[int, int]
@@ -101,6 +102,15 @@ class Template:
             return []
         return [column for column in self.reserved_columns(sites)[1:]
                 if sites - 1 - column >= self.inner_strip_sites_right]
+
+    def psd_gap(self, pitch: int) -> int:
+        """pSD left between two parallel ptap strips whose centres lie pitch apart."""
+        return pitch - self.strip_width - 2 * self.psd_rim
+
+    def least_sites_right(self) -> int:
+        """Fewest sites right of an inner column whose ptap strip keeps its pSD apart from the right edge strip."""
+        need = self.psd_closed_gap + self.strip_width + 2 * self.psd_rim - self.site_width // 2
+        return max(1, need // self.site_width + 1)
 
     def vertical_strips(self, sites: int) -> list[int]:
         """Centres of the vertical tie strips of a cell of more than one site, left to right."""
@@ -142,6 +152,7 @@ def template(root: Path | None = None) -> Template:
             psd_rim=nm(psd["tie_rim"]),
             psd_pmos_bottom=(nm(psd["pmos_bottom_low"]), nm(psd["pmos_bottom_high"])),
             psd_pmos_top=nm(psd["pmos_top"]),
+            psd_closed_gap=nm(psd["closed_gap"]),
             strip_width=nm(strips["width"]),
             ptap_middle=_pair(strips["ptap_middle"]),
             ntap_middle=_pair(strips["ntap_middle"]),
@@ -162,10 +173,22 @@ def template(root: Path | None = None) -> Template:
         raise BuildError(f"tech/template.toml: missing key {error}") from None
     if result.height != int(site["tracks"]) * result.m1_pitch:
         raise BuildError("tech/template.toml: height is not tracks times the Metal1 pitch")
-    for key, value, least in (("reserved_column_step", result.reserved_column_step, 1),
-                              ("inner_strip_sites_right", result.inner_strip_sites_right, 0)):
-        if value < least:
-            raise BuildError(f"tech/template.toml: {key} {value} is below {least}")
+    if result.site_width <= 0:
+        raise BuildError(f"tech/template.toml: site width {result.site_width / 1000:.3f} um is not positive")
+    if result.reserved_column_step < 1:
+        raise BuildError(f"tech/template.toml: reserved_column_step {result.reserved_column_step} is below 1")
+
+    # A pSD gap that Magic closes takes a hole out of the ptap ring.
+    closed = f"(Magic closes pSD gaps of {result.psd_closed_gap / 1000:.3f} um and less, psd.closed_gap)"
+    least = result.least_sites_right()
+    if result.inner_strip_sites_right < least:
+        raise BuildError(f"tech/template.toml: inner_strip_sites_right {result.inner_strip_sites_right} is below "
+                         f"{least}, the fewest sites that keep the pSD of an inner ptap strip apart from the "
+                         f"right edge strip {closed}")
+    step_gap = result.psd_gap(result.reserved_column_step * result.site_width)
+    if step_gap <= result.psd_closed_gap:
+        raise BuildError(f"tech/template.toml: reserved_column_step {result.reserved_column_step} leaves "
+                         f"{step_gap / 1000:.3f} um of pSD between neighbouring inner ptap strips {closed}")
     return result
 
 

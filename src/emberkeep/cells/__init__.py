@@ -23,6 +23,8 @@ TEMPLATE_CELLS = {
     "ek_strip_1": lambda: strip("ek_strip_1", 1),
     "ek_strip_2": lambda: strip("ek_strip_2", 2),
     "ek_strip_16": lambda: strip("ek_strip_16", 16),
+    "ek_strip_25": lambda: strip("ek_strip_25", 25),
+    "ek_strip_26": lambda: strip("ek_strip_26", 26),
     "ek_strip_48": lambda: strip("ek_strip_48", 48),
 }
 

@@ -8,4 +8,6 @@ module strips ();
   ek_strip_2  s5 ();
   ek_strip_48 s6 ();
   ek_strip_2  s7 ();
+  ek_strip_25 s8 ();
+  ek_strip_26 s9 ();
 endmodule
