@@ -100,8 +100,11 @@ Activ under pSD outside NWell and n+ tie as Activ in NWell without pSD, because
 the GDS has no nSD layer. Each NMOS channel, with the whole Activ piece that
 holds it, must lie in a hole of the p+ tie, and each PMOS channel in a hole of
 the n+ tie. In cells of more than one site the NMOS and PMOS bands, between the
-inner edges of each two neighbouring vertical strips, must do the same. A
-one-site cell may hold no device.
+inner edges of each two neighbouring vertical strips, must do the same. The
+bands are taken from the template, so the two bands either side of an inner
+reserved column must also lie in different holes, and a missing inner strip
+fails here as well as in ``tests/test_ties.py``. A one-site cell may hold no
+device.
 
 Reserved columns
 ----------------

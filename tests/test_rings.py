@@ -253,13 +253,81 @@ def test_each_ring_between_vertical_strips_is_judged(tmp_path, piece, problem):
     assert check_gds(edited_copy("ek_strip_48", tmp_path, window, cut=(ACTIV, PSD))) == [problem]
 
 
+def inner_strip(kind: str, column: int, sites: int = 48) -> db.Box:
+    """The part of one inner vertical strip that lies between its rail strip and its middle strip."""
+    t = template()
+    centre = t.vertical_strips(sites)[t.strip_columns(sites).index(column) + 1]
+    ring = hole(kind, sites)
+    return db.Box(centre - t.strip_width // 2, ring.bottom, centre + t.strip_width // 2, ring.top)
+
+
+def cut_copy(name: str, folder: Path, windows: list[db.Box]) -> Path:
+    """A copy of a built cell with Activ cleared in each window."""
+    path = folder / f"{name}.gds"
+    shutil.copy(built_gds() / f"{name}.gds", path)
+    layout = db.Layout()
+    layout.read(str(path))
+    shapes = layout.cell(name).shapes(layout.find_layer(*ACTIV))
+    kept = db.Region(shapes) - db.Region(windows)
+    shapes.clear()
+    shapes.insert(kept)
+    layout.write(str(path))
+    return path
+
+
+def shared_hole(kind: str, column: int, hole_box: str) -> str:
+    ring = RINGS[kind]
+    return (f"{kind} bands either side of reserved column {column} lie in one hole {hole_box} "
+            f"of the {ring} ring, with no {ring} strip between them")
+
+
+NMOS_HOLE_24 = "6.150 0.150 17.370 2.000"
+PMOS_HOLE_24 = "6.150 3.080 17.370 5.730"
+
+
 @pytest.mark.tools
-def test_inner_strip_cut_leaves_one_wider_ring(tmp_path):
-    # Both neighbours still lie in one closed ring; the tie check names the cut strip.
+@pytest.mark.parametrize("kinds, problems", [
+    (["NMOS"], [shared_hole("NMOS", 24, NMOS_HOLE_24)]),
+    (["PMOS"], [shared_hole("PMOS", 24, PMOS_HOLE_24)]),
+    (["NMOS", "PMOS"], [shared_hole("NMOS", 24, NMOS_HOLE_24), shared_hole("PMOS", 24, PMOS_HOLE_24)]),
+])
+def test_missing_inner_strip_fails(tmp_path, kinds, problems):
+    path = cut_copy("ek_strip_48", tmp_path, [inner_strip(kind, 24) for kind in kinds])
+    assert check_gds(path) == problems
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("kind", ["NMOS", "PMOS"])
+def test_inner_strip_one_grid_step_wide_splits_the_ring(tmp_path, kind):
+    strip = inner_strip(kind, 24)
+    left = db.Box(strip.left, strip.bottom, strip.right - GRID_NM, strip.top)
+    assert check_gds(cut_copy("ek_strip_48", tmp_path, [left])) == []
+
+
+@pytest.mark.tools
+def test_inner_strip_cut_across_fails(tmp_path):
     t = template()
     centre = t.vertical_strips(48)[2]
-    window = db.Box(centre - t.strip_width, t.nmos_band[0], centre + t.strip_width, t.nmos_band[1])
-    assert check_gds(edited_copy("ek_strip_48", tmp_path, window, cut=(ACTIV, PSD))) == []
+    window = db.Box(centre - t.strip_width, t.nmos_band[0], centre + t.strip_width, t.nmos_band[0] + GRID_NM)
+    problems = check_gds(edited_copy("ek_strip_48", tmp_path, window, cut=(ACTIV, PSD)))
+    assert problems == [shared_hole("NMOS", 24, NMOS_HOLE_24)]
+
+
+@pytest.mark.tools
+def test_tie_one_grid_step_into_a_band_fails(tmp_path):
+    t = template()
+    half = t.strip_width // 2
+    window = db.Box(half, t.nmos_band[0], half + GRID_NM, t.nmos_band[1])
+    problems = check_gds(edited_copy("ek_strip_48", tmp_path, window, paint=(ACTIV, PSD)))
+    assert problems == [f"NMOS band {box_um(band('NMOS', 48))} lies in no closed ptap ring"]
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("columns", [[12, 36], [36, 12]])
+def test_every_missing_inner_strip_named_in_either_order(tmp_path, columns):
+    path = cut_copy("ek_strip_48", tmp_path, [inner_strip("NMOS", column) for column in columns])
+    assert check_gds(path) == [shared_hole("NMOS", 12, "0.150 0.150 11.610 2.000"),
+                               shared_hole("NMOS", 36, "11.910 0.150 22.890 2.000")]
 
 
 @pytest.mark.parametrize("kind", ["NMOS", "PMOS"])

@@ -48,10 +48,23 @@ def band_pieces(t: Template, sites: int, low: int, high: int) -> list[db.Box]:
 
 def check_bands(gds: GdsCell, t: Template, rings: dict[str, db.Region]) -> list[str]:
     problems = []
+    columns = t.strip_columns(gds.sites)
     for kind, (low, high) in (("NMOS", t.nmos_band), ("PMOS", t.pmos_band)):
+        holders = []
         for band in band_pieces(t, gds.sites, low, high):
-            if db.Region(band).inside(rings[kind]).is_empty():
+            holder = rings[kind].covering(db.Region(band))
+            if holder.is_empty():
                 problems.append(f"{kind} band {box_um(band)} lies in no closed {RINGS[kind]} ring")
+            holders.append(holder)
+
+        # SPLIT BY EACH INNER STRIP
+        # The bands come from the template, so a missing inner strip shows only
+        # as two neighbouring bands in one hole.
+        for column, left, right in zip(columns, holders, holders[1:]):
+            if not left.is_empty() and (left ^ right).is_empty():
+                problems.append(f"{kind} bands either side of reserved column {column} lie in one hole "
+                                f"{box_um(left.bbox())} of the {RINGS[kind]} ring, with no {RINGS[kind]} strip "
+                                "between them")
     return problems
 
 
@@ -80,7 +93,8 @@ def check_devices(gds: GdsCell, rings: dict[str, db.Region]) -> list[str]:
 
 
 def check_gds(path: str | Path, cell: str | None = None, sites: int | None = None) -> list[str]:
-    """Device bands and devices outside a closed tie ring of their own kind, empty when the cell is clean.
+    """Device bands and devices outside a closed tie ring of their own kind, and neighbouring bands that
+    share a ring, empty when the cell is clean.
 
     The cell name defaults to the file name. Raises BuildError on a file
     that cannot be checked at all.
