@@ -7,7 +7,8 @@ more reviewer (T1 to T3), and a second reading of the plan raised five cases
 (S1 to S5). A review of the first landing found five faults in what had been
 built (L1 to L5), and the domino cells five more (D1 to D5), which one more
 reviewer then read (V1 to V9). The node-group change (G1 to G4) and the drawn
-latch (K1, K2) close the list. Each row gives the failing case, its severity, the fix or the
+latch (K1, K2) follow, with one more reviewer's reading of the tie-strip change
+(U1 to U4). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -696,3 +697,71 @@ turned up one more finding (K1).
        ``X4`` would shorten the delay.
      - ``python -m emberkeep.benches.dice_sizing --netlist extracted``
        (doc/dice_latch.rst, extracted latch)
+
+Review of the tie-strip change
+------------------------------
+
+One reviewer who had no part in the change read the vertical tie strips of
+the inner reserved columns (T1) against the plan, with the latch as the first
+cell to use them. The reviewer ran the kit's DRC with its latch-up rules on
+strip cells of 2 to 40, 50, 62, 74 and 144 sites and on hand-built rows of
+mixed widths and flips (clean), both LVS decks on the library cells (matched),
+our ties, rings and wells checks on mutated strip cells, and a small OpenROAD
+flow around one latch. The effect of tying the middle strips through diffusion
+on single-event hardening was argued, not run. The four findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The latch's ``Q`` could not be reached by a block router
+     - ``Q`` was a Metal1 bar on its own drain column's track. The LEF gives
+       every Metal2 of a cell as ``OBS``, so no Via1 could land on the pin:
+       OpenROAD's ``detailed_route`` stopped with ``DRT-0073 No access point
+       for u0/Q``. signoff's lef check passed it.
+     - high
+     - Every pin of the latch stands on a track of its own after the last
+       device, kept free of Metal2, and ``check_pins`` refuses in every
+       generator a pin without a track crossing whose Via1 keeps ``Mn.b`` from
+       the cell's Metal2. The latch grew from 72 to 73 sites. The same OpenROAD
+       flow then routed ``D``, ``GATE`` and ``Q`` with no DRC report lines.
+     - ``tests/test_dice_layout.py::test_pin_under_a_metal2_blockage_is_refused``
+       (0.210 um passes, 0.205 um fails)
+   * - U2
+     - Every cell of 12k + 2 sites failed our wells check
+     - The strip of column sites - 2 stood 0.72 um from the right edge strip,
+       and Magic fills pSD gaps of 0.37 um or less, so the wells check found
+       one pSD hole too few on 14, 26 and 38 sites. The kit's DRC was clean.
+     - medium
+     - An inner column carries strips only with two sites right of it
+       (``inner_strip_sites_right = 2``), and the template loader refuses a
+       rule that would leave a pSD gap Magic fills. No committed cell changed.
+     - ``tests/test_template.py`` (the Magic run that fills 0.370 um and
+       leaves 0.375 um open), ``tests/test_wells.py``
+   * - U3
+     - The template's sign-off cells missed the new edge cases
+     - A width of 12k + 1 sites leaves 6.0 um of middle strip after the last
+       inner strip, and 12k + 2 sites now 6.48 um. Neither was held by
+       ``signoff/template.toml``.
+     - low
+     - Strip cells ``ek_strip_25`` and ``ek_strip_26`` joined the template's
+       sign-off and its strip block. The kit's ``LU.d`` and ``LU.d1`` find
+       nothing on them.
+     - ``signoff run signoff/template.toml``
+   * - U4
+     - A missing inner strip passed the rings check
+     - The rings check took its bands from the template, so ``ek_strip_48``
+       with the strips of column 24 removed passed rings and wells, and only
+       ties failed.
+     - low
+     - The bands either side of an inner reserved column must lie in
+       different holes of the ring.
+     - ``tests/test_rings.py`` (a copy of ``ek_strip_48`` with one inner strip
+       removed)
