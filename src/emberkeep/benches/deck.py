@@ -1,3 +1,5 @@
+import sys
+from collections.abc import Callable
 from pathlib import Path
 
 from .. import BuildError
@@ -33,3 +35,12 @@ def run_bench(deck: Path, netlists: list[Path], corner: dict, run_dir: Path) -> 
         raise BuildError(f"{deck}: bench deck not found") from None
     name = f"{Path(deck).stem}_{corner.get('name', 'corner')}"
     return run_deck(compose(text, netlists, corner), run_dir, name)
+
+
+def run_command(main: Callable[[], int]) -> None:
+    """Runs a bench's command line and exits with its status, or with 1 and the message of a BuildError."""
+    try:
+        sys.exit(main())
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

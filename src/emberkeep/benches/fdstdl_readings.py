@@ -1,5 +1,4 @@
 import argparse
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -8,6 +7,7 @@ from pathlib import Path
 from .. import BuildError, project_root
 from ..characterise.sweep import Progress
 from . import domino
+from .deck import run_command
 
 FOLDER = "build/study/readings"
 FOOTED = "ek_dor4_foot_1"
@@ -169,8 +169,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BuildError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

@@ -1,6 +1,5 @@
 import argparse
 import os
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -11,6 +10,7 @@ from ..characterise.reference import kit_tables
 from ..characterise.sweep import Progress
 from ..kit import kit_root
 from . import domino
+from .deck import run_command
 
 FOLDER = "build/study/keeper"
 PLOT = "doc/domino_keeper_sweep.png"
@@ -241,8 +241,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BuildError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

@@ -1,5 +1,4 @@
 import argparse
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -9,6 +8,7 @@ from .. import BuildError, project_root
 from ..characterise.model import Corner
 from ..spice import run_deck
 from . import domino
+from .deck import run_command
 from .latch import (CELL, NETLIST_CHOICES, deck_header, instance, latch_netlist, netlist_label, read_latch,
                     subckt_copy)
 
@@ -246,8 +246,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BuildError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)
