@@ -180,3 +180,8 @@ def test_pool_runs_every_planned_run_and_rebuilds_the_committed_table(inverter_n
     _, _, committed = table(cell_group(TT_LIB, "ek_inv_2"), "Y", "cell_fall")
     for row, committed_row in zip(fall.values, committed):
         assert row == pytest.approx(committed_row, rel=0.01)
+
+
+def test_latch_asked_for_by_name_is_refused(capsys):
+    assert library.main(["ek_dice_dlhq_1"]) == 1
+    assert "ek_dice_dlhq_1: the DICE cells are not characterised yet" in capsys.readouterr().err

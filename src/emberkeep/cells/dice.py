@@ -277,7 +277,7 @@ def place_from(plan: Plan, start: int) -> int:
         needed = -(-(right + t.strip_width // 2 + rule_nm("Act_b")) // t.site_width)
         # Every pin stands on its own track after the last device, clear of the
         # drain columns' Metal2, which the LEF makes a blockage.
-        bars = [x for x in t.m2_tracks(400) if x >= right + PIN_CLEAR][:len(plan.pins)]
+        bars = pin_tracks(plan, t.m2_tracks(400))
         if bars:
             needed = max(needed, -(-(bars[-1] + RUN_END + t.side_clearance) // t.site_width))
         if needed == sites:
@@ -286,13 +286,19 @@ def place_from(plan: Plan, start: int) -> int:
     raise BuildError(f"{plan.name}: the width does not settle")
 
 
+def pin_tracks(plan: Plan, tracks: list[int]) -> list[int]:
+    """The tracks of the pin bars, the first ones clear of the last device."""
+    last = max(item.activ()[1] for item in plan.chains)
+    return [x for x in tracks if x >= last + PIN_CLEAR][:len(plan.pins)]
+
+
 def build(plan: Plan) -> CellLayout:
     t = template()
     name = plan.name
     sites = place(plan)
     for item in plan.chains:
         for g in item.gates:
-            check_device(name, f"{g.net_n} NMOS", g.width_n, (NMOS_CUT[0] - rule_nm("Cnt_c"), t.nmos_band[1]))
+            check_device(name, f"{g.net_n} NMOS", g.width_n, t.nmos_band)
             check_device(name, f"{g.net_p} PMOS", g.width_p, t.pmos_band)
             if t.pmos_band[0] + g.width_p < PMOS_CUT_LOW + t.contact + rule_nm("Cnt_c"):
                 raise BuildError(f"{name}: PMOS gated by {g.net_p} is {g.width_p / 1000:.3f} um wide, too narrow "
@@ -350,8 +356,7 @@ def route_cell(plan: Plan, gates: list[Gate], tracks: list[int], width: int, ord
     for index, pad in enumerate(pads):
         terminals.setdefault(pad.net, []).append([("pad", index, pad.x)])
     bars: dict[str, int] = {}
-    last = max(item.activ()[1] for item in plan.chains)
-    free = [x for x in tracks if x >= last + PIN_CLEAR]
+    free = pin_tracks(plan, tracks)
     if len(free) < len(plan.pins):
         raise BuildError(f"{name}: {len(free)} tracks after the last device for pins {', '.join(plan.pins)}")
     for pin, x in zip(plan.pins, free):
