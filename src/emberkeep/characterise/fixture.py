@@ -7,6 +7,8 @@ from ..spice import model_lib
 from .model import Corner
 
 SUPPLIES = ("VDD", "VSS")
+MARKS = 200                 # breakpoints a step window may hold
+WINDOWS = ("drive", "edge")
 
 
 @dataclass(frozen=True)
@@ -35,6 +37,8 @@ class Fixture:
     parameters: dict[str, float] = field(default_factory=dict)
     static: bool = False   # inputs as DC levels {level_PIN}, for leakage
     nodesets: dict[str, str] = field(default_factory=dict)   # net inside the cell to its starting level
+    held: dict[str, str] = field(default_factory=dict)       # net inside the cell held at a level for the operating point
+    windowed: bool = False   # breakpoint sources for sweep.run_point's step windows
 
     def deck(self, title: str) -> str:
         ports = subckt_ports(self.netlist, self.cell)
@@ -60,6 +64,9 @@ class Fixture:
             lines.append(f".param {key}={value:.6g}")
         if "slew" in self.parameters:
             lines.append(".param ramp={slew/0.6}")   # the table slew runs 20 to 80%
+        if self.windowed:
+            for name in WINDOWS:
+                lines.append(f".param {name}_start=0 {name}_spacing=1e-12 {name}_count=0")
 
         lines += ["", "* SUPPLIES", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0", "", "* INPUTS"]
         for pin, level in self.initial.items():
@@ -70,12 +77,28 @@ class Fixture:
         lines += ["", "* LOADS"]
         for pin, load in self.loads.items():
             lines.append(f"CLOAD{pin} {pin} 0 {{{load}}}")
+        if self.windowed:
+            lines += ["", "* STEP WINDOWS", *window_sources()]
         lines += ["", f"XDUT {' '.join(port.upper() for port in ports)} {self.cell}"]
         if self.nodesets:
             lines += ["", "* OPERATING POINT GUESS"]
             lines += [f".nodeset v(XDUT.{net})={{{level}}}" for net, level in self.nodesets.items()]
+        if self.held:
+            lines += ["", "* HELD FOR THE OPERATING POINT"]
+            lines += [f".ic v(XDUT.{net})={{{level}}}" for net, level in self.held.items()]
         lines += ["", ".control", "set num_threads=1", ".endc", ".end", ""]
         return "\n".join(lines)
+
+
+def window_sources(names: tuple[str, ...] = WINDOWS) -> list[str]:
+    """One source of breakpoints per window; breakpoints past the window's count are parked a second apart."""
+    lines = []
+    for name in names:
+        corners = " ".join(f"{{{name}_start+min({k},{name}_count)*{name}_spacing+max({k}-{name}_count,0)}} {k % 2}"
+                           for k in range(1, MARKS + 1))
+        lines += [f"VMARK{name.upper()} MARK{name.upper()} 0 PWL(0 0 {corners})",
+                  f"RMARK{name.upper()} MARK{name.upper()} 0 1e6"]
+    return lines
 
 
 def pwl(initial: int, edges: list[Edge]) -> str:

@@ -1,9 +1,5 @@
 import itertools
 import statistics
-import threading
-import time
-from collections.abc import Callable
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,17 +10,18 @@ from .fixture import Edge, Fixture
 from .model import (CONSTRAINT_SLEWS_NS, LOADS_PF, SLEWS_NS, Cell, Corner, Leakage, Pin, PowerArc, Sequential,
                     Table, TimingArc)
 from .session import Session
-from .pool import Counter, Job, run_jobs
-from .sweep import (EDGE_AT_S, RETRIES, STEP_FLOOR_S, STEPS_PER_SLEW, Point, Progress, counted, edge_word,
-                    format_point, guide, round_trip, run_point, settled, thresholds)
+from .pool import Job
+from .sweep import (COARSE_STEP_S, DRIVE_S, EDGE_AT_S, EDGE_MARGIN, EDGE_SPAN, STEP_FLOOR_S, STEPS_PER_SLEW, Point,
+                    Progress, Window, counted, edge_word, forecast, format_point, guide, round_trip, run_point, settled,
+                    thresholds, window_parameters)
 
 STARTED = 0.005         # output within 0.5% of its rail as the measured edge starts
+WRITE_STEP_S = 10e-12   # largest step while a state is written
+WRITE_REST_S = 1e-9     # after the preparation, before the state is read
 WIDEN_FLOOR_S = 10e-12  # neighbour bracket half-width at equal slews
 WIDEN_PER_SLEW = 0.2    # and its growth with the change in slews
 PROBES_PLANNED = 1 + 2 + search.MAX_STEPS   # reference, bracket check, halving
 PREPARATION_MARGIN = 1.5   # preparation step over any constraint at the fastest slews
-REST_S = 10e-6          # leakage run
-REST_STEPS = 2000       # output points of a leakage run
 
 
 @dataclass(frozen=True)
@@ -115,6 +112,50 @@ def started(initial: float | None, rising: bool, vdd: float) -> bool:
     return initial <= STARTED * vdd if rising else initial >= (1 - STARTED) * vdd
 
 
+# REST STATE
+def written_state(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, stored: int, levels: dict[str, int],
+                  run_dir: Path, label: str) -> dict[str, str]:
+    """Levels of the cell's own nets WRITE_REST_S after its preparation has written the state.
+
+    Measured runs start from these levels, so none of them carries the
+    preparation, and the write itself needs no fine step.
+    """
+    prepared = preparation(ff, stored, levels)
+    loads = {output: "load" for output, _ in ff.outputs}
+    fixture = Fixture(cell, netlist, corner, prepared.initial, prepared.edges, loads, {"load": LOADS_PF[0] / PF})
+    stop = prepared.ready + WRITE_REST_S
+    name = f"{label}_write"
+    with Session(fixture.deck(f"{cell} {label} written at {corner.name}"), run_dir / name, name) as session:
+        voltages = session.voltages(f"tran {WRITE_STEP_S:.4g} {stop:.4g} {stop - 2 * WRITE_STEP_S:.4g} "
+                                    f"{WRITE_STEP_S:.4g}")
+        for output, _ in ff.outputs:
+            level = voltages.get(f"v({output.lower()})")
+            if not settled(level, ff.value(output, stored) == 1, corner.vdd):
+                raise BuildError(f"{name}: {output} is at {level} V after the write, not {ff.value(output, stored)}; "
+                                 f"log in {session.log.name}")
+    inside = {node[len("v(xdut."):-1]: f"{value:.6g}" for node, value in voltages.items()
+              if node.startswith("v(xdut.") and node.endswith(")")}
+    if not inside:
+        raise BuildError(f"{name}: the raw file holds no net inside {cell}")
+    return inside
+
+
+def written_fixture(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, stored: int, levels: dict[str, int],
+                    edges: dict[str, list[Edge]], loads: dict[str, str], parameters: dict[str, float], run_dir: Path,
+                    label: str, windowed: bool = True, static: bool = False) -> Fixture:
+    """The cell in a written state with its inputs at `levels`, then following `edges`.
+
+    A run starts where the preparation left the cell, each net held at its
+    written level for the operating point, so a node between two off devices
+    keeps the level it had a moment after the write. A static fixture, for
+    leakage, only guesses those levels and rests where leakage takes them.
+    """
+    written = written_state(cell, netlist, corner, ff, stored, levels, run_dir, label)
+    guesses = {"nodesets": written} if static else {"held": written}
+    return Fixture(cell, netlist, corner, dict(levels), edges, loads, parameters, static=static, windowed=windowed,
+                   **guesses)
+
+
 # DELAY ARCS
 @dataclass(frozen=True)
 class Scene:
@@ -150,25 +191,17 @@ def scenes(ff: FlipFlop) -> list[Scene]:
     return result
 
 
-def scene_fixture(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, scene: Scene) -> tuple[Fixture, Preparation]:
-    prepared = preparation(ff, scene.stored, dict(scene.levels))
-    edges = {pin: list(items) for pin, items in prepared.edges.items()}
-    edges.setdefault(scene.pin, []).append(Edge("t0", 1 if scene.input_rising else 0))
-    parameters = {"slew": SLEWS_NS[0] / NS, "load": LOADS_PF[0] / PF, "other": LOADS_PF[0] / PF,
-                  "t0": prepared.ready}
-    fixture = Fixture(cell, netlist, corner, prepared.initial, edges, other_loads(ff, scene.output), parameters)
-    return fixture, prepared
+def scene_fixture(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, scene: Scene, run_dir: Path) -> Fixture:
+    edges = {scene.pin: [Edge("t0", 1 if scene.input_rising else 0)]}
+    parameters = {"slew": SLEWS_NS[0] / NS, "load": LOADS_PF[0] / PF, "other": LOADS_PF[0] / PF, "t0": EDGE_AT_S}
+    return written_fixture(cell, netlist, corner, ff, scene.stored, dict(scene.levels), edges,
+                        other_loads(ff, scene.output), parameters, run_dir, scene.label)
 
 
 def sweep_scene(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, scene: Scene, slews_ns: tuple[float, ...],
                 loads_pf: tuple[float, ...], run_dir: Path, progress: Progress | None = None) -> list[list[Point]]:
-    """Every point of one scene's slew by load table in one session.
-
-    An output written during the preparation gets as long to settle before
-    the measured edge as the run allows after it, and twice that again
-    whenever it has not reached its rail.
-    """
-    fixture, prepared = scene_fixture(cell, netlist, corner, ff, scene)
+    """Every point of one scene's slew by load table in one session, each from the written state."""
+    fixture = scene_fixture(cell, netlist, corner, ff, scene, run_dir)
     deck = fixture.deck(f"{cell} {scene.label} at {corner.name}")
     slews_s = tuple(s / NS for s in slews_ns)
     loads_f = tuple(c / PF for c in loads_pf)
@@ -178,22 +211,15 @@ def sweep_scene(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, scene: S
             points: list[Point] = []
             for column, load in enumerate(loads_f):
                 expected_slew, span = guide(table_points, points, slews_s, loads_f, row, column)
-                edge_at = prepared.ready
-                if prepared.written_at is not None:
-                    edge_at = max(edge_at, prepared.written_at + 3 * span)
                 runs_before = session.runs
-                for attempt in range(RETRIES + 1):
-                    point = run_point(session, {"slew": slew, "load": load, "t0": edge_at}, scene.pin, scene.output,
-                                      scene.input_rising, scene.output_rising, corner.vdd, expected_slew, span,
-                                      edge_at)
-                    if started(point.initial, scene.output_rising, corner.vdd):
-                        break
-                    if prepared.written_at is None or attempt == RETRIES:
-                        raise BuildError(f"{session.name}: {scene.output} is at {point.initial:.4g} V, not at its "
-                                         f"rail, as {scene.pin} starts to {edge_word(scene.input_rising)} at "
-                                         f"{format_point({'slew': slew, 'load': load, 't0': edge_at})}; "
-                                         f"log in {session.log.name}")
-                    edge_at = prepared.written_at + 2 * (edge_at - prepared.written_at)
+                parameters = {"slew": slew, "load": load, "t0": EDGE_AT_S}
+                point = run_point(session, parameters, scene.pin, scene.output, scene.input_rising,
+                                  scene.output_rising, corner.vdd, expected_slew, span, EDGE_AT_S, windowed=True,
+                                  forecast=forecast(table_points, points, slews_s, loads_f, row, column))
+                if not started(point.initial, scene.output_rising, corner.vdd):
+                    raise BuildError(f"{session.name}: {scene.output} is at {point.initial:.4g} V, not at its "
+                                     f"rail, as {scene.pin} starts to {edge_word(scene.input_rising)} at "
+                                     f"{format_point(parameters)}; log in {session.log.name}")
                 points.append(point)
                 counted(progress, session, runs_before)
             table_points.append(points)
@@ -296,9 +322,8 @@ class Probe:
         self.step = max(STEP_FLOOR_S, min(clock_slew_s, self.reference.slew) / STEPS_PER_SLEW)
 
     def times(self, offset_s: float) -> tuple[float, float]:
-        """Start of the clock edge and of the constrained edge, both after the preparation."""
-        ready = self.bench.prepared.ready
-        clock_at = ready + max(0.0, offset_s + self.constrained_ramp / 2 - self.clock_ramp / 2)
+        """Start of the clock edge and of the constrained edge, the earlier one at EDGE_AT_S."""
+        clock_at = EDGE_AT_S + max(0.0, offset_s + self.constrained_ramp / 2 - self.clock_ramp / 2)
         return clock_at, clock_at + self.clock_ramp / 2 - offset_s - self.constrained_ramp / 2
 
     def parameters(self, offset_s: float) -> dict[str, float]:
@@ -318,14 +343,25 @@ class Probe:
         rising = True if check.keeps else bench.new_value == 1
         runs_before = bench.session.runs
         point = run_point(bench.session, parameters, bench.ff.clock, bench.output, True, rising,
-                          bench.corner.vdd, bench.expected_slew, 200e-12, parameters["t0"])
+                          bench.corner.vdd, bench.expected_slew, 200e-12, parameters["t0"], windowed=True)
         bench.tick(runs_before)
         bench.expected_slew = point.slew
         if not started(point.initial, rising, bench.corner.vdd):
             raise BuildError(f"{bench.session.name}: {bench.output} is at {point.initial:.4g} V, not at its rail, "
-                             f"as {bench.ff.clock} rises; the preparation is too short; "
+                             f"as {bench.ff.clock} rises; the state was not held; "
                              f"log in {bench.session.log.name}")
         return point
+
+    def windows(self, parameters: dict[str, float]) -> dict[str, float]:
+        """Fine steps from the first input edge to past the clock's, and around the output's edge."""
+        clock_at, constrained_at = parameters["t0"], parameters["tc"]
+        drive = Window(min(clock_at, constrained_at),
+                       max(clock_at + self.clock_ramp, constrained_at + self.constrained_ramp) + DRIVE_S, self.step)
+        middle = clock_at + self.clock_ramp / 2
+        reach = EDGE_SPAN * self.reference.slew + EDGE_MARGIN * self.step
+        edge = Window(middle + self.reference.delay / 2 - reach, middle + 1.5 * self.reference.delay + reach,
+                      self.step)
+        return {**window_parameters("drive", drive), **window_parameters("edge", edge)}
 
     def __call__(self, offset_s: float) -> float | None:
         """Clock to output delay at this offset, or None where the output did not take its new value."""
@@ -345,13 +381,15 @@ class Probe:
             f"meas tran final find v({bench.output}) at={stop * 0.9999:.6g}",
         ]
         runs_before = bench.session.runs
-        values = bench.session.run(parameters, f"tran {self.step:.4g} {stop:.4g} 0 {self.step:.4g}", measures,
+        largest = max(self.step, COARSE_STEP_S)
+        values = bench.session.run({**parameters, **self.windows(parameters)},
+                                   f"tran {self.step:.4g} {stop:.4g} 0 {largest:.4g}", measures,
                                    ["delay", "moved", "initial", "final"])
         bench.tick(runs_before)
         if not started(values["initial"], bench.old_value == 0, vdd):
             raise BuildError(f"{bench.session.name}: {bench.output} is at {values['initial']} V, not at its rail, "
-                             f"as {bench.ff.clock} rises at offset {search.picoseconds(offset_s)}; the preparation "
-                             f"is too short; log in {bench.session.log.name}")
+                             f"as {bench.ff.clock} rises at offset {search.picoseconds(offset_s)}; the state was "
+                             f"not held; log in {bench.session.log.name}")
         if bench.check.keeps:
             kept = values["moved"] is None and settled(values["final"], False, vdd)
             return 0.0 if kept else None
@@ -372,20 +410,17 @@ class Bench:
         self.output = ff.follower
         self.expected_slew = 5e-12   # of the next reference, from the one before
         levels = dict(check.levels)
-        self.prepared = preparation(ff, check.stored, levels)
         self.old_value = ff.value(self.output, check.stored)
         captured = 1 if check.pin == ff.clear else levels[ff.data] if check.late_passes else 1 - levels[ff.data]
         self.new_value = self.old_value if check.keeps else ff.value(self.output, captured)
         if self.new_value == self.old_value and not check.keeps:
             raise BuildError(f"{check.label}: the clock edge would leave {self.output} at {self.old_value}")
 
-        edges = {pin: list(items) for pin, items in self.prepared.edges.items()}
-        edges.setdefault(ff.clock, []).append(Edge("t0", 1))
-        edges.setdefault(check.pin, []).append(Edge("tc", 1 if check.rising else 0, "cramp"))
+        edges = {ff.clock: [Edge("t0", 1)], check.pin: [Edge("tc", 1 if check.rising else 0, "cramp")]}
         parameters = {"slew": SLEWS_NS[0] / NS, "load": LOADS_PF[0] / PF, "other": LOADS_PF[0] / PF,
-                      "t0": self.prepared.ready, "tc": self.prepared.ready, "cramp": prepare_ramp()}
-        fixture = Fixture(cell, netlist, corner, self.prepared.initial, edges, other_loads(ff, self.output),
-                          parameters)
+                      "t0": EDGE_AT_S, "tc": EDGE_AT_S, "cramp": prepare_ramp()}
+        fixture = written_fixture(cell, netlist, corner, ff, check.stored, levels, edges, other_loads(ff, self.output),
+                               parameters, run_dir, check.label)
         self.session = Session(fixture.deck(f"{cell} {check.label} at {corner.name}"), run_dir / check.label,
                                check.label)
 
@@ -467,55 +502,38 @@ def state_text(ff: FlipFlop, stored: int, levels: dict[str, int]) -> str:
     return when_text(tuple(pins))
 
 
-def resting_run(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, stored: int, levels: dict[str, int],
-                run_dir: Path, label: str) -> Session:
-    prepared = preparation(ff, stored, levels)
-    loads = {output: "load" for output, _ in ff.outputs}
-    fixture = Fixture(cell, netlist, corner, prepared.initial, prepared.edges, loads, {"load": LOADS_PF[0] / PF})
-    return Session(fixture.deck(f"{cell} {label} at {corner.name}"), run_dir / label, label)
-
-
 def leakage(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, run_dir: Path,
             progress: Progress | None = None) -> list[Leakage]:
-    """Power drawn from VDD at rest in every state, as the mean supply current at the end of a long run.
+    """Power delivered by every source at rest in every state, the inputs included, as for combinational cells.
 
-    An operating point cannot hold a stored value, so each state is written
-    by its preparation and left to rest. Nodes between two off devices
-    settle through leakage over microseconds, and the current at any one
-    time step carries the solver's noise, so we average over the last two
-    quarters of the run and double it while they differ by more than 2%.
-    The step is left to ngspice, which still stops at every input corner.
+    Each state is written once and its operating point found from the
+    written levels, so a node between two off devices sits where leakage
+    leaves it, however long that would take in a transient run.
     """
+    sources = {"VDD": "VVDD", **{pin: f"V{pin}" for pin in ff.inputs}}
+    loads = {output: "load" for output, _ in ff.outputs}
     result = []
     for stored, levels in states(ff):
         label = "leakage_" + "".join(f"{pin}{level}" for pin, level in levels.items()) + f"_stored{stored}"
-        session = resting_run(cell, netlist, corner, ff, stored, levels, run_dir, label)
-        stop = REST_S
-        with session:
-            for attempt in range(RETRIES + 1):
-                quarters = [stop * share for share in (0.5, 0.75, 1.0)]
-                measures = [f"meas tran first avg i(VVDD) from={quarters[0]:.6g} to={quarters[1]:.6g}",
-                            f"meas tran second avg i(VVDD) from={quarters[1]:.6g} to={quarters[2]:.6g}"]
-                measures += [f"meas tran {output.lower()}_level find v({output}) at={stop * 0.9999:.6g}"
-                             for output, _ in ff.outputs]
-                names = ["first", "second", *(f"{output.lower()}_level" for output, _ in ff.outputs)]
-                values = session.run({}, f"tran {stop / REST_STEPS:.4g} {stop:.4g}", measures, names)
-                missing = [name for name in names if values[name] is None]
-                if missing:
-                    raise BuildError(f"{label}: no {', '.join(missing)}; log in {session.log.name}")
-                for output, _ in ff.outputs:
-                    if not settled(values[f"{output.lower()}_level"], ff.value(output, stored) == 1, corner.vdd):
-                        raise BuildError(f"{label}: {output} is at {values[f'{output.lower()}_level']:.4g} V "
-                                         f"at rest, not {ff.value(output, stored)}; log in {session.log.name}")
-                if abs(values["first"] - values["second"]) <= 0.02 * abs(values["second"]):
-                    break
-                if attempt == RETRIES:
-                    raise BuildError(f"{label}: the supply current still changes at {stop:.3g} s "
-                                     f"(mean {-values['first']:.4g} A, then {-values['second']:.4g} A); "
-                                     f"log in {session.log.name}")
-                stop *= 2
+        held = {"VDD": corner.vdd, **{pin: level * corner.vdd for pin, level in levels.items()}}
+        parameters = {"load": LOADS_PF[0] / PF, **{f"level_{pin.lower()}": held[pin] for pin in ff.inputs}}
+        fixture = written_fixture(cell, netlist, corner, ff, stored, levels, {}, loads, parameters, run_dir, label,
+                               windowed=False, static=True)
+        names = [f"drawn_{name.lower()}" for name in sources] + [f"{output.lower()}_level" for output, _ in ff.outputs]
+        measures = [f"let drawn_{name.lower()} = -i({source})" for name, source in sources.items()]
+        measures += [f"let {output.lower()}_level = v({output})" for output, _ in ff.outputs]
+        with Session(fixture.deck(f"{cell} {label} at {corner.name}"), run_dir / label, label) as session:
+            values = session.run({}, "op", measures, names)
             counted(progress, session, 0)
-        result.append(Leakage(state_text(ff, stored, levels), -values["second"] * corner.vdd * PW))
+        missing = [name for name in names if values[name] is None]
+        if missing:
+            raise BuildError(f"{label}: no {', '.join(missing)}; log in {session.log.name}")
+        for output, _ in ff.outputs:
+            if not settled(values[f"{output.lower()}_level"], ff.value(output, stored) == 1, corner.vdd):
+                raise BuildError(f"{label}: {output} is at {values[f'{output.lower()}_level']:.4g} V at rest, "
+                                 f"not {ff.value(output, stored)}; log in {session.log.name}")
+        power = sum(held[name] * values[f"drawn_{name.lower()}"] for name in sources)
+        result.append(Leakage(state_text(ff, stored, levels), power * PW))
     return result
 
 
@@ -538,8 +556,9 @@ def pin_charges(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, pin: str
                 progress: Progress | None = None) -> list[tuple[float, float]]:
     """Charge delivered by the pin's source on its rising and on its falling edge, in every quiet state.
 
-    The edges have the slew of the capacitance point and the outputs its
-    load; each edge gets the preparation step to settle.
+    The edges start from the written state, have the slew of the capacitance
+    point and the outputs its load; each edge gets the preparation step to
+    settle.
     """
     slew = SLEWS_NS[CAPACITANCE_POINT[0]] / NS
     ramp = slew / 0.6
@@ -548,16 +567,15 @@ def pin_charges(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, pin: str
     for stored, levels in quiet_states(ff, pin):
         label = f"capacitance_{pin}_" + "".join(f"{name}{level}" for name, level in levels.items() if name != pin)
         label += f"_stored{stored}"
-        prepared = preparation(ff, stored, levels)
-        first = prepared.ready
+        first = EDGE_AT_S
         second = first + ramp + ff.prepare_s
         stop = second + ramp + ff.prepare_s
-        edges = {name: list(items) for name, items in prepared.edges.items()}
         start = levels[pin]
-        edges.setdefault(pin, []).extend([Edge(f"{first:.6g}", 1 - start), Edge(f"{second:.6g}", start)])
+        edges = {pin: [Edge(f"{first:.6g}", 1 - start), Edge(f"{second:.6g}", start)]}
         loads = {output: "load" for output, _ in ff.outputs}
-        fixture = Fixture(cell, netlist, corner, prepared.initial, edges, loads,
-                          {"slew": slew, "load": LOADS_PF[CAPACITANCE_POINT[1]] / PF})
+        fixture = written_fixture(cell, netlist, corner, ff, stored, levels, edges, loads,
+                               {"slew": slew, "load": LOADS_PF[CAPACITANCE_POINT[1]] / PF}, run_dir, label,
+                               windowed=False)
         charges.append(round_trip(fixture, pin, start, (first, second, stop), step, run_dir / label, label,
                                   progress))
     return charges

@@ -107,6 +107,14 @@ class Session:
         return output
 
     # RUNS
+    def voltages(self, analysis: str) -> dict[str, float]:
+        """Every node voltage at the last time point of one run, by name as ngspice gives it (v(xdut.net1))."""
+        raw = self.run_dir / f"{self.name}.raw"
+        raw.unlink(missing_ok=True)
+        self.command([analysis, "set filetype=ascii", f"write {raw.name}"])
+        self.runs += 1
+        return last_point(raw)
+
     def run(self, parameters: dict[str, float], analysis: str, measures: list[str],
             results: list[str]) -> dict[str, float | None]:
         """One run: set parameters, reset, analyse, measure. A result that was not measured is None."""
@@ -127,3 +135,24 @@ class Session:
                 except ValueError:
                     raise BuildError(f"{self.name}: unreadable result line {line!r}") from None
         return values
+
+
+def last_point(path: Path) -> dict[str, float]:
+    """Voltages at the last point of an ASCII raw file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise BuildError(f"{path.name}: ngspice wrote no raw file") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[names_at + index].split() for index in range(count)]
+        values = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+        if points < 1 or len(values) != count * points:
+            raise ValueError(f"{len(values)} values for {count} variables at {points} points")
+        last = [float(value) for value in values[-count:]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BuildError(f"{Path(path).name}: unreadable raw file ({error})") from None
+    return {name[1]: value for name, value in zip(names, last) if name[2] == "voltage"}

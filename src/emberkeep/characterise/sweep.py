@@ -1,10 +1,11 @@
+import math
 import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import BuildError
-from .fixture import Fixture
+from .fixture import MARKS, Fixture
 from .model import DELAY_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT
 from .session import Session
 
@@ -13,6 +14,14 @@ SETTLED = 0.05              # output within 5% of its rail at the end of a run
 STEPS_PER_SLEW = 20         # time steps across the faster of input and output slew
 STEP_FLOOR_S = 0.1e-12
 RETRIES = 3                 # doublings of a run that ended before the output settled
+
+# STEP WINDOWS
+COARSE_STEP_S = 20e-12      # largest step outside the windows
+MARK_SPACING = 3            # fine steps between two breakpoints
+DRIVE_S = 300e-12           # drive window past the end of the input ramp
+EDGE_SPAN = 2.0             # edge window either side of the expected 50% crossing, in output slews
+EDGE_MARGIN = 10            # and past that, in fine steps
+EDGE_SHARE = 0.1            # and a share of the forecast delay
 
 
 class Progress:
@@ -54,6 +63,45 @@ class Point:
     initial: float           # output voltage as the measured edge starts
 
 
+@dataclass(frozen=True)
+class Window:
+    """A stretch of a run that needs time steps no longer than `step`."""
+
+    start: float
+    end: float
+    step: float
+
+    def holds(self, *times: float) -> bool:
+        return all(self.start <= time <= self.end for time in times)
+
+
+def window_parameters(name: str, window: Window | None) -> dict[str, float]:
+    """Start, spacing and count of the breakpoints that hold the step inside a window.
+
+    ngspice restarts its step at a tenth of the gap after every breakpoint,
+    so it takes about three steps between two of them. A window too long for
+    MARKS breakpoints gets them spread wider, which then bounds nothing
+    finer than the coarse step.
+    """
+    if window is None or window.end <= window.start:
+        return {f"{name}_start": 0.0, f"{name}_spacing": 1e-12, f"{name}_count": 0}
+    if not window.step > 0:
+        raise BuildError(f"{name} window needs a positive step, not {window.step!r}")
+    spacing = max(MARK_SPACING * window.step, (window.end - window.start) / MARKS)
+    count = min(MARKS, math.ceil((window.end - window.start) / spacing))
+    return {f"{name}_start": max(0.0, window.start), f"{name}_spacing": spacing, f"{name}_count": count}
+
+
+def windows(edge_at: float, ramp: float, input_step: float, output_step: float, expected_delay: float,
+            expected_slew: float) -> tuple[Window, Window]:
+    """The drive window over the input ramp and what follows it, and the edge window around the output's edge."""
+    middle = edge_at + ramp / 2 + expected_delay
+    reach = EDGE_SPAN * expected_slew + EDGE_MARGIN * output_step + EDGE_SHARE * expected_delay
+    edge = Window(middle - reach, middle + reach, output_step)
+    drive = Window(edge_at, min(edge_at + ramp + DRIVE_S, edge.start), input_step)
+    return drive, edge
+
+
 def thresholds(vdd: float) -> tuple[float, float, float]:
     return vdd * DELAY_PCT / 100, vdd * SLEW_LOWER_PCT / 100, vdd * SLEW_UPPER_PCT / 100
 
@@ -91,23 +139,50 @@ def settled(final: float | None, rising: bool, vdd: float) -> bool:
 
 def run_point(session: Session, parameters: dict[str, float], pin: str, output: str, input_rising: bool,
               output_rising: bool, vdd: float, expected_slew: float, expected_span: float,
-              edge_at_s: float = EDGE_AT_S) -> Point:
+              edge_at_s: float = EDGE_AT_S, windowed: bool = False,
+              forecast: tuple[float, float] | None = None) -> Point:
     """Run one grid point; the step follows the expected slew and the run is lengthened until the output settles.
 
-    The measured edge of `pin` starts at edge_at_s; earlier edges prepare the cell.
+    The measured edge of `pin` starts at edge_at_s. A windowed run, whose deck
+    carries window_sources(), takes the fine step only over the input ramp
+    and the output's edge and COARSE_STEP_S elsewhere; an edge that falls
+    outside its window is run again with the window moved onto it. The
+    window is placed by `forecast` (delay, slew) where one is given.
     """
     ramp = parameters["slew"] / 0.6
-    step = max(STEP_FLOOR_S, min(parameters["slew"], expected_slew) / STEPS_PER_SLEW)
+    input_step = max(STEP_FLOOR_S, parameters["slew"] / STEPS_PER_SLEW)
+    output_step = max(STEP_FLOOR_S, expected_slew / STEPS_PER_SLEW)
+    step = min(input_step, output_step)
     stop = edge_at_s + ramp + max(3 * expected_span, 100e-12)
+    middle = edge_at_s + ramp / 2 + max(expected_span - expected_slew, 0.0)
+    edge_slew = expected_slew
+    if forecast is not None:
+        middle = edge_at_s + ramp / 2 + forecast[0]
+        edge_slew = max(forecast[1], expected_slew)
     for attempt in range(RETRIES + 2):
         stop = float(f"{stop:.4g}")
-        values = session.run(parameters, f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        largest = step
+        run_parameters = parameters
+        if windowed:
+            drive, edge = windows(edge_at_s, ramp, input_step, output_step, middle - edge_at_s - ramp / 2,
+                                  edge_slew)
+            largest = max(step, COARSE_STEP_S)
+            run_parameters = {**parameters, **window_parameters("drive", drive), **window_parameters("edge", edge)}
+        values = session.run(run_parameters, f"tran {step:.4g} {stop:.4g} 0 {largest:.4g}",
                              measures(pin, output, input_rising, output_rising, vdd, stop, edge_at_s), RESULTS)
         complete = all(values[name] is not None for name in RESULTS)
         if complete and settled(values["final"], output_rising, vdd):
             slew = abs(values["t_upper"] - values["t_lower"])
-            if slew < STEPS_PER_SLEW / 2 * step and step > STEP_FLOOR_S and attempt <= RETRIES:
-                step = max(STEP_FLOOR_S, slew / STEPS_PER_SLEW)
+            finest = output_step if windowed else step
+            if slew < STEPS_PER_SLEW / 2 * finest and finest > STEP_FLOOR_S and attempt <= RETRIES:
+                output_step = max(STEP_FLOOR_S, slew / STEPS_PER_SLEW)
+                step = min(input_step, output_step)
+                edge_slew = slew
+                middle = (values["t_upper"] + values["t_lower"]) / 2
+                continue
+            if windowed and not edge.holds(values["t_lower"], values["t_upper"]) and attempt <= RETRIES:
+                edge_slew = slew
+                middle = (values["t_upper"] + values["t_lower"]) / 2
                 continue
             if values["delay"] <= 0:
                 raise BuildError(f"{session.name}: {pin} to {output} has a negative delay "
@@ -143,6 +218,31 @@ def guide(table: list[list[Point]], points: list[Point], slews_s: tuple[float, .
         before = table[row - 1][0]
         return before.slew, before.delay + before.slew + slews_s[row]
     return 5e-12, 200e-12
+
+
+def forecast(table: list[list[Point]], points: list[Point], slews_s: tuple[float, ...], loads_f: tuple[float, ...],
+             row: int, column: int) -> tuple[float, float] | None:
+    """Delay and slew of the next point, drawn straight from the two points before it, or None.
+
+    Along a row the two loads before it are used, and across rows the point
+    above moved as its left neighbour moved. The first column is drawn from
+    the two rows above it.
+    """
+    def line(first: Point, second: Point, low: float, high: float, at: float) -> tuple[float, float]:
+        share = (at - high) / (high - low)
+        delay = second.delay + share * (second.delay - first.delay)
+        slew = second.slew + share * (second.slew - first.slew)
+        return max(delay, second.delay / 2), max(slew, second.slew / 2)
+
+    if column >= 2:
+        return line(points[column - 2], points[column - 1], loads_f[column - 2], loads_f[column - 1], loads_f[column])
+    if column == 1 and row >= 1:
+        above, corner, left = table[row - 1][1], table[row - 1][0], points[0]
+        return (max(left.delay + above.delay - corner.delay, left.delay / 2),
+                max(left.slew + above.slew - corner.slew, left.slew / 2))
+    if column == 0 and row >= 2:
+        return line(table[row - 2][0], table[row - 1][0], slews_s[row - 2], slews_s[row - 1], slews_s[row])
+    return None
 
 
 def counted(progress: Progress | None, session: Session, runs_before: int) -> None:
