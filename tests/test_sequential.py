@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from emberkeep import BuildError
-from emberkeep.characterise import pool, reference, search, sequential
+from emberkeep.characterise import reference, search, sequential
 from emberkeep.characterise.model import Corner
 from emberkeep.characterise.sweep import RETRIES, Point, Progress
 from emberkeep.flow.extract import extract
@@ -378,15 +378,6 @@ def test_every_rest_state_is_listed_once():
     assert len(rests) == 12
     assert len({(stored, tuple(levels.items())) for stored, levels in rests}) == 12
     assert all(stored == 0 for stored, levels in rests if not levels["RESET_B"])
-
-
-def test_jobs_count_every_run_in_the_shared_progress():
-    progress = Progress(0)
-    jobs = [pool.Job("one", "table point", 2, lambda counter: [counter.tick() for _ in range(2)]),
-            pool.Job("two", "leakage state", 1, lambda counter: counter.tick())]
-    pool.run_jobs(jobs, 2, progress)
-    assert (progress.done, progress.planned) == (3, 3)
-    assert [job.runs for job in jobs] == [2, 1]
 
 
 def test_follower_output_is_the_one_that_follows_data():

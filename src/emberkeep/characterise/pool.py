@@ -1,9 +1,10 @@
 import threading
 import time
 from collections.abc import Callable
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 
+from .. import BuildError
 from .sweep import Progress
 
 
@@ -40,7 +41,11 @@ class Job:
 
 
 def run_jobs(jobs: list[Job], workers: int, progress: Progress | None = None) -> None:
-    """Run every job in a pool; each job keeps its result, runs and seconds."""
+    """Run every job in a pool; each job keeps its result, runs and seconds.
+
+    The first failure stops the pool: jobs not yet started are cancelled,
+    running ones finish, and the error is raised naming its job.
+    """
     if progress:
         progress.add(sum(job.planned for job in jobs))
 
@@ -51,6 +56,22 @@ def run_jobs(jobs: list[Job], workers: int, progress: Progress | None = None) ->
         job.seconds = time.monotonic() - start
         job.runs = counter.runs
 
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for future in [pool.submit(run, job) for job in jobs]:
-            future.result()
+    pool = ThreadPoolExecutor(max_workers=max(1, workers))
+    try:
+        futures = [pool.submit(run, job) for job in jobs]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+    finally:
+        # Queued jobs are dropped at the first failure. Running ones are left to end their
+        # ngspice sessions, because a thread cannot be stopped from outside.
+        pool.shutdown(cancel_futures=True)
+
+    # first failure
+    for job, future in zip(jobs, futures):
+        if future in done and future.exception():
+            error = future.exception()
+            if job.label in str(error):
+                raise error
+            if isinstance(error, BuildError):
+                raise type(error)(f"{job.label}: {error}") from error
+            error.add_note(f"in job {job.label}")
+            raise error
