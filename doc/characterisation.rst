@@ -43,7 +43,9 @@ to ``lib/`` and ``verilog/``, and signoff's rebuilt check holds the copies to a 
 - Leakage is given for every input state as the power delivered by every source, the inputs
   included, because an input held high feeds gate leakage. ``cell_leakage_power`` is the mean.
 - Pin capacitance is the charge the input's source delivers over the swing, at 0.0966 ns and
-  0.0234 pF, for each edge, averaged over the side states.
+  0.0234 pF, for each edge, averaged over the side states. The point is read from the table sweep
+  where the grid holds it. A grid without it (the kit's inverter grid in the reference run) gets a
+  sweep of that point alone for each side state.
 - Domino cells (families ``domino_footed`` and ``domino_fdstdl`` in ``cells.toml``) take their own
   arcs, leakage states and pin capacitance, as doc/domino.rst describes.
 - Cells whose signoff configuration names a bench in place of logic (``ek_tap_1``, and the strip

@@ -768,7 +768,6 @@ Open items
 
 - The non-sequential setup constraint from a falling input to rising ``CLK`` (S3) and the Verilog
   that holds ``X`` until ``CLK`` falls come with a later change.
-- The capacitance point stays at grid index (1, 1), which a later change repairs for every family.
 - The domino benches (input spread, noise gain, DC noise, keeper hold and the charge through ``N2``)
   on the extracted cells come with a later change, and their spec rows stand in ``signoff/pending``.
 

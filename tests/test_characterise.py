@@ -7,13 +7,16 @@ from emberkeep import BuildError
 from emberkeep.characterise import combinational
 from emberkeep.characterise.combinational import Candidate, Logic
 from emberkeep.characterise.fixture import subckt_ports
-from emberkeep.characterise.model import Corner
+from emberkeep.characterise.model import LOADS_PF, SLEWS_NS, Corner, Pin
+from emberkeep.characterise.pool import run_jobs
 from emberkeep.characterise.sweep import Point
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 TT = Corner("tt", "tt", 1.2, 25)
 BUFFER = Logic("Y", ("A",), lambda values: values["A"])
 AOI21 = Logic("Y", ("A", "B", "C"), lambda values: not (values["A"] or (values["B"] and values["C"])))
+KIT_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+KIT_LOADS_PF = (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
 
 
 def point(delay_ps: float, slew_ps: float = 10.0) -> Point:
@@ -95,6 +98,114 @@ def test_slowest_keeps_the_slew_of_the_slowest_state():
 def test_slowest_refuses_unequal_shapes():
     with pytest.raises(BuildError, match="shape"):
         combinational.slowest([("a", [[point(1)]]), ("b", [[point(1), point(2)]])])
+
+
+# PIN CAPACITANCE
+def charged(femtocoulombs: float) -> Point:
+    return Point(10e-12, 10e-12, 0.0, femtocoulombs * 1e-15, 1e-9, 0.0)
+
+
+def charge_grid(slews_ns, loads_pf, rising: bool) -> list[list[Point]]:
+    """Made-up sweep whose input charge at (row, column) is 10 x row + column + 1 fC, negative on a falling edge."""
+    sign = 1 if rising else -1
+    return [[charged(sign * (10 * row + column + 1)) for column in range(len(loads_pf))]
+            for row in range(len(slews_ns))]
+
+
+def buffer_results(slews_ns, loads_pf) -> tuple[list[Candidate], dict]:
+    candidates = combinational.side_states(BUFFER, "A")
+    return candidates, {c.label: charge_grid(slews_ns, loads_pf, c.input_rising) for c in candidates}
+
+
+def capacitance_of(candidates, results, slews_ns, loads_pf) -> Pin:
+    pin = Pin("A", "input")
+    combinational.input_capacitance(pin, candidates, results, slews_ns, loads_pf, TT.vdd)
+    return pin
+
+
+def test_capacitance_is_read_at_its_point_on_our_grid():
+    candidates, results = buffer_results(SLEWS_NS, LOADS_PF)
+    assert (SLEWS_NS[1], LOADS_PF[1]) == (0.0966, 0.0234)
+    pin = capacitance_of(candidates, results, SLEWS_NS, LOADS_PF)
+    assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx((12e-3 / 1.2, 12e-3 / 1.2))
+
+
+def test_capacitance_is_read_where_the_grid_holds_the_point():
+    slews, loads = (0.0186, 0.05, 0.0966, 0.174), (0.0234, 0.039, 0.108)
+    candidates, results = buffer_results(slews, loads)
+    assert combinational.capacitance_place(slews, loads) == (2, 0)
+    pin = capacitance_of(candidates, results, slews, loads)
+    assert pin.capacitance == pytest.approx(21e-3 / 1.2)   # (1, 1) holds 12 fC and (0, 2) 3 fC
+
+
+def test_capacitance_comes_from_its_own_sweep_on_a_grid_without_the_point():
+    candidates, results = buffer_results(KIT_SLEWS_NS, KIT_LOADS_PF)
+    extra = {True: 6.0, False: -3.0}
+    for candidate in candidates:
+        results[f"capacitance_{candidate.label}"] = [[charged(extra[candidate.input_rising])]]
+    pin = capacitance_of(candidates, results, KIT_SLEWS_NS, KIT_LOADS_PF)
+    assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx((6e-3 / 1.2, 3e-3 / 1.2))
+    assert pin.capacitance == pytest.approx(4.5e-3 / 1.2)
+
+
+def test_grid_without_the_point_and_no_sweep_of_it_raises():
+    candidates, results = buffer_results(KIT_SLEWS_NS, KIT_LOADS_PF)
+    with pytest.raises(BuildError, match="A: the grid holds no point at 0.0966 ns and 0.0234 pF, and "
+                                         "A_rise_alone has no capacitance sweep"):
+        capacitance_of(candidates, results, KIT_SLEWS_NS, KIT_LOADS_PF)
+
+
+def test_one_missing_sweep_of_the_point_raises():
+    candidates, results = buffer_results(KIT_SLEWS_NS, KIT_LOADS_PF)
+    results["capacitance_A_rise_alone"] = [[charged(6.0)]]
+    with pytest.raises(BuildError, match="A_fall_alone has no capacitance sweep"):
+        capacitance_of(candidates, results, KIT_SLEWS_NS, KIT_LOADS_PF)
+
+
+@pytest.mark.parametrize("slew, load, place", [
+    (0.0966 + 0.9e-6, 0.0234, (1, 1)),
+    (0.0966 - 0.9e-6, 0.0234 + 0.9e-6, (1, 1)),
+    (0.0966 + 1.1e-6, 0.0234, None),
+    (0.0966 - 1.1e-6, 0.0234, None),
+    (0.0966, 0.0234 + 1.1e-6, None),
+    (0.0966, 0.0234 - 1.1e-6, None),
+])
+def test_capacitance_point_is_matched_within_a_micro_unit(slew, load, place):
+    assert combinational.capacitance_place((0.0186, slew, 0.174), (0.001, load, 0.039)) == place
+
+
+def test_capacitance_sweeps_only_where_the_grid_lacks_the_point():
+    candidates = combinational.side_states(BUFFER, "A")
+    assert combinational.capacitance_jobs("rc_buffer", CASES / "rc_buffer.spice", TT, BUFFER, candidates,
+                                          SLEWS_NS, LOADS_PF, Path("unused")) == []
+    jobs = combinational.capacitance_jobs("rc_buffer", CASES / "rc_buffer.spice", TT, BUFFER, candidates,
+                                          KIT_SLEWS_NS, KIT_LOADS_PF, Path("unused"))
+    assert [(job.label, job.kind, job.planned) for job in jobs] == [
+        ("capacitance_A_rise_alone", "capacitance", 1), ("capacitance_A_fall_alone", "capacitance", 1)]
+
+
+@pytest.mark.tools
+def test_grid_without_the_point_gets_the_same_capacitance_as_one_with_it(tmp_path):
+    candidates = combinational.side_states(AOI21, "A", lambda values: values["B"] and not values["C"])
+    netlist = CASES / "aoi21.spice"
+    on_grid = {c.label: combinational.sweep_candidate("aoi21", netlist, TT, AOI21, c, (0.0966,), (0.0234,),
+                                                      tmp_path / "on_grid")
+               for c in candidates}
+    off_grid = {c.label: combinational.sweep_candidate("aoi21", netlist, TT, AOI21, c, (0.0186,), (0.001,),
+                                                       tmp_path / "off_grid")
+                for c in candidates}
+    jobs = combinational.capacitance_jobs("aoi21", netlist, TT, AOI21, candidates, (0.0186,), (0.001,),
+                                          tmp_path / "off_grid")
+    run_jobs(jobs, 2)
+    off_grid.update({job.label: job.result for job in jobs})
+
+    expected = Pin("A", "input")
+    combinational.input_capacitance(expected, candidates, on_grid, (0.0966,), (0.0234,), TT.vdd)
+    pin = Pin("A", "input")
+    combinational.input_capacitance(pin, candidates, off_grid, (0.0186,), (0.001,), TT.vdd)
+    assert expected.rise_capacitance > 0 and expected.fall_capacitance > 0
+    assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx(
+        (expected.rise_capacitance, expected.fall_capacitance), rel=1e-6)
 
 
 # NETLISTS

@@ -4,7 +4,8 @@ import pytest
 
 from emberkeep import BuildError
 from emberkeep.characterise import reference
-from emberkeep.characterise.model import Table
+from emberkeep.characterise.model import Leakage, Table
+from emberkeep.characterise.sweep import Point
 
 CASES = Path(__file__).parent / "cases" / "reference"
 SMALL = CASES / "small.lib"
@@ -105,6 +106,30 @@ def test_tables_on_one_side_are_listed():
     found, alone = reference.compare("tt", {DELAY: KIT, extra: KIT}, {DELAY: KIT, SETUP: KIT})
     assert [item.key for item in found] == [DELAY]
     assert alone == sorted([extra, SETUP])
+
+
+
+# CHARACTERISATION
+def test_inverter_on_the_kit_grid_takes_its_capacitance_from_the_point_itself(tmp_path):
+    slews = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+    loads = (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
+    work = reference.inverter_work(reference.INVERTER, tmp_path / "unused.spice", reference.CORNERS["tt"][0],
+                                   slews, loads, tmp_path)
+    labels = [job.label for job in work.jobs]
+    assert labels == ["A_rise_alone", "A_fall_alone", "capacitance_A_rise_alone", "capacitance_A_fall_alone",
+                      "leakage"]
+
+    def swept(charge_fc: float) -> Point:
+        return Point(20e-12, 20e-12, 0.0, charge_fc * 1e-15, 1e-9, 0.0)
+
+    # 9.6 fC at every grid point, so that reading (1, 1) or any other point of the grid gives 8 fF
+    results = {label: [[swept(9.6 if "rise" in label else -9.6)] * len(loads)] * len(slews)
+               for label in labels[:2]}
+    results["capacitance_A_rise_alone"] = [[swept(6.0)]]
+    results["capacitance_A_fall_alone"] = [[swept(-4.8)]]
+    results["leakage"] = [Leakage("!A", 100.0), Leakage("A", 200.0)]
+    pin = next(pin for pin in work.build(results).pins if pin.name == "A")
+    assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx((0.005, 0.004))
 
 
 # COST

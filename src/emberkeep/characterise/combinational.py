@@ -6,11 +6,16 @@ from pathlib import Path
 from .. import BuildError
 from .fixture import Edge, Fixture
 from .model import Cell, Corner, Leakage, Pin, PowerArc, Table, TimingArc
+from .pool import Job
 from .session import Session
 from .sweep import EDGE_AT_S, Point, Progress, settled, sweep_table
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
-CAPACITANCE_POINT = (1, 1)   # slew and load index where input charge is read
+
+# PIN CAPACITANCE POINT
+CAPACITANCE_SLEW_NS = 0.0966
+CAPACITANCE_LOAD_PF = 0.0234
+SAME = 1e-6   # ns or pF, for finding the point on a grid
 
 
 @dataclass(frozen=True)
@@ -155,11 +160,52 @@ def arcs(pin: str, candidates: list[Candidate], results: dict[str, list[list[Poi
     return timing, power
 
 
+# PIN CAPACITANCE
+def capacitance_place(slews_ns, loads_pf) -> tuple[int, int] | None:
+    """Row and column of the capacitance point in a slew by load grid, or None where the grid lacks it."""
+    rows = [row for row, slew in enumerate(slews_ns) if abs(slew - CAPACITANCE_SLEW_NS) <= SAME]
+    columns = [column for column, load in enumerate(loads_pf) if abs(load - CAPACITANCE_LOAD_PF) <= SAME]
+    if not rows or not columns:
+        return None
+    return rows[0], columns[0]
+
+
+def capacitance_label(candidate: Candidate) -> str:
+    return f"capacitance_{candidate.label}"
+
+
+def capacitance_jobs(cell: str, netlist: Path, corner: Corner, logic: Logic, candidates: list[Candidate],
+                     slews_ns, loads_pf, run_dir: Path) -> list[Job]:
+    """A sweep of the capacitance point alone for each candidate, where the table grid lacks the point."""
+    if capacitance_place(slews_ns, loads_pf):
+        return []
+
+    def sweep(candidate: Candidate):
+        return lambda counter: sweep_candidate(cell, netlist, corner, logic, candidate, (CAPACITANCE_SLEW_NS,),
+                                               (CAPACITANCE_LOAD_PF,), run_dir / "capacitance", counter)
+
+    return [Job(capacitance_label(candidate), "capacitance", 1, sweep(candidate)) for candidate in candidates]
+
+
 def input_capacitance(pin: Pin, candidates: list[Candidate], results: dict[str, list[list[Point]]],
-                      vdd: float) -> None:
-    """Charge over swing at the capacitance point, mean over the side states, for each input edge."""
-    row, column = CAPACITANCE_POINT
-    charges = [(c.input_rising, results[c.label][row][column].input_charge) for c in candidates]
+                      slews_ns, loads_pf, vdd: float) -> None:
+    """Charge over swing at the capacitance point, mean over the side states, for each input edge.
+
+    The point is read from the table sweep where the grid holds it, and
+    otherwise from the candidate's own sweep of that point alone.
+    """
+    place = capacitance_place(slews_ns, loads_pf)
+    charges = []
+    for candidate in candidates:
+        if place:
+            row, column = place
+            point = results[candidate.label][row][column]
+        elif capacitance_label(candidate) in results:
+            point = results[capacitance_label(candidate)][0][0]
+        else:
+            raise BuildError(f"{pin.name}: the grid holds no point at {CAPACITANCE_SLEW_NS} ns and "
+                             f"{CAPACITANCE_LOAD_PF} pF, and {candidate.label} has no capacitance sweep")
+        charges.append((candidate.input_rising, point.input_charge))
     charge_capacitance(pin, charges, vdd)
 
 
@@ -191,7 +237,7 @@ def cell(name: str, area: float, logic: Logic, function: str, candidates: dict[s
         output.timing.append(timing)
         output.power.append(power)
         input_pin = Pin(pin, "input", max_transition=max(slews_ns))
-        input_capacitance(input_pin, group, results, vdd)
+        input_capacitance(input_pin, group, results, slews_ns, loads_pf, vdd)
         built.pins.append(input_pin)
     built.pins.append(output)
     return built

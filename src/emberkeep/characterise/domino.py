@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import BuildError, project_root
 from ..catalogue import configuration
 from . import combinational
-from .combinational import CAPACITANCE_POINT, NS, PF, PW, Internal, Logic, when_text
+from .combinational import CAPACITANCE_LOAD_PF, CAPACITANCE_SLEW_NS, NS, PF, PW, Internal, Logic, when_text
 from .fixture import Edge, Fixture
 from .model import LOADS_PF, SLEWS_NS, Cell, Corner, Leakage, Pin
 from .pool import Job
@@ -190,7 +190,7 @@ def pin_charges(cell: str, netlist: Path, corner: Corner, domino: Domino, pin: s
     Every edge of the pin's arcs counts, and a data input, which has no
     falling arc, falls once more while the clock is low and X stays low.
     """
-    slew, load = SLEWS_NS[CAPACITANCE_POINT[0]], LOADS_PF[CAPACITANCE_POINT[1]]
+    slew, load = CAPACITANCE_SLEW_NS, CAPACITANCE_LOAD_PF
     charges = []
     for scene in scenes(domino):
         if scene.pin == pin:

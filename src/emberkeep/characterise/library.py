@@ -137,6 +137,8 @@ def combinational_jobs(item: Plan) -> list[Job]:
     jobs = [Job("leakage", "leakage state", 2 ** len(item.logic.inputs), leak)]
     for group in item.candidates.values():
         jobs += [Job(candidate.label, "table point", points, sweep(candidate)) for candidate in group]
+        jobs += combinational.capacitance_jobs(item.cell, item.netlist, item.corner, item.logic, group, SLEWS_NS,
+                                               LOADS_PF, item.run_dir)
     return jobs
 
 

@@ -208,6 +208,7 @@ def inverter_work(cell: str, netlist: Path, corner: Corner, slews, loads, run_di
                 lambda counter, candidate=candidate: combinational.sweep_candidate(
                     cell, netlist, corner, INVERTER_LOGIC, candidate, slews, loads, run_dir, counter))
             for candidate in candidates]
+    jobs += combinational.capacitance_jobs(cell, netlist, corner, INVERTER_LOGIC, candidates, slews, loads, run_dir)
     jobs.append(Job("leakage", "leakage state", 2,
                     lambda counter: combinational.leakage(cell, netlist, corner, INVERTER_LOGIC, run_dir, counter)))
 

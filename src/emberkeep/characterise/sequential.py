@@ -9,7 +9,8 @@ from pathlib import Path
 
 from .. import BuildError
 from . import search
-from .combinational import CAPACITANCE_POINT, NS, PF, PW, internal_energy, slowest, table, when_text
+from .combinational import (CAPACITANCE_LOAD_PF, CAPACITANCE_SLEW_NS, NS, PF, PW, internal_energy, slowest, table,
+                            when_text)
 from .fixture import Edge, Fixture
 from .model import (CONSTRAINT_SLEWS_NS, LOADS_PF, SLEWS_NS, Cell, Corner, Leakage, Pin, PowerArc, Sequential,
                     Table, TimingArc)
@@ -541,7 +542,7 @@ def pin_charges(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, pin: str
     The edges have the slew of the capacitance point and the outputs its
     load; each edge gets the preparation step to settle.
     """
-    slew = SLEWS_NS[CAPACITANCE_POINT[0]] / NS
+    slew = CAPACITANCE_SLEW_NS / NS
     ramp = slew / 0.6
     step = max(STEP_FLOOR_S, slew / STEPS_PER_SLEW)
     charges = []
@@ -557,7 +558,7 @@ def pin_charges(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, pin: str
         edges.setdefault(pin, []).extend([Edge(f"{first:.6g}", 1 - start), Edge(f"{second:.6g}", start)])
         loads = {output: "load" for output, _ in ff.outputs}
         fixture = Fixture(cell, netlist, corner, prepared.initial, edges, loads,
-                          {"slew": slew, "load": LOADS_PF[CAPACITANCE_POINT[1]] / PF})
+                          {"slew": slew, "load": CAPACITANCE_LOAD_PF / PF})
         charges.append(round_trip(fixture, pin, start, (first, second, stop), step, run_dir / label, label,
                                   progress))
     return charges
