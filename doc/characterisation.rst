@@ -15,7 +15,8 @@ built from four parts.
 - The step rule sets the largest time step of a run to a twentieth of the faster of the input slew
   and the expected output slew (at least 0.1 ps). The expected slew and span (delay plus slew)
   come from the neighbouring grid point. A run lasts three expected spans past the input ramp and
-  is doubled, up to three times, until the output ends within 5% of its rail.
+  is doubled, up to three times, until the output ends within 5% of its rail. Sequential cells
+  take the fine step only inside two windows and 20 ps outside them (see Flip-flops).
 
 Delay is taken between the 50% crossings of input and output, and slew between the 20% and 80%
 crossings of the output. The input is a straight ramp whose 20-80 time is the table slew, so the
@@ -88,14 +89,34 @@ asynchronous clear. A cell is described by its clock, data and clear pins and it
 marked as following the data (``Q``) or its complement (``Q_N``). The same description serves
 ``sg13g2_dfrbp_1`` now and ``ek_dice_dfrq_1`` once it is drawn.
 
-Every run starts from a preparation. The clear is low at time zero, so the operating point is the
-cleared state, and it is released at 20 ps. A stored 1, or a clock that must be high, is written by
-a clock edge one preparation step later, and the clock and data then take their levels for the
-measured edge after another step. The step is 0.6 ns, and every preparation edge has the fastest
-grid slew. An output written by the preparation gets three expected spans to settle before the
-measured edge, doubled until it starts within 0.5% of its rail. After the constraints are found,
-each of them at the fastest slews must lie within two thirds of the step, so a preparation too
-short for the cell stops the build instead of slowing the measured edges.
+Every run starts from a written state. The preparation writes it once per sweep, in a run of its
+own at a 10 ps step: the clear is low at time zero, so the operating point is the cleared state,
+and it is released at 20 ps. A stored 1, or a clock that must be high, is written by a clock edge
+one preparation step later, and the clock and data then take their levels after another step. The
+step is 0.6 ns, and every preparation edge has the fastest grid slew. One nanosecond later every
+net of the cell is read from the run's raw file, and each output must be within 5% of its rail.
+The measured deck holds each net at that level for the operating point (``.ic``), so every run of
+the sweep starts at 20 ps from the state the write left, with no preparation of its own. A node
+between two off devices keeps the level it had a moment after the write, as it did when each run
+carried the write. An output that does not start within 0.5% of its rail stops the build.
+
+A flip-flop run takes the fine step of the step rule only inside two windows, and at most 20 ps
+elsewhere. Each window is a source of breakpoints (a PWL source on a node of its own, up to 200
+corners, the unused ones parked past the run), and ngspice lands on every breakpoint. They stand
+1.5 fine steps apart.
+
+- The drive window covers the input ramp and 300 ps after it.
+- The edge window covers the forecast 50% crossing of the output, two forecast slews, ten fine
+  steps and a tenth of the forecast delay either side. The forecast is drawn straight through the
+  two grid points before the point, along the row or down the first column. A point whose 20% or
+  80% crossing falls outside the window is run again with the window moved onto them.
+- A constraint probe has its drive window from 300 ps before the clock edge, or from the start of
+  a constrained edge of at most 300 ps if that is earlier, to 300 ps after the clock edge. Its edge
+  window runs from half to one and a half reference delays after the clock's 50% crossing.
+
+After the constraints are found, each of them at the fastest slews must lie within two thirds of
+the preparation step, which also parts the constrained edge from the clock in the reference run,
+so a step too short for the cell stops the build.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +125,7 @@ short for the cell stops the build instead of slowing the measured edges.
      - Measured edge
      - Sweeps
    * - ``rising_edge``, ``CLK`` to ``Q`` and ``Q_N``
-     - ``CLK`` rising with ``D`` set before the preparation ends
+     - ``CLK`` rising with ``D`` already at its new value in the written state
      - two per output, one for each value of ``D``
    * - ``clear``, ``RESET_B`` to ``Q`` (``positive_unate``)
      - ``RESET_B`` falling with 1 stored
@@ -143,17 +164,17 @@ outputs. The offset of a probe is the time from the constrained pin's 50% crossi
 Leakage and pin capacitance
 ---------------------------
 
-An operating point cannot hold a stored value, so leakage is taken from a transient run in each of
-the 12 states (clock, data and clear levels, and the stored value while the clear is high). The
-preparation writes the state and the cell rests until 10 us. Nodes between two off devices settle
-through leakage over microseconds, and the supply current at any one step carries tens of nA of
-solver noise against a leakage below 1 nA. We therefore average the current over the last two
-quarters of the run and double the run while they differ by more than 2%. Each output must be at
-its stored level at the end.
+Leakage is taken in each of the 12 states (clock, data and clear levels, and the stored value
+while the clear is high) from an operating point whose guesses (``.nodeset``) are the levels the
+written state left, with the inputs held at their levels. The operating point places a node
+between two off devices where leakage takes it, however long that would take in a transient run.
+As for combinational cells, the power of every source counts, the inputs included. Each output
+must be at its stored level.
 
 The capacitance of an input is the charge its source delivers on a rising and on a falling edge
-over the swing, at the capacitance point of combinational cells (0.0966 ns, outputs at
-0.0234 pF). It is the mean over the states in which the edge leaves the stored value alone.
+over the swing, from the written state, at the capacitance point of combinational cells
+(0.0966 ns, outputs at 0.0234 pF). It is the mean over the states in which the edge leaves the
+stored value alone.
 
 Reference against the kit
 -------------------------

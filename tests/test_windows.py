@@ -18,10 +18,10 @@ BUFFER = Logic("Y", ("A",), lambda state: state["A"])
 
 
 # BREAKPOINT WINDOWS
-def test_short_window_takes_breakpoints_three_steps_apart():
+def test_short_window_takes_breakpoints_one_and_a_half_steps_apart():
     parameters = window_parameters("edge", Window(100e-12, 160e-12, 1e-12))
-    assert parameters["edge_spacing"] == pytest.approx(3e-12)
-    assert parameters["edge_count"] == 20
+    assert parameters["edge_spacing"] == pytest.approx(1.5e-12)
+    assert parameters["edge_count"] == 40
     assert parameters["edge_start"] == 100e-12
 
 
@@ -46,8 +46,6 @@ def corner_times(parameters: dict[str, float], name: str) -> list[float]:
     line = next(line for line in window_sources((name,)) if line.startswith(f"VMARK{name.upper()}"))
     times = []
     for expression in re.findall(r"\{([^}]*)\}", line):
-        text = expression.replace("min(", "min((").replace("max(", "max((")
-        text = re.sub(r"(min|max)\(\((\w+|\d+),", r"\1((\2),", text)
         times.append(eval(expression, {"min": min, "max": max}, parameters))
     return times
 
@@ -173,10 +171,11 @@ def test_windowed_rc_buffer_matches_the_formula(tmp_path, misled):
     fixture.windowed = True
     ramp = 2.5074e-9 / 0.6
     tau = 10e3 * 2e-15
-    guess = (3e-9, 100e-12) if misled else (None)
+    # A misled guide puts a fast edge 3 ns late, so the first run's window misses the slow one.
+    expected_slew, guess = (20e-12, (3e-9, 20e-12)) if misled else (2.5e-9, (tau, 2.5074e-9))
     with Session(fixture.deck("rc buffer in windows"), tmp_path, "windows") as session:
-        point = sweep.run_point(session, {"slew": 2.5074e-9, "load": 1e-15}, "A", "Y", True, True, TT.vdd, 20e-12,
-                                ramp, windowed=True, forecast=guess)
+        point = sweep.run_point(session, {"slew": 2.5074e-9, "load": 1e-15}, "A", "Y", True, True, TT.vdd,
+                                expected_slew, tau + 2.5e-9, windowed=True, forecast=guess)
         assert session.runs == (2 if misled else 1)
     delay = rc_crossing(0.5, ramp, tau) - ramp / 2
     slew = rc_crossing(0.8, ramp, tau) - rc_crossing(0.2, ramp, tau)

@@ -354,10 +354,20 @@ class Probe:
         return point
 
     def windows(self, parameters: dict[str, float]) -> dict[str, float]:
-        """Fine steps from the first input edge to past the clock's, and around the output's edge."""
+        """Fine steps around the clock's edge, and around the output's edge.
+
+        The drive window opens DRIVE_S before the clock, or where a short
+        constrained edge starts if that is earlier. A window over the whole
+        4.2 ns ramp of a slow constrained edge spreads its breakpoints wider
+        than the coarse step, and the hold of a slow rising D then came out
+        4.5 ps from a run at the fine step throughout, against 0.8 ps with the
+        window around the clock.
+        """
         clock_at, constrained_at = parameters["t0"], parameters["tc"]
-        drive = Window(min(clock_at, constrained_at),
-                       max(clock_at + self.clock_ramp, constrained_at + self.constrained_ramp) + DRIVE_S, self.step)
+        start = clock_at - DRIVE_S
+        if self.constrained_ramp <= DRIVE_S:
+            start = min(start, constrained_at)
+        drive = Window(max(0.0, start), clock_at + self.clock_ramp + DRIVE_S, self.step)
         middle = clock_at + self.clock_ramp / 2
         reach = EDGE_SPAN * self.reference.slew + EDGE_MARGIN * self.step
         edge = Window(middle + self.reference.delay / 2 - reach, middle + 1.5 * self.reference.delay + reach,

@@ -17,7 +17,7 @@ RETRIES = 3                 # doublings of a run that ended before the output se
 
 # STEP WINDOWS
 COARSE_STEP_S = 20e-12      # largest step outside the windows
-MARK_SPACING = 3            # fine steps between two breakpoints
+MARK_SPACING = 1.5          # fine steps between two breakpoints
 DRIVE_S = 300e-12           # drive window past the end of the input ramp
 EDGE_SPAN = 2.0             # edge window either side of the expected 50% crossing, in output slews
 EDGE_MARGIN = 10            # and past that, in fine steps
@@ -78,10 +78,10 @@ class Window:
 def window_parameters(name: str, window: Window | None) -> dict[str, float]:
     """Start, spacing and count of the breakpoints that hold the step inside a window.
 
-    ngspice restarts its step at a tenth of the gap after every breakpoint,
-    so it takes about three steps between two of them. A window too long for
-    MARKS breakpoints gets them spread wider, which then bounds nothing
-    finer than the coarse step.
+    ngspice lands on every breakpoint, so their spacing bounds the step. At
+    three fine steps apart a 15 ps slew of sg13g2_dfrbp_1 read 1.4% long, at
+    1.5 within 0.1%. A window too long for MARKS breakpoints gets them
+    spread wider, which then bounds nothing finer than the coarse step.
     """
     if window is None or window.end <= window.start:
         return {f"{name}_start": 0.0, f"{name}_spacing": 1e-12, f"{name}_count": 0}
