@@ -43,9 +43,9 @@ def scene(label: str) -> sequential.Scene:
 # 100% delay criterion gives a setup of 250.3 or 229.5 ps at the unequal point, far outside the
 # tolerance.
 TOLERANCE_PS = 3.0
-SETUP_UNEQUAL_PS = 0.0      # D rising at 0.3294 ns, CLK at 0.0186 ns
-ONE_POINT_PS = {"hold_rising_D_rise": 0.0, "hold_rising_D_fall": 0.0, "recovery_rising_RESET_B_rise": 0.0,
-                "removal_rising_RESET_B_rise": 0.0}
+SETUP_UNEQUAL_PS = 285.08   # D rising at 0.3294 ns, CLK at 0.0186 ns
+ONE_POINT_PS = {"hold_rising_D_rise": -14.79, "hold_rising_D_fall": -29.58, "recovery_rising_RESET_B_rise": 172.54,
+                "removal_rising_RESET_B_rise": -113.38}
 
 
 @pytest.mark.tools

@@ -136,7 +136,7 @@ def answer(lower_s: float, upper_s: float) -> dict:
 def test_an_edge_outside_its_window_is_run_again_with_the_window_on_it():
     late = answer(600e-12, 615e-12)
     session = Scripted([late, late])
-    point = sweep.run_point(session, {"slew": 18.6e-12}, "A", "Y", True, True, 1.2, 15e-12, 200e-12,
+    point = sweep.run_point(session, {"slew": 18.6e-12}, "A", "Y", True, True, 1.2, 15e-12, 2e-9,
                             windowed=True, forecast=(160e-12, 15e-12))
     assert session.runs == 2
     first, second = (parameters for parameters, _ in session.given)
@@ -147,11 +147,21 @@ def test_an_edge_outside_its_window_is_run_again_with_the_window_on_it():
 
 def test_an_edge_inside_its_window_is_run_once_with_the_coarse_step_outside():
     session = Scripted([answer(200e-12, 215e-12)])
-    sweep.run_point(session, {"slew": 18.6e-12}, "A", "Y", True, True, 1.2, 15e-12, 200e-12, windowed=True,
+    sweep.run_point(session, {"slew": 18.6e-12}, "A", "Y", True, True, 1.2, 15e-12, 2e-9, windowed=True,
                     forecast=(160e-12, 15e-12))
     (_, analysis), = session.given
     assert session.runs == 1
     assert float(analysis.split()[-1]) == sweep.COARSE_STEP_S
+
+
+def test_an_edge_outside_the_windows_of_a_run_at_the_fine_step_is_not_run_again():
+    late = answer(600e-12, 615e-12)
+    session = Scripted([late])
+    sweep.run_point(session, {"slew": 18.6e-12}, "A", "Y", True, True, 1.2, 15e-12, 100e-12, windowed=True,
+                    forecast=(160e-12, 15e-12))
+    (parameters, analysis), = session.given
+    assert parameters["edge_count"] == 0
+    assert float(analysis.split()[-1]) == float(analysis.split()[1])
 
 
 def test_a_run_without_windows_keeps_its_step_throughout():
@@ -209,3 +219,18 @@ def test_raw_file_cut_short_fails():
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(BuildError, match="no raw file"):
         last_point(tmp_path / "absent.raw")
+
+
+# WINDOWS OR THE FINE STEP THROUGHOUT
+def test_long_run_with_short_windows_takes_the_windows():
+    drive, edge = Window(20e-12, 350e-12, 1e-12), Window(900e-12, 1000e-12, 1e-12)
+    marks, largest = sweep.step_plan(drive, edge, 1e-12, 7e-9)
+    assert largest == sweep.COARSE_STEP_S
+    assert marks["drive_count"] > 0 and marks["edge_count"] > 0
+
+
+def test_run_the_windows_nearly_cover_keeps_the_fine_step_throughout():
+    drive, edge = Window(20e-12, 150e-12, 1e-12), Window(150e-12, 300e-12, 1e-12)
+    marks, largest = sweep.step_plan(drive, edge, 1e-12, 400e-12)
+    assert largest == 1e-12
+    assert marks["drive_count"] == marks["edge_count"] == 0

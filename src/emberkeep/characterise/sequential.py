@@ -12,9 +12,9 @@ from .model import (CONSTRAINT_SLEWS_NS, LOADS_PF, SLEWS_NS, Cell, Corner, Leaka
                     Table, TimingArc)
 from .session import Session
 from .pool import Job
-from .sweep import (COARSE_STEP_S, DRIVE_S, EDGE_AT_S, EDGE_MARGIN, EDGE_SPAN, STEP_FLOOR_S, STEPS_PER_SLEW, Point,
+from .sweep import (DRIVE_S, EDGE_AT_S, EDGE_MARGIN, EDGE_SPAN, STEP_FLOOR_S, STEPS_PER_SLEW, Point,
                     Progress, Window, counted, edge_word, forecast, format_point, guide, round_trip, run_point, settled,
-                    thresholds, window_parameters)
+                    step_plan, thresholds)
 
 STARTED = 0.005         # output within 0.5% of its rail as the measured edge starts
 WRITE_STEP_S = 10e-12   # largest step while a state is written
@@ -353,7 +353,7 @@ class Probe:
                              f"log in {bench.session.log.name}")
         return point
 
-    def windows(self, parameters: dict[str, float]) -> dict[str, float]:
+    def windows(self, parameters: dict[str, float], stop: float) -> tuple[dict[str, float], float]:
         """Fine steps around the clock's edge, and around the output's edge.
 
         The drive window opens DRIVE_S before the clock, or where a short
@@ -372,7 +372,7 @@ class Probe:
         reach = EDGE_SPAN * self.reference.slew + EDGE_MARGIN * self.step
         edge = Window(middle + self.reference.delay / 2 - reach, middle + 1.5 * self.reference.delay + reach,
                       self.step)
-        return {**window_parameters("drive", drive), **window_parameters("edge", edge)}
+        return step_plan(drive, edge, self.step, stop)
 
     def __call__(self, offset_s: float) -> float | None:
         """Clock to output delay at this offset, or None where the output did not take its new value."""
@@ -392,9 +392,9 @@ class Probe:
             f"meas tran final find v({bench.output}) at={stop * 0.9999:.6g}",
         ]
         runs_before = bench.session.runs
-        largest = max(self.step, COARSE_STEP_S)
-        values = bench.session.run({**parameters, **self.windows(parameters)},
-                                   f"tran {self.step:.4g} {stop:.4g} 0 {largest:.4g}", measures,
+        marks, largest = self.windows(parameters, stop)
+        values = bench.session.run({**parameters, **marks}, f"tran {self.step:.4g} {stop:.4g} 0 {largest:.4g}",
+                                   measures,
                                    ["delay", "moved", "initial", "final"])
         bench.tick(runs_before)
         if not started(values["initial"], bench.old_value == 0, vdd):

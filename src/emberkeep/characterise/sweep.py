@@ -18,6 +18,7 @@ RETRIES = 3                 # doublings of a run that ended before the output se
 # STEP WINDOWS
 COARSE_STEP_S = 20e-12      # largest step outside the windows
 MARK_SPACING = 1.5          # fine steps between two breakpoints
+STEPS_PER_MARK = 4          # steps ngspice takes between two breakpoints
 DRIVE_S = 300e-12           # drive window past the end of the input ramp
 EDGE_SPAN = 2.0             # edge window either side of the expected 50% crossing, in output slews
 EDGE_MARGIN = 10            # and past that, in fine steps
@@ -90,6 +91,22 @@ def window_parameters(name: str, window: Window | None) -> dict[str, float]:
     spacing = max(MARK_SPACING * window.step, (window.end - window.start) / MARKS)
     count = min(MARKS, math.ceil((window.end - window.start) / spacing))
     return {f"{name}_start": max(0.0, window.start), f"{name}_spacing": spacing, f"{name}_count": count}
+
+
+def step_plan(drive: Window, edge: Window, step: float, stop: float) -> tuple[dict[str, float], float]:
+    """Window parameters and largest step of a run: the windows where they take fewer steps, else none.
+
+    ngspice restarts small after each breakpoint and takes about four steps
+    between two of them, so a run whose windows cover most of it is cheaper,
+    and as accurate, at the fine step throughout.
+    """
+    windowed = {**window_parameters("drive", drive), **window_parameters("edge", edge)}
+    largest = max(step, COARSE_STEP_S)
+    marks = windowed["drive_count"] + windowed["edge_count"]
+    covered = marks * MARK_SPACING * step
+    if STEPS_PER_MARK * marks + max(0.0, stop - covered) / largest < stop / step:
+        return windowed, largest
+    return {**window_parameters("drive", None), **window_parameters("edge", None)}, step
 
 
 def windows(edge_at: float, ramp: float, input_step: float, output_step: float, expected_delay: float,
@@ -166,8 +183,8 @@ def run_point(session: Session, parameters: dict[str, float], pin: str, output: 
         if windowed:
             drive, edge = windows(edge_at_s, ramp, input_step, output_step, middle - edge_at_s - ramp / 2,
                                   edge_slew)
-            largest = max(step, COARSE_STEP_S)
-            run_parameters = {**parameters, **window_parameters("drive", drive), **window_parameters("edge", edge)}
+            marks, largest = step_plan(drive, edge, step, stop)
+            run_parameters = {**parameters, **marks}
         values = session.run(run_parameters, f"tran {step:.4g} {stop:.4g} 0 {largest:.4g}",
                              measures(pin, output, input_rising, output_rising, vdd, stop, edge_at_s), RESULTS)
         complete = all(values[name] is not None for name in RESULTS)
@@ -180,7 +197,7 @@ def run_point(session: Session, parameters: dict[str, float], pin: str, output: 
                 edge_slew = slew
                 middle = (values["t_upper"] + values["t_lower"]) / 2
                 continue
-            if windowed and not edge.holds(values["t_lower"], values["t_upper"]) and attempt <= RETRIES:
+            if largest > step and not edge.holds(values["t_lower"], values["t_upper"]) and attempt <= RETRIES:
                 edge_slew = slew
                 middle = (values["t_upper"] + values["t_lower"]) / 2
                 continue
