@@ -26,9 +26,14 @@ def test_short_window_takes_breakpoints_one_and_a_half_steps_apart():
 
 
 def test_long_window_spreads_its_breakpoints():
-    parameters = window_parameters("drive", Window(0.0, 4e-9, 1e-12))
+    parameters = window_parameters("drive", Window(0.0, 2e-9, 1e-12))
     assert parameters["drive_count"] == MARKS
-    assert parameters["drive_spacing"] == pytest.approx(4e-9 / MARKS)
+    assert parameters["drive_spacing"] == pytest.approx(2e-9 / MARKS)
+
+
+def test_window_whose_breakpoints_would_stand_the_coarse_step_apart_takes_none():
+    assert window_parameters("drive", Window(0.0, MARKS * sweep.COARSE_STEP_S * 1.01, 1e-12))["drive_count"] == 0
+    assert window_parameters("drive", Window(0.0, MARKS * sweep.COARSE_STEP_S * 0.99, 1e-12))["drive_count"] > 0
 
 
 @pytest.mark.parametrize("window", [None, Window(200e-12, 200e-12, 1e-12), Window(300e-12, 200e-12, 1e-12)])

@@ -19,6 +19,7 @@ from .sweep import (DRIVE_S, EDGE_AT_S, EDGE_MARGIN, EDGE_SPAN, STEP_FLOOR_S, ST
 STARTED = 0.005         # output within 0.5% of its rail as the measured edge starts
 WRITE_STEP_S = 10e-12   # largest step while a state is written
 WRITE_REST_S = 1e-9     # after the preparation, before the state is read
+EDGE_REACH = 1.2        # probe's edge window up to this many reference delays, past the 10% criterion
 WIDEN_FLOOR_S = 10e-12  # neighbour bracket half-width at equal slews
 WIDEN_PER_SLEW = 0.2    # and its growth with the change in slews
 PROBES_PLANNED = 1 + 2 + search.MAX_STEPS   # reference, bracket check, halving
@@ -354,7 +355,7 @@ class Probe:
         return point
 
     def windows(self, parameters: dict[str, float], stop: float) -> tuple[dict[str, float], float]:
-        """Fine steps around the clock's edge, and around the output's edge.
+        """Fine steps around the clock's edge, and around the output's edge where it decides the criterion.
 
         The drive window opens DRIVE_S before the clock, or where a short
         constrained edge starts if that is earlier. A window over the whole
@@ -370,7 +371,7 @@ class Probe:
         drive = Window(max(0.0, start), clock_at + self.clock_ramp + DRIVE_S, self.step)
         middle = clock_at + self.clock_ramp / 2
         reach = EDGE_SPAN * self.reference.slew + EDGE_MARGIN * self.step
-        edge = Window(middle + self.reference.delay / 2 - reach, middle + 1.5 * self.reference.delay + reach,
+        edge = Window(middle + self.reference.delay - reach, middle + EDGE_REACH * self.reference.delay + reach,
                       self.step)
         return step_plan(drive, edge, self.step, stop)
 

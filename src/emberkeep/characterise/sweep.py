@@ -82,13 +82,16 @@ def window_parameters(name: str, window: Window | None) -> dict[str, float]:
     ngspice lands on every breakpoint, so their spacing bounds the step. At
     three fine steps apart a 15 ps slew of sg13g2_dfrbp_1 read 1.4% long, at
     1.5 within 0.1%. A window too long for MARKS breakpoints gets them
-    spread wider, which then bounds nothing finer than the coarse step.
+    spread wider, and one whose breakpoints would stand the coarse step apart
+    gets none.
     """
     if window is None or window.end <= window.start:
         return {f"{name}_start": 0.0, f"{name}_spacing": 1e-12, f"{name}_count": 0}
     if not window.step > 0:
         raise BuildError(f"{name} window needs a positive step, not {window.step!r}")
     spacing = max(MARK_SPACING * window.step, (window.end - window.start) / MARKS)
+    if spacing >= COARSE_STEP_S:
+        return window_parameters(name, None)
     count = min(MARKS, math.ceil((window.end - window.start) / spacing))
     return {f"{name}_start": max(0.0, window.start), f"{name}_spacing": spacing, f"{name}_count": count}
 
