@@ -765,3 +765,84 @@ on single-event hardening was argued, not run. The four findings follow.
        different holes of the ring.
      - ``tests/test_rings.py`` (a copy of ``ek_strip_48`` with one inner strip
        removed)
+
+Sequential engine repairs
+-------------------------
+
+A review of the sequential characteriser found that its tests could not tell
+a right criterion from a wrong one and that parts of it never ran in pytest
+(E1 to E5). The cost cut of R7 came with them (E6). Each fix was tried
+against the one-line change that showed the fault, on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The setup test could not tell the 10% criterion from a 100% one
+     - ``tests/test_sequential.py`` accepted a setup of ``sg13g2_dfrbp_1``
+       between 56 and 225 ps, and criteria of 10%, 30% and 100% gave 167.6,
+       133.1 and 113.4 ps. Two of its asserts probed the bracket ends again,
+       and its one point had equal slews, where the ramp terms of the offset
+       cancel.
+     - medium
+     - The test searches the setup of a rising ``D`` at 0.3294 ns on ``D``
+       and 0.0186 ns on ``CLK`` from the default bracket and holds it at
+       285.08 ps within 3 ps. The 30% and 100% criteria give 250.3 and
+       229.5 ps there. The figure is the same before and after the cost cut.
+     - ``test_setup_at_unequal_slews_holds_its_figure``. ``MARGIN = 0.30``
+       in ``search.py`` fails it, and so does the constrained ramp's half
+       added instead of taken away in ``Probe.times``.
+   * - E2
+     - Hold, recovery, removal, the assembly and the preparation guard never
+       ran in pytest
+     - ``check_preparation`` returning at once left every test passing.
+     - medium
+     - Each of hold (both edges), recovery and removal is searched on a
+       1 by 1 grid at 0.0186 ns and held within 3 ps of its figure (-14.79,
+       -29.58, 172.54 and -113.38 ps). ``build_cell`` takes made-up results
+       and must put each in its arc, the holds and removal negated. The guard
+       is tried 1 ps inside and 1 ps past its limit for every check.
+     - ``test_check_on_a_one_point_grid_holds_its_figure``,
+       ``test_build_cell_puts_every_result_in_its_arc``,
+       ``test_preparation_must_exceed_every_constraint_by_half`` (six fail
+       with the guard returning at once)
+   * - E3
+     - A failed job surfaced only when the whole pool had ended
+     - ``run_jobs`` took each job's result inside the executor's block,
+       whose exit waits for every queued job.
+     - medium
+     - The pool waits for the first exception, cancels every job not yet
+       started, lets running ones finish and raises the first error with
+       its job's label.
+     - ``tests/test_pool.py``: 40 jobs on 2 workers, the first failing, start
+       at most 3. The old loop started all 40.
+   * - E4
+     - The flip-flop's leakage counted VDD only
+     - Combinational cells count the power of every source, inputs included,
+       as doc/characterisation.rst defines it. The flip-flop took the mean
+       VDD current of a transient run.
+     - low
+     - Leakage of each state is taken from an operating point whose guesses
+       are the written state's levels, and counts every source. The 12
+       states of ``sg13g2_dfrbp_1`` at tt moved from 406 to 565 pW to 432 to
+       592 pW.
+     - ``test_leakage_counts_every_source_at_its_level`` (fails with VDD
+       alone)
+   * - E5
+     - Pin capacitance was read by grid index
+     - ``CAPACITANCE_POINT = (1, 1)`` read the kit's inverter grid at
+       0.0468 pF, not the documented 0.0234 pF.
+     - low
+     - The point is named by value (0.0966 ns, 0.0234 pF) for every cell
+       type. A grid that lacks it gets a sweep of that point alone for each
+       side state, and a grid without it and without that sweep fails.
+     - ``tests/test_characterise.py`` (the point at other indices, a kit-like
+       grid, a missing sweep), ``tests/test_reference.py``. Indexing at
+       ``(1, 1)`` fails five of them.

@@ -26,9 +26,9 @@ def test_short_window_takes_breakpoints_one_and_a_half_steps_apart():
 
 
 def test_long_window_spreads_its_breakpoints():
-    parameters = window_parameters("drive", Window(0.0, 2e-9, 1e-12))
+    parameters = window_parameters("drive", Window(0.0, 1.5e-9, 1e-12))
     assert parameters["drive_count"] == MARKS
-    assert parameters["drive_spacing"] == pytest.approx(2e-9 / MARKS)
+    assert parameters["drive_spacing"] == pytest.approx(1.5e-9 / MARKS)
 
 
 def test_window_whose_breakpoints_would_stand_the_coarse_step_apart_takes_none():
@@ -239,3 +239,30 @@ def test_run_the_windows_nearly_cover_keeps_the_fine_step_throughout():
     marks, largest = sweep.step_plan(drive, edge, 1e-12, 400e-12)
     assert largest == 1e-12
     assert marks["drive_count"] == marks["edge_count"] == 0
+
+
+def test_an_edge_that_never_falls_in_its_window_fails(monkeypatch):
+    monkeypatch.setattr(sweep.Window, "holds", lambda self, *times: False)
+    late = answer(600e-12, 615e-12)
+    session = Scripted([late] * (sweep.RETRIES + 2))
+    with pytest.raises(BuildError, match="outside its step window"):
+        sweep.run_point(session, {"slew": 18.6e-12}, "A", "Y", True, True, 1.2, 15e-12, 2e-9, windowed=True,
+                        forecast=(160e-12, 15e-12))
+    assert session.runs == sweep.RETRIES + 2
+
+
+@pytest.mark.parametrize("lower_s, upper_s", [(240e-12, 255e-12), (135e-12, 150e-12)])
+def test_either_crossing_outside_the_window_runs_the_point_again(lower_s, upper_s):
+    # The forecast window reaches 2 x 15 + 10 x 0.75 + 0.1 x 160 = 53.5 ps either side of 195.5 ps,
+    # so each case has one crossing inside it and one outside.
+    session = Scripted([answer(lower_s, upper_s)] * 2)
+    sweep.run_point(session, {"slew": 18.6e-12}, "A", "Y", True, True, 1.2, 15e-12, 2e-9, windowed=True,
+                    forecast=(160e-12, 15e-12))
+    assert session.runs == 2
+
+
+def test_edge_window_reaches_a_tenth_of_the_forecast_delay_past_two_slews():
+    _, edge = windows(20e-12, 31e-12, 1e-12, 1e-12, 1e-9, 20e-12)
+    middle = 20e-12 + 31e-12 / 2 + 1e-9
+    assert edge.end - middle == pytest.approx(2 * 20e-12 + 10 * 1e-12 + 0.1 * 1e-9)
+    assert middle - edge.start == pytest.approx(edge.end - middle)

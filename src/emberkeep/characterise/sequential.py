@@ -355,24 +355,25 @@ class Probe:
         return point
 
     def windows(self, parameters: dict[str, float], stop: float) -> tuple[dict[str, float], float]:
-        """Fine steps around the clock's edge, and around the output's edge where it decides the criterion.
+        """Fine steps from before the clock's 50% crossing to past the output's edge, where the capture is decided.
 
-        The drive window opens DRIVE_S before the clock, or where a short
-        constrained edge starts if that is earlier. A window over the whole
-        4.2 ns ramp of a slow constrained edge spreads its breakpoints wider
-        than the coarse step, and the hold of a slow rising D then came out
-        4.5 ps from a run at the fine step throughout, against 0.8 ps with the
-        window around the clock.
+        The drive window opens DRIVE_S before the clock's 50% crossing, or
+        where a short constrained edge starts if that is earlier, and runs to
+        the edge window, which covers the output's 50% crossing from one to
+        EDGE_REACH reference delays after the clock's. With the fine step only
+        around the clock's ramp and the output's edge, the hold of a slow
+        rising D at a 0.33 ns clock came out 5 ps from a run at the fine step
+        throughout.
         """
         clock_at, constrained_at = parameters["t0"], parameters["tc"]
-        start = clock_at - DRIVE_S
-        if self.constrained_ramp <= DRIVE_S:
-            start = min(start, constrained_at)
-        drive = Window(max(0.0, start), clock_at + self.clock_ramp + DRIVE_S, self.step)
         middle = clock_at + self.clock_ramp / 2
         reach = EDGE_SPAN * self.reference.slew + EDGE_MARGIN * self.step
         edge = Window(middle + self.reference.delay - reach, middle + EDGE_REACH * self.reference.delay + reach,
                       self.step)
+        start = middle - DRIVE_S
+        if self.constrained_ramp <= DRIVE_S:
+            start = min(start, constrained_at)
+        drive = Window(max(0.0, start), edge.start, self.step)
         return step_plan(drive, edge, self.step, stop)
 
     def __call__(self, offset_s: float) -> float | None:

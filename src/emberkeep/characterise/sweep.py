@@ -16,7 +16,7 @@ STEP_FLOOR_S = 0.1e-12
 RETRIES = 3                 # doublings of a run that ended before the output settled
 
 # STEP WINDOWS
-COARSE_STEP_S = 20e-12      # largest step outside the windows
+COARSE_STEP_S = 10e-12      # largest step outside the windows
 MARK_SPACING = 1.5          # fine steps between two breakpoints
 STEPS_PER_MARK = 4          # steps ngspice takes between two breakpoints
 DRIVE_S = 300e-12           # drive window past the end of the input ramp
@@ -200,7 +200,12 @@ def run_point(session: Session, parameters: dict[str, float], pin: str, output: 
                 edge_slew = slew
                 middle = (values["t_upper"] + values["t_lower"]) / 2
                 continue
-            if largest > step and not edge.holds(values["t_lower"], values["t_upper"]) and attempt <= RETRIES:
+            if largest > step and not edge.holds(values["t_lower"], values["t_upper"]):
+                if attempt > RETRIES:
+                    raise BuildError(f"{session.name}: {output} crosses 20% and 80% at {values['t_lower']:.4g} s "
+                                     f"and {values['t_upper']:.4g} s, outside its step window "
+                                     f"{edge.start:.4g} s to {edge.end:.4g} s at {format_point(parameters)}; "
+                                     f"log in {session.log.name}")
                 edge_slew = slew
                 middle = (values["t_upper"] + values["t_lower"]) / 2
                 continue
