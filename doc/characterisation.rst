@@ -256,51 +256,40 @@ within a factor of 2 of the kit's. The kit's ``min_pulse_width`` tables of ``CLK
 Cost
 ----
 
-The same command then times runs on one worker at tt: every sweep of ``ek_inv_2``
-(``build/extracted/ek_inv_2.spice``), and of ``sg13g2_dfrbp_1`` both clock edges of ``Q``, the
-clear of ``Q`` with ``CLK`` and ``D`` high, the setup of a rising ``D``, every leakage state and
-the capacitance of ``CLK``. A bisection step includes the reference run of each point.
+A flip-flop run used to carry its preparation, 0.65 ns before the measured edge or 1.85 ns and more
+where an output was written, and took a step below 1 ps from its start to its end wherever the
+input or the output was fast. Both went in the cost cut: the state is written once per sweep, and
+the fine step is kept to the windows. We timed the cost sample of
+``emberkeep.characterise.reference`` (every sweep of ``ek_inv_2``, and of ``sg13g2_dfrbp_1``
+both clock edges of ``Q``, the clear of ``Q`` with ``CLK`` and ``D`` high, the setup of a rising
+``D``, every leakage state and the capacitance of ``CLK``) on one worker at tt with three engines:
+the one before the cut, the written state with the old step rule, and the engine as it stands. The
+three ran at the same time on this machine (8 cores) with no other runs, from
+``/work/exp15/cost.py``, a script kept outside the project. A bisection step includes the
+reference run of each point, and the time of a write is charged to the runs of its sweep.
 
-==================  ==============  ====  ======
-Cell                Kind            Runs  Mean
-==================  ==============  ====  ======
-``ek_inv_2``        table point       98  0.12 s
-``ek_inv_2``        leakage state      2  0.14 s
-``sg13g2_dfrbp_1``  table point      147  3.60 s
-``sg13g2_dfrbp_1``  bisection step   103  2.55 s
-``sg13g2_dfrbp_1``  leakage state     12  1.74 s
-``sg13g2_dfrbp_1``  capacitance        4  0.79 s
-==================  ==============  ====  ======
+@COST_TABLE@
 
-A flip-flop table point costs 30 times an inverter's. Its runs carry the preparation, 0.65 ns
-before the measured edge, or 1.85 ns and more where an output is written, at a step below 1 ps
-wherever the input or the output is fast. Per corner the reference run needed these runs.
+@COST_TEXT@
 
-==================  ======  ===========  ==============  =============  ===========
-Cell                Corner  Table point  Bisection step  Leakage state  Capacitance
-==================  ======  ===========  ==============  =============  ===========
-``sg13g2_inv_2``    tt               98               0              2            0
-``sg13g2_inv_2``    ss               98               0              2            0
-``sg13g2_dfrbp_1``  tt              588             609             12           14
-``sg13g2_dfrbp_1``  ss              588             615             12           14
-==================  ======  ===========  ==============  =============  ===========
+The cut was checked against the engine before it on ``sg13g2_dfrbp_1`` at tt, every job of a full
+characterisation (12 delay tables of 7 by 7 points, six 3 by 3 constraint tables, 12 leakage states
+and three pins), on five workers each.
 
-A constraint point took 11.3 runs on average at tt and 11.4 at ss (reference, bracket checks,
-widenings and halving).
-From the mean run times we project the first release on two cores at two corners.
+@CHECK_TEXT@
 
-=================================================  ===========  ==============  =====  ======
-Runs per corner                                    Table point  Bisection step  Other  Time
-=================================================  ===========  ==============  =====  ======
-plan, table points at ``sg13g2_dfrbp_1``'s mean            700            1000     52  86 min
-plan, table points at ``ek_inv_2``'s mean                  700            1000     52  45 min
-ours, flip-flop without ``Q_N`` and ``ek_inv_2``           392             609     28  44 min
-=================================================  ===========  ==============  =====  ======
+Per corner, the old reference run needed 588 table points, 609 bisection steps, 12 leakage states
+and 14 capacitance runs for ``sg13g2_dfrbp_1``, and 98 table points and two leakage states for
+``sg13g2_inv_2``. A constraint point took 11.3 runs on average at tt and 11.4 at ss. From the mean
+run times we project the first release on two cores at two corners.
+
+@PROJECTION_TABLE@
 
 "Other" counts leakage states and capacitance runs, taken as twice the flip-flop's for the two
 storage cells. The last row leaves out the latch and the domino cells, which have no characteriser
-yet. Every basis is well over the 25 minutes that the plan allows, so the budget is not met with
-this engine as it stands.
+of their own counted here.
+
+@PROJECTION_TEXT@
 
 Open items
 ----------
