@@ -459,3 +459,21 @@ def test_preparation_must_exceed_every_constraint_by_half(label):
     past[label] = check_item.table_value(limit + 1e-12)
     with pytest.raises(BuildError, match=f"{label} is .* too close to the preparation step"):
         sequential.build_cell(item, made_up_results(item, past))
+
+
+# WRITTEN STATE
+@pytest.mark.tools
+def test_a_held_run_starts_from_every_written_level(tmp_path):
+    levels = {"CLK": 0, "D": 0, "RESET_B": 1}
+    written = sequential.written_state(KIT_FLOP, kit_flop(), TT, FLOP, 1, levels, tmp_path, "stored1")
+    assert {"net5", "net12"} <= set(written)
+    fixture = sequential.written_fixture(KIT_FLOP, kit_flop(), TT, FLOP, 1, levels, {}, {"Q": "load", "Q_N": "load"},
+                                         {"load": 1e-15}, tmp_path, "held", windowed=False)
+    names = sorted(written)
+    # A standalone operating point ignores .ic, so the levels are read at the first point of a transient.
+    with sequential.Session(fixture.deck("held"), tmp_path / "start", "start") as session:
+        values = session.run({}, "tran 1p 2p", [f"let level_{name} = v(XDUT.{name})[0]" for name in names] +
+                             ["let q_level = v(Q)[0]"], [f"level_{name}" for name in names] + ["q_level"])
+    for name in names:
+        assert values[f"level_{name}"] == pytest.approx(float(written[name]), abs=1e-3), name
+    assert values["q_level"] == pytest.approx(VDD, abs=0.01)
