@@ -16,7 +16,7 @@ built from four parts.
   and the expected output slew (at least 0.1 ps). The expected slew and span (delay plus slew)
   come from the neighbouring grid point. A run lasts three expected spans past the input ramp and
   is doubled, up to three times, until the output ends within 5% of its rail. Sequential cells
-  take the fine step only inside two windows and 20 ps outside them (see Flip-flops).
+  take the fine step only inside two windows and at most 10 ps outside them (see Flip-flops).
 
 Delay is taken between the 50% crossings of input and output, and slew between the 20% and 80%
 crossings of the output. The input is a straight ramp whose 20-80 time is the table slew, so the
@@ -98,21 +98,27 @@ net of the cell is read from the run's raw file, and each output must be within 
 The measured deck holds each net at that level for the operating point (``.ic``), so every run of
 the sweep starts at 20 ps from the state the write left, with no preparation of its own. A node
 between two off devices keeps the level it had a moment after the write, as it did when each run
-carried the write. An output that does not start within 0.5% of its rail stops the build.
+carried the write, and so does any charge the write's edges coupled onto such a node. An output that does not start within 0.5% of its rail stops the build.
 
-A flip-flop run takes the fine step of the step rule only inside two windows, and at most 20 ps
+A flip-flop run takes the fine step of the step rule only inside two windows, and at most 10 ps
 elsewhere. Each window is a source of breakpoints (a PWL source on a node of its own, up to 200
 corners, the unused ones parked past the run), and ngspice lands on every breakpoint. They stand
 1.5 fine steps apart.
 
 - The drive window covers the input ramp and 300 ps after it.
 - The edge window covers the forecast 50% crossing of the output, two forecast slews, ten fine
-  steps and a tenth of the forecast delay either side. The forecast is drawn straight through the
-  two grid points before the point, along the row or down the first column. A point whose 20% or
-  80% crossing falls outside the window is run again with the window moved onto them.
-- A constraint probe has its drive window from 300 ps before the clock edge, or from the start of
-  a constrained edge of at most 300 ps if that is earlier, to 300 ps after the clock edge. Its edge
-  window runs from half to one and a half reference delays after the clock's 50% crossing.
+  steps and a tenth of the forecast delay either side. The forecast is a line through the two
+  points before it along the row, or down the first column, and in the second column the point
+  above moved as its left neighbour moved. A point whose 20% or 80% crossing falls outside the
+  window is run again with the window moved onto them, and one still outside after three retries
+  stops the build.
+- A run takes the windows only where they save steps. ngspice restarts small after each breakpoint
+  and takes about four steps between two, so a short run is cheaper at the fine step throughout,
+  and a window whose breakpoints would stand 10 ps apart takes none.
+- A constraint probe has its drive window from 300 ps before the clock's 50% crossing, or from the
+  start of a constrained edge of at most 300 ps if that is earlier, to its edge window. The edge
+  window covers the output's 50% crossing from one to 1.2 reference delays after the clock's, two
+  reference slews and ten fine steps either side, where the 10% criterion is decided.
 
 After the constraints are found, each of them at the fastest slews must lie within two thirds of
 the preparation step, which also parts the constrained edge from the clock in the reference run,

@@ -8,7 +8,8 @@ more reviewer (T1 to T3), and a second reading of the plan raised five cases
 built (L1 to L5), and the domino cells five more (D1 to D5), which one more
 reviewer then read (V1 to V9). The node-group change (G1 to G4) and the drawn
 latch (K1, K2) follow, with one more reviewer's reading of the tie-strip change
-(U1 to U4). Each row gives the failing case, its severity, the fix or the
+(U1 to U4). Repairs of the sequential characteriser and its cost cut (E1 to
+E6) were read by one more reviewer (C1 to C8). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -846,3 +847,108 @@ against the one-line change that showed the fault, on a copy.
      - ``tests/test_characterise.py`` (the point at other indices, a kit-like
        grid, a missing sweep), ``tests/test_reference.py``. Indexing at
        ``(1, 1)`` fails five of them.
+
+Review of the engine change
+---------------------------
+
+One reviewer who had no part in the cost cut read it against the plan at an
+early commit of the change, ran the old engine, the new one and the new one
+with the fine step throughout on ``sg13g2_dfrbp_1`` (delay tables at tt and ss,
+all six constraints, leakage at tt, ss and ff, pin capacitance, single probes
+and the ``.ic`` hold), and read the pool and the capacitance point. Its
+findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The tests still tested the removed engine
+     - At the reviewed commit 23 tests of ``tests/test_sequential.py`` used
+       the preparation inside each run, and nothing tested the written state,
+       the held deck lines, the probe windows or the new leakage.
+     - high
+     - The tests were rewritten for the written state, and the written state,
+       its held levels, the deck lines, the windows and the leakage of every
+       source each have tests of their own.
+     - ``tests/test_sequential.py``, ``tests/test_windows.py``
+   * - C2
+     - A probe's drive window bounded nothing at slow constrained slews
+     - The window ran from the first input edge, so a 2.5 ns ramp spread its
+       200 breakpoints 22 ps apart. The setup of a rising ``D`` at 2.5074 ns
+       on ``D`` and 0.0186 ns on ``CLK`` came out 655.54 ps against 659.50 ps
+       at the fine step throughout.
+     - medium
+     - The drive window opens 300 ps before the clock's 50% crossing, or at
+       the start of a constrained edge of at most 300 ps, and runs to the edge
+       window. A window whose breakpoints would stand the coarse step apart
+       takes none, and the coarse step is 10 ps. Searched to 0.25 ps, that
+       setup is 655.78 ps with both this engine and the old one, and the hold
+       of a rising ``D`` at 2.5074 ns on ``D`` and 0.3294 ns on ``CLK``, the
+       worst point found, 273.35 ps against 271.36 ps (5 ps apart with a 20 ps
+       coarse step).
+     - The full comparison of doc/characterisation.rst (Cost), run by
+       ``doc/review/engine_cut.py``. No pytest holds a slow-slew constraint.
+   * - C3
+     - The first window of a point without a forecast lands late
+     - ``guide`` gives a span that holds the input slew, and a probe's
+       reference a fixed 200 ps, so those points take a second run.
+     - low
+     - None. It costs a run at the first points of a table and never a wrong
+       figure, and the runs are in the cost figures.
+     - ``test_an_edge_outside_its_window_is_run_again_with_the_window_on_it``
+   * - C4
+     - An edge outside its window was taken on the last attempt
+     - A point still outside its window after every retry was returned. The
+       tests passed with only the 80% crossing checked, and with the window's
+       share of the forecast delay left out.
+     - low
+     - The last attempt raises. Tests place one crossing inside the window
+       and one outside, each way round, and hold the window's reach.
+     - ``test_an_edge_that_never_falls_in_its_window_fails``,
+       ``test_either_crossing_outside_the_window_runs_the_point_again``,
+       ``test_edge_window_reaches_a_tenth_of_the_forecast_delay_past_two_slews``
+       (each fails on its mutation)
+   * - C5
+     - Leakage now holds the inputs' power
+     - The VDD part came within 1.1% of the old 10 us mean (559.87 against
+       565.33 pW in one state), and the held inputs add 11 to 33 pW each at
+       tt and up to 333 pW at ff, so ``cell_leakage_power`` of
+       ``sg13g2_dfrbp_1`` rose 8% at tt and 21% at ff.
+     - low
+     - Intended (E4). The definition is in doc/characterisation.rst.
+     - ``test_leakage_counts_every_source_at_its_level``
+   * - C6
+     - The held state keeps the write's coupling
+     - Every run starts with ``net7`` at 1.37 V and ``net9`` at -0.215 V, where
+       an operating point puts 1.158 V and 0.046 V.
+     - low
+     - None. The state is the one 1 ns after the write, as the old engine's
+       runs had it at least 1.2 ns after their own, and doc/characterisation.rst
+       says so. Leakage takes the operating point.
+     - ``test_a_held_run_starts_from_every_written_level`` (fails when the
+       levels are only guesses)
+   * - C7
+     - Writes are not counted as runs
+     - About 44 write sessions a corner are missing from the printed count.
+     - low
+     - None. A write's time is charged to the runs of its sweep, so the mean
+       run times and the projection hold it.
+     - The cost table of doc/characterisation.rst
+   * - C8
+     - The documents described the old engine
+     - doc/characterisation.rst gave the old step rule, the preparation in
+       every run, leakage from a transient run and the old cost. The plan's
+       Characterisation section says that the largest step follows the expected
+       output slew.
+     - medium
+     - doc/characterisation.rst describes the written state, the windows, the
+       leakage and the new cost. The plan's sentence is left to its owner: the
+       step still follows the expected output slew inside the windows.
+     - Reading

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from emberkeep import BuildError
-from emberkeep.characterise import search, sequential
+from emberkeep.characterise import pool, search, sequential
 from emberkeep.characterise.model import Corner
 from emberkeep.characterise.sweep import EDGE_AT_S, Point, Progress
 from emberkeep.flow.extract import extract
@@ -48,21 +48,38 @@ ONE_POINT_PS = {"hold_rising_D_rise": -14.79, "hold_rising_D_fall": -29.58, "rec
                 "removal_rising_RESET_B_rise": -113.38}
 
 
-@pytest.mark.tools
-def test_setup_at_unequal_slews_holds_its_figure(tmp_path):
+def unequal_setup(netlist: Path, run_dir: Path) -> float:
     setup = check("setup_rising_D_rise")
-    with sequential.Bench(KIT_FLOP, kit_flop(), TT, FLOP, setup, tmp_path) as bench:
+    with sequential.Bench(KIT_FLOP, netlist, TT, FLOP, setup, run_dir) as bench:
         probe = bench.at(0.3294e-9, FASTEST_S)
         result = search.search(probe, probe.reference.delay, None, probe.default, sequential.WIDEN_FLOOR_S)
-    assert setup.table_value(result.value_s) * 1e12 == pytest.approx(SETUP_UNEQUAL_PS, abs=TOLERANCE_PS)
+    return setup.table_value(result.value_s) * 1e12
+
+
+@pytest.fixture(scope="module")
+def searched(tmp_path_factory) -> dict[str, float]:
+    """Each check on its one-point grid and the unequal setup, on two workers, as table values in ps."""
+    folder = tmp_path_factory.mktemp("searched")
+    netlist = kit_flop()   # extracted once, before the workers start
+    jobs = [pool.Job(label, "bisection step", 11,
+                     lambda counter, label=label: sequential.sweep_check(KIT_FLOP, netlist, TT, FLOP, check(label),
+                                                                         (0.0186,), folder, counter))
+            for label in ONE_POINT_PS]
+    jobs.append(pool.Job("unequal", "bisection step", 11, lambda counter: unequal_setup(netlist, folder / "unequal")))
+    pool.run_jobs(jobs, 2)
+    found = {job.label: check(job.label).table_value(job.result[0][0].value_s) * 1e12 for job in jobs[:-1]}
+    return {**found, "unequal": jobs[-1].result}
+
+
+@pytest.mark.tools
+def test_setup_at_unequal_slews_holds_its_figure(searched):
+    assert searched["unequal"] == pytest.approx(SETUP_UNEQUAL_PS, abs=TOLERANCE_PS)
 
 
 @pytest.mark.tools
 @pytest.mark.parametrize("label", sorted(ONE_POINT_PS))
-def test_check_on_a_one_point_grid_holds_its_figure(tmp_path, label):
-    (row,) = sequential.sweep_check(KIT_FLOP, kit_flop(), TT, FLOP, check(label), (0.0186,), tmp_path)
-    (result,) = row
-    assert check(label).table_value(result.value_s) * 1e12 == pytest.approx(ONE_POINT_PS[label], abs=TOLERANCE_PS)
+def test_check_on_a_one_point_grid_holds_its_figure(searched, label):
+    assert searched[label] == pytest.approx(ONE_POINT_PS[label], abs=TOLERANCE_PS)
 
 
 @pytest.mark.tools
