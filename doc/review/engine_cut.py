@@ -86,6 +86,8 @@ def tables(netlist: Path, out: Path, workers: int) -> None:
         else:
             figures[job.label] = job.result
     figures.update({job.label: job.result for job in extra})
+    figures["runs"] = {kind: sum(job.runs for job in item.jobs if job.kind == kind)
+                       for kind in sorted({job.kind for job in item.jobs})}
     figures["wall_s"] = time.monotonic() - start
     out.write_text(json.dumps(figures, indent=1))
 
@@ -115,6 +117,8 @@ def compare(before_path: Path, after_path: Path) -> None:
         print(f"{label}: {before[label]['value_ps']:.2f} to {after[label]['value_ps']:.2f} ps")
     for (when, old), (_, new) in zip(before["leakage"], after["leakage"]):
         print(f"leakage {when}: {old:.1f} to {new:.1f} pW")
+    for kind in after.get("runs", {}):
+        print(f"{kind}: {before.get('runs', {}).get(kind, '?')} to {after['runs'][kind]} runs")
 
 
 def main() -> int:
