@@ -113,7 +113,7 @@ corners, the unused ones parked past the run), and ngspice lands on every breakp
   window is run again with the window moved onto them, and one still outside after three retries
   stops the build.
 - A run takes the windows only where they save steps. ngspice restarts small after each breakpoint
-  and takes about four steps between two, so a short run is cheaper at the fine step throughout,
+  and takes several steps between two, so a short run is cheaper at the fine step throughout,
   and a window whose breakpoints would stand 10 ps apart takes none.
 - A constraint probe has its drive window from 300 ps before the clock's 50% crossing, or from the
   start of a constrained edge of at most 300 ps if that is earlier, to its edge window. The edge
@@ -278,11 +278,21 @@ reference run of each point, and the time of a write is charged to the runs of i
 
 @COST_TEXT@
 
-The cut was checked against the engine before it on ``sg13g2_dfrbp_1`` at tt, every job of a full
+The cut was checked against the engine before it on ``sg13g2_dfrbp_1`` at tt: every job of a full
 characterisation (12 delay tables of 7 by 7 points, six 3 by 3 constraint tables, 12 leakage states
-and three pins), on five workers each.
+and three pins), each check searched on its one-point grid at 0.0186 ns, and the setup of a rising
+``D`` at 0.3294 ns on ``D`` and 0.0186 ns on ``CLK``. Each engine ran
+``python doc/review/engine_cut.py tables build/engine_cut/NAME.json`` from the root of its own
+checkout on four workers, and ``engine_cut.py compare`` set the two side by side.
 
-@CHECK_TEXT@
+- Every delay and slew of the 12 tables is within 0.56% of the engine before, the largest change
+  being the slew of ``RESET_B`` falling to ``Q`` at 2.5074 ns and 0.001 pF (17.90 to 17.80 ps).
+  The bar was 1% on one row and one column.
+- Setup, recovery and removal came out the same at all nine points, and the holds within 2.9 ps,
+  which is within the bisection's last step at the slow points. Each one-point check and the
+  unequal setup came out the same to 0.01 ps. The bar was 2 ps at the one-point grids.
+- Pin capacitance moved by at most 0.03%. Leakage moved by -0% to +15% a state, because it now
+  counts the inputs' sources and takes the operating point (E4 and C5 in doc/design_review.rst).
 
 Per corner, the old reference run needed 588 table points, 609 bisection steps, 12 leakage states
 and 14 capacitance runs for ``sg13g2_dfrbp_1``, and 98 table points and two leakage states for

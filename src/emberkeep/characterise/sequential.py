@@ -197,7 +197,7 @@ def scene_fixture(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, scene:
     edges = {scene.pin: [Edge("t0", 1 if scene.input_rising else 0)]}
     parameters = {"slew": SLEWS_NS[0] / NS, "load": LOADS_PF[0] / PF, "other": LOADS_PF[0] / PF, "t0": EDGE_AT_S}
     return written_fixture(cell, netlist, corner, ff, scene.stored, dict(scene.levels), edges,
-                        other_loads(ff, scene.output), parameters, run_dir, scene.label)
+                           other_loads(ff, scene.output), parameters, run_dir, scene.label)
 
 
 def sweep_scene(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, scene: Scene, slews_ns: tuple[float, ...],
@@ -360,10 +360,9 @@ class Probe:
         The drive window opens DRIVE_S before the clock's 50% crossing, or
         where a short constrained edge starts if that is earlier, and runs to
         the edge window, which covers the output's 50% crossing from one to
-        EDGE_REACH reference delays after the clock's. With the fine step only
-        around the clock's ramp and the output's edge, the hold of a slow
-        rising D at a 0.33 ns clock came out 5 ps from a run at the fine step
-        throughout.
+        EDGE_REACH reference delays after the clock's. A window over the whole
+        ramp of a slow constrained edge would spread its breakpoints wider
+        than the coarse step.
         """
         clock_at, constrained_at = parameters["t0"], parameters["tc"]
         middle = clock_at + self.clock_ramp / 2
@@ -432,8 +431,8 @@ class Bench:
         edges = {ff.clock: [Edge("t0", 1)], check.pin: [Edge("tc", 1 if check.rising else 0, "cramp")]}
         parameters = {"slew": SLEWS_NS[0] / NS, "load": LOADS_PF[0] / PF, "other": LOADS_PF[0] / PF,
                       "t0": EDGE_AT_S, "tc": EDGE_AT_S, "cramp": prepare_ramp()}
-        fixture = written_fixture(cell, netlist, corner, ff, check.stored, levels, edges, other_loads(ff, self.output),
-                               parameters, run_dir, check.label)
+        fixture = written_fixture(cell, netlist, corner, ff, check.stored, levels, edges,
+                                  other_loads(ff, self.output), parameters, run_dir, check.label)
         self.session = Session(fixture.deck(f"{cell} {check.label} at {corner.name}"), run_dir / check.label,
                                check.label)
 
@@ -531,7 +530,7 @@ def leakage(cell: str, netlist: Path, corner: Corner, ff: FlipFlop, run_dir: Pat
         held = {"VDD": corner.vdd, **{pin: level * corner.vdd for pin, level in levels.items()}}
         parameters = {"load": LOADS_PF[0] / PF, **{f"level_{pin.lower()}": held[pin] for pin in ff.inputs}}
         fixture = written_fixture(cell, netlist, corner, ff, stored, levels, {}, loads, parameters, run_dir, label,
-                               windowed=False, static=True)
+                                  windowed=False, static=True)
         names = [f"drawn_{name.lower()}" for name in sources] + [f"{output.lower()}_level" for output, _ in ff.outputs]
         measures = [f"let drawn_{name.lower()} = -i({source})" for name, source in sources.items()]
         measures += [f"let {output.lower()}_level = v({output})" for output, _ in ff.outputs]

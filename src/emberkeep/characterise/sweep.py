@@ -16,9 +16,11 @@ STEP_FLOOR_S = 0.1e-12
 RETRIES = 3                 # doublings of a run that ended before the output settled
 
 # STEP WINDOWS
+# At 20 ps outside the windows the hold of a slow rising D of sg13g2_dfrbp_1 at a 0.33 ns clock came
+# out 4.9 ps from a run at the fine step throughout, at 10 ps 2.0 ps.
 COARSE_STEP_S = 10e-12      # largest step outside the windows
 MARK_SPACING = 1.5          # fine steps between two breakpoints
-STEPS_PER_MARK = 4          # steps ngspice takes between two breakpoints
+STEPS_PER_MARK = 4          # our estimate of the steps ngspice takes between two breakpoints
 DRIVE_S = 300e-12           # drive window past the end of the input ramp
 EDGE_SPAN = 2.0             # edge window either side of the expected 50% crossing, in output slews
 EDGE_MARGIN = 10            # and past that, in fine steps
@@ -99,9 +101,9 @@ def window_parameters(name: str, window: Window | None) -> dict[str, float]:
 def step_plan(drive: Window, edge: Window, step: float, stop: float) -> tuple[dict[str, float], float]:
     """Window parameters and largest step of a run: the windows where they take fewer steps, else none.
 
-    ngspice restarts small after each breakpoint and takes about four steps
-    between two of them, so a run whose windows cover most of it is cheaper,
-    and as accurate, at the fine step throughout.
+    ngspice restarts small after each breakpoint, so it takes several steps
+    between two of them, and a run whose windows cover most of it is cheaper
+    at the fine step throughout.
     """
     windowed = {**window_parameters("drive", drive), **window_parameters("edge", edge)}
     largest = max(step, COARSE_STEP_S)
