@@ -98,14 +98,15 @@ net of the cell is read from the run's raw file, and each output must be within 
 The measured deck holds each net at that level for the operating point (``.ic``), so every run of
 the sweep starts at 20 ps from the state the write left, with no preparation of its own. A node
 between two off devices keeps the level it had a moment after the write, as it did when each run
-carried the write, and so does any charge the write's edges coupled onto such a node. An output that does not start within 0.5% of its rail stops the build.
+carried the write, and so does any charge the write's edges coupled onto such a node. An output
+that does not start within 0.5% of its rail stops the build.
 
 A flip-flop run takes the fine step of the step rule only inside two windows, and at most 10 ps
 elsewhere. Each window is a source of breakpoints (a PWL source on a node of its own, up to 200
 corners, the unused ones parked past the run), and ngspice lands on every breakpoint. They stand
 1.5 fine steps apart.
 
-- The drive window covers the input ramp and 300 ps after it.
+- The drive window covers the input ramp and 300 ps after it, up to the edge window.
 - The edge window covers the forecast 50% crossing of the output, two forecast slews, ten fine
   steps and a tenth of the forecast delay either side. The forecast is a line through the two
   points before it along the row, or down the first column, and in the second column the point
@@ -195,7 +196,10 @@ cores, 2 workers), made from the project's root after ``make all``::
 
     python -m emberkeep.characterise.reference
 
-It wrote ``build/reference/report.txt``, and the characterisation took 2652 runs in 4527 s.
+It wrote ``build/reference/report.txt``, and the characterisation took 2652 runs in 4527 s. That run
+used the engine before the cost cut (see Cost). The cut moved no delay or slew of
+``sg13g2_dfrbp_1`` at tt by more than 0.56% and no constraint by more than 2.9 ps, so the
+comparison below was not made again.
 Errors are ours over the kit's, less one. The median is of the signed errors over every point, and
 the worst is the one of largest size, given with its point (slew in ns, load in pF).
 
@@ -269,14 +273,31 @@ the fine step is kept to the windows. We timed the cost sample of
 ``emberkeep.characterise.reference`` (every sweep of ``ek_inv_2``, and of ``sg13g2_dfrbp_1``
 both clock edges of ``Q``, the clear of ``Q`` with ``CLK`` and ``D`` high, the setup of a rising
 ``D``, every leakage state and the capacitance of ``CLK``) on one worker at tt with three engines:
-the one before the cut, the written state with the old step rule, and the engine as it stands. The
-three ran at the same time on this machine (8 cores) with no other runs, from
-``/work/exp15/cost.py``, a script kept outside the project. A bisection step includes the
-reference run of each point, and the time of a write is charged to the runs of its sweep.
+the one before the cut (commit 1c973e7), the written state with the old step rule, and the engine
+as it stands. Each ran ``python doc/review/engine_cut.py cost build/engine_cut/cost_NAME.json``
+from the root of its own checkout, the three at the same time on this machine (8 cores) with no
+other ngspice runs. A bisection step includes the reference run of each point, and the time of a
+write is charged to the runs of its sweep.
 
-@COST_TABLE@
+=====================  ==================  ===========  =============  =======
+Kind                   Cell                Before (s)   Fine step (s)  Now (s)
+=====================  ==================  ===========  =============  =======
+table point            ``ek_inv_2``        0.109        0.110          0.100
+table point            ``sg13g2_dfrbp_1``  3.007        1.921          0.688
+bisection step         ``sg13g2_dfrbp_1``  3.154        2.468          1.359
+leakage state          ``sg13g2_dfrbp_1``  2.304        0.856          0.962
+capacitance            ``sg13g2_dfrbp_1``  0.860        1.259          1.306
+=====================  ==================  ===========  =============  =======
 
-@COST_TEXT@
+"Fine step" is the written state with the step rule of the engine before, run by
+``engine_cut.py cost --fine-throughout``. Each column is the mean time of a run over the sample's
+runs of that kind (147 flip-flop table points and 103 bisection steps before, 155 and 110 now, the
+extra ones being runs again of an edge outside its window). The write costs the flip-flop's table
+point 36% of its old time and the windows another 41%. A bisection step loses 22% to the write and
+35% to the windows. Most constraint points at the fastest slews are short enough that their probes
+keep the fine step throughout, so a bisection step now costs twice a table point. Leakage is an
+operating point after a write, and each capacitance run carries a write of its own, which is why
+it costs more than before.
 
 The cut was checked against the engine before it on ``sg13g2_dfrbp_1`` at tt: every job of a full
 characterisation (12 delay tables of 7 by 7 points, six 3 by 3 constraint tables, 12 leakage states
@@ -289,23 +310,33 @@ checkout on four workers, and ``engine_cut.py compare`` set the two side by side
   being the slew of ``RESET_B`` falling to ``Q`` at 2.5074 ns and 0.001 pF (17.90 to 17.80 ps).
   The bar was 1% on one row and one column.
 - Setup, recovery and removal came out the same at all nine points, and the holds within 2.9 ps,
-  which is within the bisection's last step at the slow points. Each one-point check and the
+  about the last step of the bisection at those points. Each one-point check and the
   unequal setup came out the same to 0.01 ps. The bar was 2 ps at the one-point grids.
 - Pin capacitance moved by at most 0.03%. Leakage moved by -0% to +15% a state, because it now
   counts the inputs' sources and takes the operating point (E4 and C5 in doc/design_review.rst).
 
 Per corner, the old reference run needed 588 table points, 609 bisection steps, 12 leakage states
 and 14 capacitance runs for ``sg13g2_dfrbp_1``, and 98 table points and two leakage states for
-``sg13g2_inv_2``. A constraint point took 11.3 runs on average at tt and 11.4 at ss. From the mean
-run times we project the first release on two cores at two corners.
+``sg13g2_inv_2``. A constraint point took 11.3 runs on average at tt and 11.4 at ss. The engine as
+it stands needed 609 table points and 651 bisection steps for ``sg13g2_dfrbp_1`` at tt
+(``engine_cut.py tables``), 12.1 runs a constraint point. From the mean run times and these counts
+we project the first release on two cores at two corners, as ``reference.projection`` does.
 
-@PROJECTION_TABLE@
+=================================================  ===========  ==============  =====  ======  ======
+Runs per corner                                    Table point  Bisection step  Other  Before  Now
+=================================================  ===========  ==============  =====  ======  ======
+plan, table points at ``sg13g2_dfrbp_1``'s mean            700            1000     52  89 min  32 min
+plan, table points at ``ek_inv_2``'s mean                  700            1000     52  55 min  25 min
+ours, flip-flop without ``Q_N`` and ``ek_inv_2``     392 / 402       609 / 651     28  48 min  19 min
+=================================================  ===========  ==============  =====  ======  ======
 
 "Other" counts leakage states and capacitance runs, taken as twice the flip-flop's for the two
-storage cells. The last row leaves out the latch and the domino cells, which have no characteriser
-of their own counted here.
-
-@PROJECTION_TEXT@
+storage cells. The last row takes the table points and bisection steps of the old run before and of
+this engine now, and leaves out the latch and the domino cells. The cost cut brings the projection from 48 to 89 minutes down to 19 to 32 minutes. Only the basis whose
+table points take the inverter's mean is within the plan's 25 minutes (24.8 minutes), and 1,000
+bisection steps at 1.36 s alone take 22.7 minutes, so the budget is not yet met on every basis and
+finding R7 stays open with these figures. The latch's characterisation will show where between
+the bases the first release falls.
 
 Open items
 ----------

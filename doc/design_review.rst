@@ -100,13 +100,14 @@ Plan review
      - high
      - 3 by 3 constraint tables, bisections from the neighbour's bracket,
        stops at 1 ps or 8 steps, time steps from the expected slew, one thread
-       a run, all built in ``emberkeep.characterise``. Not met yet: the cost
-       table of doc/characterisation.rst (``python -m
-       emberkeep.characterise.reference``) measured 3.60 s a table point and
-       2.55 s a bisection step on ``sg13g2_dfrbp_1``, because every run
-       carries 0.65 to 1.85 ns of preparation at sub-ps steps, and projects
-       44 to 86 minutes for the first release on two cores against 25.
-       ``ek_inv_2`` costs 0.12 s a point. Row ``unbuilt:review:R7``.
+       a run, all built in ``emberkeep.characterise``. The flip-flop's state is
+       written once per sweep and its fine step kept to two windows (E6). Not
+       met yet: the cost table of doc/characterisation.rst (``python
+       doc/review/engine_cut.py cost``) measured 0.69 s a table point and
+       1.36 s a bisection step on ``sg13g2_dfrbp_1``, down from 3.01 s and
+       3.15 s, which projects 19 to 32 minutes for the first release on two
+       cores against 25. ``ek_inv_2`` costs 0.10 s a point. Row
+       ``unbuilt:review:R7``.
      - ``tests/test_spice.py`` and the sessions refuse a deck without one
        thread. ``tests/test_search.py`` holds the 1 ps and 8-step stops.
        ``tests/test_characterise.py`` refines a step whose guide was wrong.
@@ -847,6 +848,22 @@ against the one-line change that showed the fault, on a copy.
      - ``tests/test_characterise.py`` (the point at other indices, a kit-like
        grid, a missing sweep), ``tests/test_reference.py``. Indexing at
        ``(1, 1)`` fails five of them.
+   * - E6
+     - The sequential engine spent its time in the preparation and the fine
+       step
+     - A flip-flop table point cost 3.01 s and a bisection step 3.15 s on one
+       worker, because each run carried its preparation and took a step below
+       1 ps from start to end.
+     - high
+     - The state is written once per sweep and held for the operating point
+       of every run, and the fine step is kept to a drive window and an edge
+       window, with 10 ps elsewhere, where that takes fewer steps. A table
+       point now costs 0.69 s and a bisection step 1.36 s. The tables of
+       ``sg13g2_dfrbp_1`` at tt moved by at most 0.56% and the constraints by
+       at most 2.9 ps (none at the one-point grids). The projection fell from
+       48 to 89 minutes to 19 to 32 minutes against 25, so R7 stays open.
+     - doc/characterisation.rst (Cost), ``doc/review/engine_cut.py``,
+       ``tests/test_windows.py``
 
 Review of the engine change
 ---------------------------
