@@ -887,7 +887,7 @@ findings and what became of them:
      - Covered by
    * - C1
      - The tests still tested the removed engine
-     - At the reviewed commit 23 tests of ``tests/test_sequential.py`` used
+     - At the commit the reviewer read, 23 tests of ``tests/test_sequential.py`` used
        the preparation inside each run, and nothing tested the written state,
        the held deck lines, the probe windows or the new leakage.
      - high
