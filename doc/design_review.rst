@@ -833,8 +833,8 @@ against the one-line change that showed the fault, on a copy.
      - low
      - Leakage of each state is taken from an operating point whose guesses
        are the written state's levels, and counts every source. The 12
-       states of ``sg13g2_dfrbp_1`` at tt moved from 406 to 565 pW to 432 to
-       592 pW.
+       states of ``sg13g2_dfrbp_1`` at tt, 406 to 565 pW before, are 432 to
+       592 pW now.
      - ``test_leakage_counts_every_source_at_its_level`` (fails with VDD
        alone)
    * - E5
