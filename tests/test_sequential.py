@@ -217,7 +217,6 @@ def test_preparation_reaches_the_state_before_it_is_ready(stored, levels):
     assert len(writes) == (1 if levels["RESET_B"] and (stored or levels["CLK"]) else 0)
     if writes:
         assert prepared.initial["D"] == stored
-        assert float(writes[0].at) == pytest.approx(prepared.written_at)
 
 
 @pytest.mark.parametrize("initial, rising, expected", [

@@ -13,7 +13,7 @@ from .. import BuildError, project_root
 from ..flow.extract import extract
 from ..kit import kit_root
 from . import combinational, library, sequential
-from .combinational import Logic
+from .combinational import SAME, Logic
 from .model import Cell, Corner, Table
 from .pool import Job, run_jobs
 from .sequential import FlipFlop
@@ -33,7 +33,6 @@ CORNERS = {
 }
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-SAME = 1e-6   # ns, for matching index values
 
 # First release, per corner, from the plan
 PLAN_TABLE_POINTS = 700

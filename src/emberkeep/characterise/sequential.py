@@ -70,14 +70,13 @@ class Preparation:
     """Input waveforms that leave the flip-flop holding `stored` with the inputs at `levels`.
 
     The clear is held from the start, so the operating point is cleared. A
-    stored 1, or a clock that must end high, is written by a clock edge at
-    `written_at`. Measured edges may start at `ready`.
+    stored 1, or a clock that must end high, is written by a clock edge. The
+    state stands from `ready`.
     """
 
     initial: dict[str, int]
     edges: dict[str, list[Edge]]
     ready: float
-    written_at: float | None
 
 
 def preparation(ff: FlipFlop, stored: int, levels: dict[str, int]) -> Preparation:
@@ -86,7 +85,7 @@ def preparation(ff: FlipFlop, stored: int, levels: dict[str, int]) -> Preparatio
     if not levels[ff.clear]:
         if stored:
             raise BuildError(f"a flip-flop held clear by {ff.clear} low cannot store 1")
-        return Preparation(dict(levels), {}, EDGE_AT_S, None)
+        return Preparation(dict(levels), {}, EDGE_AT_S)
 
     ramp = f"{prepare_ramp():.6g}"
     step = ff.prepare_s
@@ -94,9 +93,7 @@ def preparation(ff: FlipFlop, stored: int, levels: dict[str, int]) -> Preparatio
     initial = {ff.clock: 0, ff.data: stored if write else levels[ff.data], ff.clear: 0}
     edges = {ff.clear: [Edge(f"{EDGE_AT_S:.6g}", 1, ramp)]}
     ready = EDGE_AT_S + prepare_ramp() + step
-    written_at = None
     if write:
-        written_at = ready
         edges[ff.clock] = [Edge(f"{ready:.6g}", 1, ramp)]
         ready += step
         if not levels[ff.clock]:
@@ -104,7 +101,7 @@ def preparation(ff: FlipFlop, stored: int, levels: dict[str, int]) -> Preparatio
         if levels[ff.data] != stored:
             edges[ff.data] = [Edge(f"{ready:.6g}", levels[ff.data], ramp)]
         ready += step
-    return Preparation(initial, edges, ready, written_at)
+    return Preparation(initial, edges, ready)
 
 
 def started(initial: float | None, rising: bool, vdd: float) -> bool:
