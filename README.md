@@ -61,4 +61,4 @@ Delays and 20-80% slews are read from `lib/ember_keep_tt_1p20V_25C.lib` and `lib
 | Clock-to-Q skew of each DICE cell, abs(tCQ rise - tCQ fall) over their mean | at most 10% |
 | OR input spread of each domino OR, largest less least input-to-`X` delay over their mean | at most 5% |
 
-Both are taken at 96.6 ps input slew and are the worst over loads from 1 to 108 fF. The full specification is `signoff/ember_keep.limits.toml`.
+Both are taken on nominal devices, without device mismatch, at 96.6 ps input slew, and are the worst over loads from 1 to 108 fF. The full specification is `signoff/ember_keep.limits.toml`.
